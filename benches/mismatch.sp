@@ -10,8 +10,8 @@ LDD     sup   fdd   1n
 RDD     fdd   vdd   0.5
 LDO     sup   fdo   1n
 RDO     fdo   vddo  0.5
-* IBIAS law: 50 uA constant plus 50 uA proportional to absolute temperature
-BIB     sup   ibias i=50u+50u*(temper+273.15)/300.15
+* IBIAS law: 100 uA at 27 C, proportional to absolute temperature
+BIB     sup   ibias i=100u*(temper+273.15)/300.15
 RIB     sup   ibias 1meg
 VEN     ensrc 0     {vdd}
 REN     ensrc en    1k

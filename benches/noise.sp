@@ -10,17 +10,19 @@ LDD     sup   fdd   1n
 RDD     fdd   vdd   0.5
 LDO     sup   fdo   1n
 RDO     fdo   vddo  0.5
-* IBIAS law: 50 uA constant plus 50 uA proportional to absolute temperature
-BIB     sup   ibias i=50u+50u*(temper+273.15)/300.15
+* IBIAS law: 100 uA at 27 C, proportional to absolute temperature
+BIB     sup   ibias i=100u*(temper+273.15)/300.15
 RIB     sup   ibias 1meg
 VEN     ensrc 0     {vdd}
 REN     ensrc en    1k
 
 * ------------------------------------------------------------------------------
-* Source at 290 K and noiseless load
+* Silent source and load
 * ------------------------------------------------------------------------------
+* RSRC is silent, and rfmeas.noise adds its 290 K noise to inoise_spectrum,
+* because ngspice 45 reads an instance temp= as 300.15 K plus its value.
 VS      src   0     dc 0 ac 1
-RSRC    src   rfin  50 temp=16.85
+RSRC    src   rfin  50 noisy=0
 RLOAD   rfout 0     50 noisy=0
 
 XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top

@@ -15,8 +15,8 @@ LDD     sup   fdd   1n
 RDD     fdd   vdd   0.5
 LDO     sup   fdo   1n
 RDO     fdo   vddo  0.5
-* IBIAS law: 50 uA constant plus 50 uA proportional to absolute temperature
-BIB     sup   ibias i=50u+50u*(temper+273.15)/300.15
+* IBIAS law: 100 uA at 27 C, proportional to absolute temperature
+BIB     sup   ibias i=100u*(temper+273.15)/300.15
 RIB     sup   ibias 1meg
 
 * enabled through the operating point, EN falls with a 100 ps edge at 400 ns
@@ -36,7 +36,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 + v(xdut.xcore.xrep.rep)
 
 .control
-tran 0.1n 1u 0 2n
+tran 2p 1u 0 0.1n
 
 * ------------------------------------------------------------------------------
 * State checks

@@ -137,3 +137,170 @@ gained 0.8 dB. lna_cell was halved to a 1.2 mA unit, and cells 2, 3 and 4 are
 now two, three and three instances, the same current in all. Cell 3 gives
 -0.36 dB at 5 GHz, and the margins of IIP3 and the noise figure grew by 0.2
 and 0.09 dB at their worst corners.
+
+14. Tail boost on the shared window
+===================================
+
+When the nine start-up timers of the cells were merged into one in lna_pdown,
+the OTA tail boost was tried on the same window (SX) in place of its own
+timer. Settling grew from 274 to 1299 ns at tt and from 250 to 811 ns at
+ff_cold (ss_cold gave 428 ns, whose window is the longest). With five tail
+fingers the OTA holds REP about 35 mV above its final value, and with the
+boost ending together with the bypass the drains had to follow that step
+through the slow gate and load filters. The boost keeps its own 0.25 us timer
+in lna_replica, so REP is final long before XMGS and XMAS let go. The trial
+figures come from the schematic, in ngspice runs of the enable bench's deck as
+written by ``signoff sim``, with the trial replica in place.
+
+15. Noise source at 317 K
+=========================
+
+The noise bench held its source resistor at ``temp=16.85``. ngspice 45 takes
+a resistor's instance temperature as 300.15 K plus that value, at every
+circuit temperature, so the source sat at 317 K and every noise figure read
+0.25 to 0.28 dB low (4.38 against 4.63 dB at tt on the first cut). The source
+and the load are now silent, the noise factor is F = 1 + inoise^2 / (4 k 290 K
+Rs) with inoise referred to the source voltage, and the noisepad bench runs a
+matched 6 dB pad of ideal resistors through the same measurement at every
+corner against F = 1 + (L - 1) T / 290 K (row noise_pad).
+
+16. DC model on the signal path
+===============================
+
+The first cut ran its drivers, loads, follower and sink on the DC-fitted
+model. With the kit's RF model (rfmode=1), cell 1 as sixteen instances of
+five fingers and no other change, the first cut gave the figures below (sparam
+and noise decks, schematic, noise against the silent 290 K source).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - DC model, tt / ss_hot
+     - RF model, tt / ss_hot
+   * - S21, lowest from 1 to 5 GHz (dB)
+     - 14.95 / 12.78
+     - 13.04 / 10.89
+   * - S21 at 2.4 GHz (dB)
+     - 18.34 / 16.42
+     - 19.77 / 17.74
+   * - NF at 2.4 GHz (dB)
+     - 4.63 / 5.64
+     - 5.18 / 6.22
+
+The RF model's gate charge slowed every cell, and its gate resistance and
+channel noise raised the noise figure over the limit. The chain was
+re-centred on the RF model, as note 17 gives.
+
+17. Re-centring on the RF model
+===============================
+
+The steps below were taken in order, each on top of the one before, on scratch
+copies of the schematic. The figures come from one deck that ran the sparam
+and noise benches' circuits together at each corner (``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - S21 lowest, tt / ss_hot (dB)
+     - S21 at 2.4 GHz, ss_cold (dB)
+     - NF, tt / ss_hot (dB)
+     - S11 worst (dB)
+   * - RF model on the signal path (note 16)
+     - 13.04 / 10.89
+     - 19.14
+     - 5.18 / 6.22
+     - -8.40
+   * - 400 ohm of rppd between CPA and the diode-load gate in cells 2 to 4
+     - 16.87 / 14.91
+     - 21.14
+     - 5.38 / 6.46
+     - -8.32
+   * - Cell 1's PMOS at 3 mA with its gate AC-coupled to the input, XRL
+       120 ohm, R1 80 ohm, L1 6 nH, L2 1.3 nH
+     - 15.00 / 13.29
+     - 23.66
+     - 4.07 / 4.91
+     - -5.66
+   * - Shunt feedback of 0.4 to 1.5 kohm around cell 1, with cells 3 and 4
+       fully diode-loaded
+     - 12.09 to 14.80 / 11.53 to 13.09
+     - 18.2 to 20.3
+     - 4.80 to 7.28 / 5.70 to 8.19
+     - -6.91 to -7.88
+   * - No feedback; cell 2 on a split load, cells 3 and 4 diode-loaded with
+       800 ohm of peaking; the match refitted with its shunt branch on the gate
+     - 16.89 / 15.11
+     - 21.66
+     - 4.34 / 5.29
+     - -8.17
+   * - IBIAS proportional to absolute temperature (100 uA at 27 C) in place of
+       half constant and half proportional
+     - 16.74 / 15.66
+     - 20.90
+     - 4.34 / 5.24
+     - -8.03
+   * - Peaking of 800 ohm in cell 2 and 600 ohm in cells 3 and 4; cell 1's
+       PMOS as four instances; the match refitted (the design)
+     - 17.37 / 16.19
+     - 21.03
+     - 4.21 / 5.09
+     - -8.07
+
+The feedback steps were dropped: the feedback resistor took the input's real
+part, but cells 2 and 3 then carried up to 37 % of the noise and the noise
+figure rose by 0.6 to 3 dB. Without the PMOS's gate on the input, the noise
+figure at ss_hot stayed at 6.2 to 6.5 dB whatever the match. The match values
+come from a fit of its five elements, with Q = 10 inductors, to the core's
+S-parameters at the four corners (S11 at most -8 dB, the noise figure from
+each element's noise and the core's scaled by the gate voltage, S21 lowest
+and its spread); the fitted match was then checked in the full decks. The
+gain spread (S21 at 2.4 GHz at ss_cold less the lowest S21 at ss_hot) came
+from 10.3 dB to 4.8 dB, short of its 4 dB target: at ss_cold, S21 at 2.4 GHz
+still sits 6.0 dB over its value at 5 GHz, because the slow cells lose
+bandwidth faster than the peaking of cells 3 and 4 restores it.
+
+18. IIP3 on the transistors
+===========================
+
+After the re-centring the two-tone bench gave an IIP3 of -18.86 dBm at ss_cold
+and -17.03 dBm at ss_hot against -15 dBm, where the first cut had given
+-14.77 dBm. Taking the intercept at every stage's node in the same transient
+showed where the third-order products arise, as an input-referred intercept
+that falls stage by stage (ss_cold): -8.1 dBm at the gate of cell 1, -10.6 at
+D1, -13.6 at D2, -16.9 at D3 and -18.8 dBm at D4. Cells 3 and 4 make two
+thirds of the products, with an input intercept near +6.5 dBm each, and the
+gate node and cell 1 make a sixth. The PMOS of cell 1, with its gate on the
+input, is the cause of the front-end part: without it the intercept at D1 was
+6.6 dB higher, but the noise figure at ss_hot was 6.3 dB. Three attempts were
+made on scratch copies, each measured with the twotone bench at ss_cold.
+
+1. The output stages. The buffer at 7 mA in place of 4 mA gave an output
+   intercept 0.3 dB higher, cell 4 as four instances none, and cells 3 and 4
+   on split loads with 140 to 800 ohm of peaking 0.5 to 1.4 dB lower than
+   diode loads (output intercepts +3.1 to +4.9 dBm, IIP3 -18.1 to -20.8 dBm).
+2. Higher overdrive in cells 3 and 4. The two cells took their bias from a
+   second diode of 1 um fingers, and their own intercept rose by 2 to 2.5 dB.
+   The chain gave -15.9 dBm at 18.3 dB of gain, with the noise figure at
+   ss_hot at 5.67 dB, over the limit, and cell 2 then made a third of the
+   products.
+3. The front end. A smaller coupling capacitor to the PMOS gate (divided
+   drive) and a lower-Q match with R1 of 17 ohm each moved IIP3 by less than
+   0.6 dB. Less peaking in cell 2 gave -17.6 dBm with the lowest S21 at
+   13.3 dB.
+
+The intercept is the output intercept of about +2 dBm less the gain at
+2.4 GHz and ss_cold, 20.6 dB, which the lowest S21 of 15.1 dB at the band
+edge and its 6 dB peak near 3 GHz fix. Reaching -15 dBm would need 3.9 dB less
+gain at 2.4 GHz with the band edge held, or a more linear front end that keeps
+the PMOS's share of the noise figure, and neither was found within the noise
+limit. The rows iip3_transistors (own) and iip3 (on the model) stand in
+signoff/pending with this analysis.
+
+19. Power bench stopped at its first step
+=========================================
+
+With the RF model on the signal path the power bench stopped at 1 ps with
+'timestep too small' at the supply feed node (fdd), from an enabled
+operating point. A first step of 2 ps with a 0.1 ns limit runs through.

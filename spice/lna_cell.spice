@@ -1,62 +1,45 @@
 * ==============================================================================
-* lna_cell.spice  wideband low-gain cell, stages 2 to 4
+* lna_cell.spice  diode-loaded cell with peaking, stages 3 and 4
 * ==============================================================================
 
-.subckt lna_cell G D VBN VBP ENB VDD VSS
+.subckt lna_cell G D VBN VBP SX SY VDD VSS
 
 * ------------------------------------------------------------------------------
 * Driver
 * ------------------------------------------------------------------------------
 * 12 unit fingers of 2 um, 12 times one bias-diode finger: 1.2 mA and about
-* 8.5 mS at tt.  A stage is two or three instances in parallel.
-XMN     D     G     VSS   VSS   sg13_lv_nmos w=24u l=0.13u ng=12
-* gate bias from VBN, 20 k an instance: 10 k with the 4 pF coupling capacitor
-* of cell 2, 4 MHz
+* 8.5 mS at tt. A stage is three instances in parallel.
+XMN     D     G     VSS   VSS   sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
+* gate bias from VBN, 20 k an instance
 XRG     G     VBN   VSS         rppd w=0.5u l=39.1u
 
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* 8 unit fingers of 6 um in two parts, 4 times the replica load.  Above 8 MHz
-* the gate of XMPA (6 fingers) is tied to the drain through CPA, so that part
-* is a diode of about 6 mS, and XMPB (2 fingers) is a current source.  The
-* cell gain is then the ratio of transconductances (1 to 2.5 dB), which tracks
-* with temperature and process far better than gm times ro, and the diode's
-* square law partly cancels the driver's third-order term.
-XMPA    D     PGA   VDD   VDD   sg13_lv_pmos w=36u l=0.13u ng=6
-* 40 k and 0.5 pF, the same 8 MHz and the same load on VBP per finger
+* 8 unit fingers of 6 um, 4 times the replica load, all tied to the drain
+* through CPA above 8 MHz. The cell gain is then a ratio of transconductances
+* (about 0 dB at 1 GHz), which tracks over process and temperature. XRPK
+* delays the diode's gate, so the load turns inductive above a few GHz and
+* the gain rises to 1.5 to 3.5 dB at 5 GHz. This peaking flattens the fall
+* of the match and of cells 1 and 2 at the band edge. 1.2 kohm peaked near
+* 3 GHz and raised the gain at 2.4 GHz, and so the IM3 of this stage, more
+* than at 5 GHz.
+XMPA    D     PGA   VDD   VDD   sg13_lv_pmos w=48u l=0.13u ng=8 rfmode=1
+* 40 k and 0.5 pF, 8 MHz
 XRPA    PGA   VBP   VSS         rppd w=0.5u l=78.2u
-XCPA    PGA   D                 cap_cmim w=18.3u l=18.3u
-XMPB    D     PGB   VDD   VDD   sg13_lv_pmos w=12u l=0.13u ng=2
-XRPB    PGB   VBP   VSS         rppd w=0.5u l=78.2u
-XCPB    PGB   VDD               cap_cmim w=18.3u l=18.3u
+* 600 ohm
+XRPK    PGA   PK    VSS         rppd w=2u l=4.36u
+XCPA    PK    D                 cap_cmim w=18.3u l=18.3u
 
 * ------------------------------------------------------------------------------
 * Start-up bypass
 * ------------------------------------------------------------------------------
 * After enable, G and PGA would settle through R_G and RPA with the cell gain
 * multiplying both time constants (0.4 us and 0.15 us at tt), and the whole
-* chain would follow. For the first 0.6 to 0.8 us XMGS holds G at VBN and
-* XMAS holds PGA at VBP instead, so the coupling capacitor and CPA take their
-* final charge while the drains already follow the replica. ST trails VBN and
-* ends the window when it crosses the threshold of the first inverter. Both
-* switches are off in operation and in power-down.
-* 600 k into 1 pF, 0.6 us, so VBN charges the same total capacitance through
-* the same total conductance as with four full cells
-XRST    ST    VBN   VSS         rppd w=0.5u l=1154u
-* gate capacitor of 10 um square, about 1 pF, inverted for every value of ST
-XCST    VDD   ST    VDD   VDD   sg13_lv_pmos w=10u l=10u ng=1
-* Window reset.  ENB is high while disabled, so ST empties within some 10 ns
-* and the next enable opens a full window; through XRST alone, a 200 ns
-* dropout left ST past the trip point and the window shut.
-XMRS    ST    ENB   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-* A weak pull-up puts the threshold near that of the NMOS and keeps the
-* current with ST at VBN below 1 uA.
-XMI1N   SX    ST    VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XMI1P   SX    ST    VDD   VDD   sg13_lv_pmos w=0.15u l=4u ng=1
-* minimum second stage, it drives one gate
-XMI2N   SY    SX    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI2P   SY    SX    VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1
+* chain would follow. While the window of lna_pdown is open (SY low, SX high),
+* XMGS holds G at VBN and XMAS holds PGA at VBP instead, so the coupling
+* capacitor and CPA take their final charge while the drains already follow
+* the replica. Both switches are off in operation and in power-down.
 * The bulk is on VBN, so the full 0.64 to 0.76 V of VBN drives it to about
 * 2 kohm an instance, 4 ns for cell 2 on its 4 pF coupling capacitor. The
 * drain, on G, is the inner diffusion. With 4 um on the gate of cell 2 the
@@ -74,6 +57,6 @@ XWD     D     VSS   cparasitic c=10f
 XWG     G     VSS   cparasitic c=7f
 * CPA bottom plate on Metal5, 7.1 aF/um2 with fringe
 XWPGA   PGA   VSS   cparasitic c=5f
-XWPGB   PGB   VSS   cparasitic c=3f
+XWPK    PK    VSS   cparasitic c=3f
 
 .ends lna_cell

@@ -2,52 +2,62 @@
 * lna_cell_in.spice  first gain cell, sized for noise
 * ==============================================================================
 
-.subckt lna_cell_in G D VBN VBP ENB VDD VSS
+.subckt lna_cell_in G D VBN VBP SY VDD VSS
 
 * ------------------------------------------------------------------------------
 * Driver
 * ------------------------------------------------------------------------------
 * 80 unit fingers of 2 um, 80 times one bias-diode finger: 8 mA and about
-* 58 mS at tt
-XMN     D     G     VSS   VSS   sg13_lv_nmos w=160u l=0.13u ng=80
+* 58 mS at tt. Each RF-model instance adds about 40 ohm of gate resistance
+* that the finger count does not divide, so the driver is sixteen instances
+* of five fingers (2.5 ohm in parallel) rather than one of eighty (40 ohm).
+XMN1    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN2    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN3    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN4    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN5    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN6    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN7    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN8    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN9    D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN10   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN11   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN12   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN13   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN14   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN15   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
+XMN16   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 * gate bias from VBN, 10 k with the input network's DC block
 XRG     G     VBN   VSS         rppd w=0.5u l=19.2u
 
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* The load is split to keep its noise low.  XMP, 10 unit fingers of 6 um at
-* VBP, carries 1.5 mA (5 replica loads); XRL, about 92 ohm, carries the other
-* 6.5 mA with a noise current of 4kT/R instead of 4kT gamma gm, and sets the
-* cell gain near 11 dB.  A full PMOS load had a gm equal to the driver's and
-* was the largest noise source of the chain.  D1 does not track the replica
-* exactly: it moves with the rppd corner and with VDD, by up to 0.2 V.
-XMP     D     PG    VDD   VDD   sg13_lv_pmos w=60u l=0.13u ng=10
-XRL     VDD   D     VSS         rppd w=4u l=1.15u
-* VBP filter, 20 k into 2 pF, 4 MHz, PG AC-grounded to VDD
+* The load is split to keep its noise low. XMP1 to XMP4, 20 unit fingers of
+* 6 um at VBP, carry 3 mA (ten replica loads). Their gates are AC-coupled to
+* the input through XCP while XRP biases them from VBP, so their current
+* amplifies too and the cell has the gm of both devices for 8 mA. With XCP
+* on VDD instead, the noise figure at ss_hot was over the limit. As one
+* instance of 20 fingers the RF model put 26 ohm of gate resistance on the
+* input. XRL, about 120 ohm, carries the other 5 mA with a noise current of
+* 4kT/R. D1 does not track the replica: it moves with the rppd corner, VDD
+* and temperature, from 0.43 V at ss_hot to 0.80 V at ff_cold.
+XMP1    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
+XMP2    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
+XMP3    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
+XMP4    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
+XRL     VDD   D     VSS         rppd w=4u l=1.579u
+* VBP filter, 20 k with 2 pF, 4 MHz
 XRP     PG    VBP   VSS         rppd w=0.5u l=39.1u
-XCP     PG    VDD               cap_cmim w=36.5u l=36.5u
+XCP     PG    G                 cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
 * Start-up bypass
 * ------------------------------------------------------------------------------
-* The same window as in lna_cell. XMGS charges the 12 pF series capacitor of
-* the input match in 20 ns instead of 120 ns, so D1 reaches its final value
-* early and does not drag the gate of cell 2 through the first coupling
-* capacitor. The load filter needs no bypass here.
-* 300 k into 2 pF, 0.6 us
-XRST    ST    VBN   VSS         rppd w=0.5u l=577u
-* gate capacitor of 14 um square, about 2 pF, inverted for every value of ST
-XCST    VDD   ST    VDD   VDD   sg13_lv_pmos w=14u l=14u ng=1
-* Window reset.  ENB is high while disabled, so ST empties within some 10 ns
-* and the next enable opens a full window; through the 300 k alone, a 200 ns
-* dropout left ST past the trip point and the window shut.
-XMRS    ST    ENB   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-* inverters sized as in lna_cell
-XMI1N   SX    ST    VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
-XMI1P   SX    ST    VDD   VDD   sg13_lv_pmos w=0.15u l=4u ng=1
-XMI2N   SY    SX    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI2P   SY    SX    VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1
+* XMGS is opened by the same window as in lna_cell. It charges the 30 pF
+* series capacitor of the input match in about 50 ns, so D1
+* reaches its final value early and does not drag the gate of cell 2 through
+* the first coupling capacitor. The load filter needs no bypass here.
 * 1.5 kohm with its bulk on VBN, and the drain, on G, is the inner diffusion.
 * Twice the width costs 0.07 dB of S11 at ff_cold and settles no faster.
 XMGS    G     SY    VBN   VBN   sg13_lv_pmos w=4u l=0.13u ng=2

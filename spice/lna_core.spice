@@ -7,24 +7,25 @@
 * ------------------------------------------------------------------------------
 * Signal chain
 * ------------------------------------------------------------------------------
-* Cells 2 to 4 are two, three and three instances of lna_cell.  Cell 3 drives
-* cell 4 and the buffer's sink gate, so it gets a third instance, and its gain
-* then falls from 2.4 to 5 GHz no faster than that of cell 2.
-XCELL1  RFG   D1    VBN   VBP   ENB   VDD   VSS   lna_cell_in
+* Cell 2 is two instances of lna_cell_split, whose gain keeps the noise of
+* the later cells low.  Cells 3 and 4 are three instances each of lna_cell,
+* whose peaking lifts the band edge.  Cell 3 drives cell 4 and the buffer's
+* sink gate, so it gets a third instance.
+XCELL1  RFG   D1    VBN   VBP   SY    VDD   VSS   lna_cell_in
 * 4 pF, 42 times the two-instance input
 XCC1    G2    D1                cap_cmim w=51.6u l=51.6u
-XCELL2A G2    D2    VBN   VBP   ENB   VDD   VSS   lna_cell
-XCELL2B G2    D2    VBN   VBP   ENB   VDD   VSS   lna_cell
+XCELL2A G2    D2    VBN   VBP   SX    SY    VDD   VSS   lna_cell_split
+XCELL2B G2    D2    VBN   VBP   SX    SY    VDD   VSS   lna_cell_split
 * 4 pF, 28 times the three-instance input
 XCC2    G3    D2                cap_cmim w=51.6u l=51.6u
-XCELL3A G3    D3    VBN   VBP   ENB   VDD   VSS   lna_cell
-XCELL3B G3    D3    VBN   VBP   ENB   VDD   VSS   lna_cell
-XCELL3C G3    D3    VBN   VBP   ENB   VDD   VSS   lna_cell
+XCELL3A G3    D3    VBN   VBP   SX    SY    VDD   VSS   lna_cell
+XCELL3B G3    D3    VBN   VBP   SX    SY    VDD   VSS   lna_cell
+XCELL3C G3    D3    VBN   VBP   SX    SY    VDD   VSS   lna_cell
 * 6 pF, 25 times the three-instance input and the sink gate (about 0.24 pF)
 XCC3    G4    D3                cap_cmim w=63.2u l=63.2u
-XCELL4A G4    D4    VBN   VBP   ENB   VDD   VSS   lna_cell
-XCELL4B G4    D4    VBN   VBP   ENB   VDD   VSS   lna_cell
-XCELL4C G4    D4    VBN   VBP   ENB   VDD   VSS   lna_cell
+XCELL4A G4    D4    VBN   VBP   SX    SY    VDD   VSS   lna_cell
+XCELL4B G4    D4    VBN   VBP   SX    SY    VDD   VSS   lna_cell
+XCELL4C G4    D4    VBN   VBP   SX    SY    VDD   VSS   lna_cell
 XCC4    GB    D4                cap_cmim w=63.2u l=63.2u
 XBUF    GB    G4    RFOUT VBN   VDDO  VSS   lna_buffer
 
@@ -33,7 +34,7 @@ XBUF    GB    G4    RFOUT VBN   VDDO  VSS   lna_buffer
 * ------------------------------------------------------------------------------
 XBIAS   IBIAS VBN   VDD   VSS   lna_bias
 XREP    VBN   VBP   ENI   ENB   VDD   VSS   lna_replica
-XPD     EN    ENI   ENB   VBN   VBP   VDD   VSS   lna_pdown
+XPD     EN    ENI   ENB   SX    SY    VBN   VBP   VDD   VSS   lna_pdown
 
 * ------------------------------------------------------------------------------
 * Supply decoupling

@@ -1,8 +1,8 @@
 * ==============================================================================
-* lna_pdown.spice  enable buffer and bias power-down switches
+* lna_pdown.spice  enable buffer, power-down switches, start-up window
 * ==============================================================================
 
-.subckt lna_pdown EN ENI ENB VBN VBP VDD VSS
+.subckt lna_pdown EN ENI ENB SX SY VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
 * Enable inverters
@@ -25,10 +25,43 @@ XMSN    VBN   ENB   VSS   VSS   sg13_lv_nmos w=8u l=0.13u ng=2
 XMSP    VBP   ENI   VDD   VDD   sg13_lv_pmos w=8u l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
+* Start-up window
+* ------------------------------------------------------------------------------
+* One timer serves every cell, so the bypass windows of all nine close
+* together. ST trails VBN and ends the window when it crosses the threshold of
+* the first inverter. SX is high and SY low while the window is open. The
+* window lasts 0.64 to 0.86 us (enable bench, schematic, ss_hot to ss_cold).
+* Figures of single devices below come from ngspice runs of the device alone
+* on the kit's models (gate loads at tt, threshold and current at each corner).
+* 315 k into 2 pF
+XRST    ST    VBN   VSS         rppd w=0.5u l=606u
+* gate capacitor of 14 um square, about 2 pF, inverted for every value of ST
+XCST    VDD   ST    VDD   VDD   sg13_lv_pmos w=14u l=14u ng=1
+* Window reset.  ENB is high while disabled, so ST empties within some 10 ns
+* and the next enable opens a full window; through XRST alone, a 200 ns
+* dropout left ST past the trip point and the window shut.
+XMRS    ST    ENB   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
+* A weak pull-up puts the threshold near that of the NMOS (0.36 to 0.45 V)
+* and keeps the current with ST at VBN below 1.1 uA. Sized for the eight
+* XMAS gates (15 fF) and the SX wire.
+XMI1N   SX    ST    VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1
+XMI1P   SX    ST    VDD   VDD   sg13_lv_pmos w=0.3u l=4u ng=1
+* The weak pull-up alone would take tens of ns to lift the SX wire after a
+* dropout, so SX is pulled high while ENI is low.
+XMRX    SX    ENI   VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1
+* nine XMGS gates (42 fF when on) and the SY wire.  The slope of SX sets the
+* edges of SY to about 13 ns (enable bench, schematic).
+XMI2N   SY    SX    VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
+XMI2P   SY    SX    VDD   VDD   sg13_lv_pmos w=2u l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-* ENB runs to the start-up window of every cell
-XWE     ENB   VSS   cparasitic c=40f
+* ENB reaches the replica's tail timer only
+XWE     ENB   VSS   cparasitic c=15f
 XWI     ENI   VSS   cparasitic c=10f
+* SX and SY run to the start-up switches of every cell
+XWSX    SX    VSS   cparasitic c=40f
+XWSY    SY    VSS   cparasitic c=40f
 
 .ends lna_pdown

@@ -49,6 +49,9 @@ XMT     TAIL  VBN   VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1
 * fingers. TAIL sits near 60 mV during the slew, so they nearly quadruple the
 * slew current rather than multiply it by five. EDB is low in operation, so
 * the loop and its phase margin see the single finger.
+* The boost keeps its own timer and does not take the cells' window from
+* lna_pdown. With five tail fingers the OTA holds REP high, so the boost must
+* end while XMGS and XMAS still hold the gates (doc/failures.rst, note 14).
 XMTB    TB1   VBN   VSS   VSS   sg13_lv_nmos w=8u l=0.13u ng=4
 * 4 um each, 25 mV of the low TAIL at the boost current
 XMTS1   TB2   ENI   TB1   VSS   sg13_lv_nmos w=4u l=0.13u ng=2
@@ -56,7 +59,7 @@ XMTS2   TAIL  EDB   TB2   VSS   sg13_lv_nmos w=4u l=0.13u ng=2
 * 300 k into 1 pF, and EDB falls when ED crosses mid-supply
 XRED    ED    ENI   VSS         rppd w=0.5u l=577u
 XCED    VDD   ED    VDD   VDD   sg13_lv_pmos w=10u l=10u ng=1
-* Window reset, as in the cells: ENB empties ED while disabled.
+* Window reset, as in lna_pdown: ENB empties ED while disabled.
 XMRE    ED    ENB   VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 * minimum inverter, it drives two gates only
 XMEN    EDB   ED    VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -69,12 +69,13 @@ def write_tran(path, time, node, values):
 # Command line
 # ------------------------------------------------------------------------------
 
-def run_module(module, *arguments, signoff_dir=None):
+def run_module(module, *arguments, signoff_dir=None, signoff_temp=None):
     """Run python3 -m rfmeas.MODULE from the project root."""
     environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    for name, value in (("SIGNOFF_DIR", signoff_dir), ("SIGNOFF_TEMP", signoff_temp)):
+        environment.pop(name, None)
+        if value is not None:
+            environment[name] = str(value)
     return subprocess.run(
         [sys.executable, "-m", f"rfmeas.{module}", *map(str, arguments)],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)

@@ -11,7 +11,8 @@ from ngspice_files import (CASES, figure_lines, figures, run_module, write_noise
                            write_sparam, write_tran)
 from rfmeas import MODULES
 
-GRID = np.array([0.1, 0.5, 1.0, 2.0, 2.4, 3.0, 4.0, 5.0, 6.0, 10.0, 20.0]) * 1e9
+BOLTZMANN = 1.380649e-23
+GRID      = np.array([0.1, 0.5, 1.0, 2.0, 2.4, 3.0, 4.0, 5.0, 6.0, 10.0, 20.0]) * 1e9
 
 
 def assert_refused(result, reason):
@@ -45,34 +46,91 @@ def test_unilateral_k_is_printed_as_1e99(tmp_path):
     assert "k_min = 1e+99" in result.stdout.splitlines()
 
 
-def test_noise_figure_and_shares():
-    result = run_module("noise", CASES / "noise_divider.dat", "--source", "rsrc",
-                        "--freq", "2.4e9", "--shares", "2")
+def test_noise_figure_and_shares(tmp_path):
+    # inoise^2 of twice 4kTR at 290 K gives F = 3
+    columns = {"inoise_spectrum": math.sqrt(2 * 4 * BOLTZMANN * 290 * 50),
+               "onoise_q1": 2e-10, "onoise_r1": 1e-10, "onoise_q2": 1e-10,
+               "onoise_spectrum": math.sqrt(6) * 1e-10}
+    path = write_noise(tmp_path / "lna.dat", [1e9, 5e9], columns)
+    result = run_module("noise", path, "--source", "rsrc", "--freq", "2.4e9",
+                        "--shares", "2")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"nf_2g4_db": pytest.approx(10 * math.log10(6), abs=1e-4)}
+    assert figures(result.stdout) == {"nf_2g4_db": pytest.approx(4.77121, abs=1e-4)}
     shares = [line.split() for line in result.stdout.splitlines()
               if line.startswith("noise share")]
-    assert [share[2] for share in shares] == ["rl", "r1"]
+    assert [share[2] for share in shares] == ["q1", "r1"]
     assert float(shares[0][3]) == pytest.approx(66.67, abs=0.01)
     assert len(result.stdout.splitlines()) == 3
 
+    other = run_module("noise", path, "--source", "rsrc", "--rsource", "100",
+                       "--shares", "0")
+    assert other.stdout.splitlines() == ["nf_2g4_db = 3.0103"]
 
-def test_noise_of_verilog_a_devices():
+
+def test_noisy_source_is_refused():
     result = run_module("noise", CASES / "noise_osdi.dat", "--source", "rsrc")
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[0] == "nf_2g4_db = 6.0206"
-    assert [line.split()[2] for line in lines[1:]] == [
-        "n.x1.mn.nsg13_lv_nmos", "n.x1.xr.nr1", "rsrc"]
+    assert_refused(result, "source rsrc makes 25.00 %")
+    assert "noisy=0" in result.stderr
 
 
 def test_noise_without_shares(tmp_path):
-    columns = {"onoise_rsrc": 1e-10, "onoise_q1": 1e-10, "onoise_spectrum": math.sqrt(2) * 1e-10}
+    columns = {"inoise_spectrum": math.sqrt(4 * BOLTZMANN * 290 * 50),
+               "onoise_rsrc": 0.0, "onoise_q1": 1e-10, "onoise_spectrum": 1e-10}
     write_noise(tmp_path / "noise.dat", [1e9, 6e9], columns)
     result = run_module("noise", "--source", "rsrc", "--freq", "5e9", "--shares", "0",
                         signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["nf_5g_db = 3.0103"]
+
+
+def pad_file(path, kelvin, celsius=None):
+    """Noise plot of a matched 6 dB pad at KELVIN with a silent source."""
+    loss = 10 ** 0.6
+    inoise_power = 4 * BOLTZMANN * kelvin * 50 * (loss - 1)
+    columns = {"inoise_spectrum": math.sqrt(inoise_power)}
+    if celsius is not None:
+        columns["circuit_temperature_c"] = celsius
+    columns["onoise_rpad1"] = math.sqrt(inoise_power / (4 * loss))
+    columns["onoise_spectrum"] = math.sqrt(inoise_power / (4 * loss))
+    return write_noise(path, [2.3e9, 2.5e9], columns)
+
+
+def test_pad_figures(tmp_path):
+    pad_file(tmp_path / "noise.dat", 358.15, celsius=85)
+    result = run_module("noise", "--source", "rsrc", "--pad-loss-db", "6",
+                        "--shares", "0", signoff_dir=tmp_path, signoff_temp=85)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert list(found) == ["pad_nf_db", "pad_expected_db", "pad_err_db", "pad_temp_c"]
+    assert found["pad_nf_db"] == pytest.approx(6.70396, abs=1e-5)
+    assert found["pad_expected_db"] == pytest.approx(6.70396, abs=1e-5)
+    assert abs(found["pad_err_db"]) < 1e-6
+    assert found["pad_temp_c"] == pytest.approx(85.0, abs=1e-9)
+
+
+def test_pad_temperature_from_signoff_alone(tmp_path):
+    path = pad_file(tmp_path / "noise.dat", 233.15)
+    result = run_module("noise", path, "--source", "rsrc", "--pad-loss-db", "6",
+                        signoff_temp=-40)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["pad_expected_db"] == pytest.approx(5.31054, abs=1e-5)
+    assert abs(found["pad_err_db"]) < 1e-6
+
+    wrong = run_module("noise", path, "--source", "rsrc", "--pad-loss-db", "6",
+                       signoff_temp=27)
+    assert wrong.returncode == 0, wrong.stderr
+    assert figures(wrong.stdout)["pad_err_db"] < -0.5
+
+
+def test_pad_without_a_temperature_is_refused(tmp_path):
+    path = pad_file(tmp_path / "noise.dat", 300.15)
+    assert_refused(run_module("noise", path, "--source", "rsrc", "--pad-loss-db", "6"),
+                   "no circuit temperature")
+    pad_file(tmp_path / "hot.dat", 358.15, celsius=85)
+    assert_refused(run_module("noise", tmp_path / "hot.dat", "--source", "rsrc",
+                              "--pad-loss-db", "6", signoff_temp=27),
+                   "but SIGNOFF_TEMP is 27 C")
 
 
 def test_tone_and_iip3(tmp_path):
