@@ -304,3 +304,14 @@ signoff/pending with this analysis.
 With the RF model on the signal path the power bench stopped at 1 ps with
 'timestep too small' at the supply feed node (fdd), from an enabled
 operating point. A first step of 2 ps with a 0.1 ns limit runs through.
+
+20. Enable settling after the match was refitted
+================================================
+
+With the match's shunt branch on the gate, RFG carries 41 pF (C1 and C2) to
+VSS and RFIN, and cell 1's gate resistor of 10 k gave it a time constant of
+0.4 us. VBN was still creeping by 7 mV when the start-up window closed, RFG
+followed it slowly and D1, at a gain of about three, left its 1 % band only
+1.14 us after enable at ss_hot (CI run of the sparam-to-enable rows). The gate
+resistor is now 5 k. Settling is 0.47 to 0.72 us, and the noise figure at
+ss_hot rose by 0.03 dB.

@@ -27,8 +27,10 @@ XMN13   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XMN14   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XMN15   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XMN16   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-* gate bias from VBN, 10 k with the input network's DC block
-XRG     G     VBN   VSS         rppd w=0.5u l=19.2u
+* gate bias from VBN. 5 k with the 41 pF of the match at the gate gives
+* 0.2 us, which D1 multiplies after the start-up window ends; with 10 k the
+* drain had not settled 1 us after enable at ss_hot.
+XRG     G     VBN   VSS         rppd w=0.5u l=9.6u
 
 * ------------------------------------------------------------------------------
 * Load

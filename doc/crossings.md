@@ -6,13 +6,13 @@ defined in benches/crossings.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 1 to 5 GHz | at least 12 | 14.862 | dB | ff_hot_low | 14.862 | 17.972 | met on the schematic |
-| S11, highest from 1 to 5 GHz | at most -7 | -7.3572 | dB | ff_hot_high | -8.2556 | -7.3572 | met on the schematic |
-| stability factor K, lowest from 0.1 to 20 GHz | at least 1 | 15.545 |  | ff_cold_rhigh | 15.545 | 27.087 | met on the schematic |
-| B1, lowest from 0.1 to 20 GHz | at least 0 | 0.27883 |  | ff_hot_high | 0.27883 | 0.42577 | met on the schematic |
-| noise figure at 2.4 GHz, source at 290 K | at most 5.5 | 5.1392 | dB | ss_hot_rlow | 3.5532 | 5.1392 | met on the schematic |
-| 2.4 GHz tone through the whole chain | at least 12 | 19.571 | dB | ss_hot_rlow | 19.571 | 22.56 | met on the schematic |
-| phase margin of the replica-bias loop | at least 50 | 65.907 | deg | ff_cold_rhigh | 65.907 | 82.788 | met on the schematic |
-| settling after the enable edge | at most 1000 | 840.31 | ns | ss_hot_high | 391.6 | 840.31 | met on the schematic |
+| S21, lowest from 1 to 5 GHz | at least 12 | 14.838 | dB | ff_hot_low | 14.838 | 17.952 | met on the schematic |
+| S11, highest from 1 to 5 GHz | at most -7 | -7.3811 | dB | ff_hot_high | -8.3587 | -7.3811 | met on the schematic |
+| stability factor K, lowest from 0.1 to 20 GHz | at least 1 | 15.664 |  | ff_cold_rhigh | 15.664 | 27.396 | met on the schematic |
+| B1, lowest from 0.1 to 20 GHz | at least 0 | 0.2773 |  | ff_hot_high | 0.2773 | 0.42394 | met on the schematic |
+| noise figure at 2.4 GHz, source at 290 K | at most 5.5 | 5.1708 | dB | ss_hot_rlow | 3.5745 | 5.1708 | met on the schematic |
+| 2.4 GHz tone through the whole chain | at least 12 | 19.533 | dB | ss_hot_rlow | 19.533 | 22.53 | met on the schematic |
+| phase margin of the replica-bias loop | at least 50 | 65.901 | deg | ff_cold_rhigh | 65.901 | 82.749 | met on the schematic |
+| settling after the enable edge | at most 1000 | 559.23 | ns | ff_cold_rhigh | 346.99 | 559.23 | met on the schematic |
 | largest distance of a cell 2 to 4 drain from the replica output, in percent of VDD | at most 3 | 0.015239 | % | ff_cold_rhigh | 0.0054488 | 0.015239 | met on the schematic |
-| cell 1 driver and load at least 0.1 V above their saturation voltages | at least 0.1 | 0.19149 | V | ff_hot_low | 0.19149 | 0.3626 | met on the schematic |
+| cell 1 driver and load at least 0.1 V above their saturation voltages | at least 0.1 | 0.19145 | V | ff_hot_low | 0.19145 | 0.36264 | met on the schematic |
