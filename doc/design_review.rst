@@ -229,3 +229,113 @@ ss_hot), the buffer sink (0.38 V at ss_cold) and the cell drains (within 1 mV
 of REP); the start-up switches and the clamp, which carry at most 2 pA in
 operation; the bias diode's 0.33 kohm; and the CPU time of the longest deck
 (twotone, 75 s).
+
+4. Review of the first cut and of the revised plan
+==================================================
+
+The first cut's netlists and benches were read again, with its benches rerun
+at tt and ss_hot and an independent S-parameter and noise deck beside rfmeas,
+and the revised plan was then read by a reviewer with no part in it. The
+table gives their findings R11 to R20 with the fix and the result. Results
+are from the schematic with the kit's RF model on the signal path, in
+``signoff run signoff/lna.toml`` of 2026-12-24 at the corner named, unless the
+row names another run. The figures of sections 1 to 3 are those of the first
+cut and were not rerun on the re-centred chain, except where this table gives
+a new one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - R11
+     - serious
+     - The noise bench's source resistor sat at 317 K, since ngspice 45
+       reads an instance temp= as 300.15 K plus its value, so every noise
+       figure read 0.25 to 0.28 dB low.
+     - Silent source and load; F = 1 + inoise^2 / (4 k 290 K Rs) in
+       rfmeas.noise; a matched 6 dB pad of ideal resistors through the same
+       bench and measurement at every corner (doc/failures.rst, note 15).
+     - own row noise_pad (noisepad bench), every corner; rfmeas tests
+     - pad within 2e-6 dB of 1 + (L - 1) T / 290 K at every corner
+   * - R12
+     - serious
+     - The signal path ran on the DC-fitted model; with the RF model the
+       first cut gave S21 10.89 dB and NF 6.22 dB at ss_hot.
+     - rfmode=1 on every driver, load, follower and sink, in instances of at
+       most ten fingers; the chain re-centred (notes 16 and 17); the
+       rfdevices bench prints each RF shape's gate resistance and
+       capacitance.
+     - sparam and noise rows, every corner; rfdevices bench at tt
+     - S21 15.03 dB at ss_cold, NF 5.11 dB at ss_hot
+   * - R13
+     - moderate
+     - IIP3 -14.77 dBm and power 27.0 mW left no room for the model's error
+       or the re-centring.
+     - Targets of -14 dBm on the transistors and 27 mW. Power is held; IIP3
+       is not met (note 18).
+     - iip3_transistors and power rows
+     - 27.0 mW at tt; IIP3 RESULT_IIP3 dBm at ss_cold, listed in
+       signoff/pending with its analysis
+   * - R14
+     - moderate
+     - Nine start-up timers, about 70 devices, whose windows spread with
+       mismatch.
+     - One timer in lna_pdown drives SX and SY to every cell; the OTA tail
+       boost keeps its own timer (note 14).
+     - enable_settle and reenable_settle rows, every corner
+     - RESULT_SETTLE
+   * - R15
+     - moderate
+     - ``make plots`` needed matplotlib, which nothing installed.
+     - The target installs doc/requirements.txt first, and the README names
+       it.
+     - ``make plots`` on a clean clone
+     - ran and wrote doc/sparam.png and doc/stability.png
+   * - R16
+     - serious
+     - The extracted core is simulated finger by finger with the RF model,
+       so the schematic is no bound on its gate charge or gate resistance.
+     - One cell 1 driver unit, one cell and the follower with a sink unit
+       drawn with the kit's PCells and extracted (doc/probe.rst); the S21
+       margin is set at 0.7 dB or more.
+     - ``make probe`` at tt
+     - extracted Cin 0 to 7 % below the schematic's, gate resistance 57 to
+       80 % lower; lowest S21 3.0 dB over its limit
+   * - R17
+     - serious
+     - Once the drawn core is simulated, a fault that patches spice/ alone
+       no longer reaches it, and block benches lose the wire loads.
+     - Not built yet: it belongs to the drawn core and the model.
+     - the faults' rows after drawing; the model bench
+     - not built yet (core_layout, model in signoff/pending)
+   * - R18
+     - serious
+     - The once-met s21 and nf rows must not drop into pending.
+     - Both are met at every corner on the RF model; only the own row
+       iip3_transistors is listed, with its analysis, three attempts and
+       best figure.
+     - signoff/pending
+     - s21 and nf met at every corner
+   * - R19
+     - serious
+     - A cubic term from cell 4 and the buffer alone reads IIP3 high.
+     - The model is not built yet. The intercept taken at every stage's node
+       shows cells 3 and 4 making two thirds of the products and the front
+       end a sixth (note 18), so the model needs a cubic term for every cell.
+     - model bench; iip3_transistors
+     - not built yet (model in signoff/pending)
+   * - R20
+     - serious
+     - 13 dB at ss_hot with a 5 dB spread allows 18 dB at ss_cold, where a
+       +3 dBm output intercept gives -15 dBm.
+     - Targets of 4 dB of spread and +4 dBm of output intercept; every cell
+       drain held near REP by a row; cell 1's drain by a window row.
+     - goal gain_spread_db; twotone; drain_rep and d1_window rows (bias
+       bench), every corner
+     - RESULT_SPREAD

@@ -312,6 +312,20 @@ With the match's shunt branch on the gate, RFG carries 41 pF (C1 and C2) to
 VSS and RFIN, and cell 1's gate resistor of 10 k gave it a time constant of
 0.4 us. VBN was still creeping by 7 mV when the start-up window closed, RFG
 followed it slowly and D1, at a gain of about three, left its 1 % band only
-1.14 us after enable at ss_hot (CI run of the sparam-to-enable rows). The gate
+1.14 us after enable at ss_hot (enable row of ``signoff run
+signoff/lna.toml`` on a clean clone). The gate
 resistor is now 5 k. Settling is 0.47 to 0.72 us, and the noise figure at
 ss_hot rose by 0.03 dB.
+
+21. Planted OTA fault no longer caught
+======================================
+
+After the re-centring, the planted fault ota_inputs_swapped left the tone
+row at 21.9 dB at tt, and signoff reported it as not caught. The tone bench
+starts from an operating point, and Newton's method found the loop's unstable
+balance, where REP sits at VDD/2; 16 ns of transient is far too short for a
+loop of some 40 MHz to leave it. From the disabled state the enable bench
+shows the fault plainly: VBP runs to 0.78 V, REP and every cell drain fall to
+8 mV, and rep_err_pct is -49 % at tt. The replica's final value after enable
+is now a row (replica_mid, within 1 % of VDD of VDD/2), and the fault is
+aimed at it.

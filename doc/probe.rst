@@ -39,7 +39,11 @@ The cells are listed below.
      - IN SG SRC VDDO VSS
      - one follower unit w=40u ng=10 and one sink unit w=20u ng=10
 
-All lengths are 0.13 um. ``signoff run layout/probe.toml --only drc,lvs``
+The probe cell keeps the load split of the first lna_cell (six diode-tied and
+three current-source fingers). The chain's lna_cell and lna_cell_split use the
+same 6 um load fingers and 2 um driver fingers in other counts (eight tied, or
+five and three), so the probe's figures a finger hold for them. All lengths
+are 0.13 um. ``signoff run layout/probe.toml --only drc,lvs``
 passes on the three cells (no DRC violation, every device and port matched).
 
 2. The RF model on single devices
