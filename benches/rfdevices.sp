@@ -27,7 +27,6 @@
 .param w_driver    = 24u  ng_driver    = 12
 .param w_diode     = 48u  ng_diode     = 8
 .param w_split     = 30u  ng_split     = 5
-.param w_load1     = 30u  ng_load1     = 5
 .param w_source    = 18u  ng_source    = 3
 .param w_follower  = 40u  ng_follower  = 10
 .param w_sink      = 20u  ng_sink      = 10
@@ -77,20 +76,12 @@ VG_SOURCE_RF0  g_source_rf0  0 dc {vdd-vsg_load} ac 1
 XSOURCE_RF0    dp    g_source_rf0  sp  sp  sg13_lv_pmos w={w_source} l=0.13u ng={ng_source} rfmode=0
 
 * ------------------------------------------------------------------------------
-* lna_cell_split diode-tied load
+* lna_cell_split diode-tied load, the shape of cell 1's load units too
 * ------------------------------------------------------------------------------
 VG_SPLIT_RF1   g_split_rf1   0 dc {vdd-vsg_load} ac 1
 XSPLIT_RF1     dp    g_split_rf1   sp  sp  sg13_lv_pmos w={w_split} l=0.13u ng={ng_split} rfmode=1
 VG_SPLIT_RF0   g_split_rf0   0 dc {vdd-vsg_load} ac 1
 XSPLIT_RF0     dp    g_split_rf0   sp  sp  sg13_lv_pmos w={w_split} l=0.13u ng={ng_split} rfmode=0
-
-* ------------------------------------------------------------------------------
-* cell 1 load unit, gate on the input
-* ------------------------------------------------------------------------------
-VG_LOAD1_RF1   g_load1_rf1   0 dc {vdd-vsg_load} ac 1
-XLOAD1_RF1     dp    g_load1_rf1   sp  sp  sg13_lv_pmos w={w_load1} l=0.13u ng={ng_load1} rfmode=1
-VG_LOAD1_RF0   g_load1_rf0   0 dc {vdd-vsg_load} ac 1
-XLOAD1_RF0     dp    g_load1_rf0   sp  sp  sg13_lv_pmos w={w_load1} l=0.13u ng={ng_load1} rfmode=0
 
 * ------------------------------------------------------------------------------
 * Buffer follower unit
@@ -114,7 +105,7 @@ ac lin 1 2.4e9 2.4e9
 
 * Re(Zin) and Im(Yin)/w of every gate
 let omega = 2*pi*2.4e9
-foreach name driver1_rf1 driver1_rf0 driver_rf1 driver_rf0 diode_rf1 diode_rf0 split_rf1 split_rf0 source_rf1 source_rf0 load1_rf1 load1_rf0 follower_rf1 follower_rf0 sink_rf1 sink_rf0
+foreach name driver1_rf1 driver1_rf0 driver_rf1 driver_rf0 diode_rf1 diode_rf0 split_rf1 split_rf0 source_rf1 source_rf0 follower_rf1 follower_rf0 sink_rf1 sink_rf0
   let yin = -i(vg_$name)
   let rg = real(1/yin)
   let cg = imag(yin)/omega*1e15

@@ -2,10 +2,10 @@
 lna_top: 1 to 5 GHz replica-biased LNA
 ============================================
 
-IHP SG13G2, one 1.2 V supply. First cut: every figure in this datasheet comes
-from the schematic (kit transistors with estimated wire loads and junction
-areas), in the ``signoff`` run named beside it. Nothing here is from an
-extracted layout or from a model yet.
+IHP SG13G2, one 1.2 V supply. Every figure in this datasheet comes from the
+schematic (kit transistors with the RF model on the signal path, estimated
+wire loads and junction areas), in the ``signoff`` run named beside it. None
+is from an extracted layout or from a model yet.
 
 1. Design
 =========
@@ -14,7 +14,8 @@ The LNA amplifies 1 to 5 GHz from a 50 ohm source into a 50 ohm load. The
 input match (lna_match) is off the core and holds two inductors with a Q of 10
 at 2.4 GHz, two MIM capacitors and one rppd resistor. The core (lna_core) holds
 four common-source cells without inductors, a source-follower buffer, the
-bias reference, the replica-bias loop and the power-down switches.
+bias reference, the replica-bias loop and the power-down switches with the
+start-up timer.
 
 Each cell has an sg13_lv_nmos driver whose gate sits at VBN through its own
 rppd, and a PMOS load whose gate sits at VBP through its own rppd and
@@ -22,20 +23,27 @@ cap_cmim filter. Cells are coupled through cap_cmim capacitors, so each
 cell's offset stays local. The replica-bias loop sets VBP: a replica of
 cell 2 scaled by 1/8 in unit fingers compares its output with an rppd VDD/2
 reference in a five-transistor OTA, which drives VBP until the replica output
-sits at VDD/2. Every cell then runs at the replica's operating point.
+sits at VDD/2. Every cell then runs at the replica's operating point. Every
+transistor whose gate or drain carries the signal uses the kit's RF model
+(rfmode=1), in instances of five or ten fingers, each of which the layout
+will draw as one device.
 
-Cells 2 to 4 are built from lna_cell, a unit of 1.2 mA that splits its load
-in two. Six of the eight load fingers have their gate tied to the drain above
-8 MHz through a MIM capacitor, so at RF the cell is a driver into a diode and
-its gain is the ratio of the two transconductances, near 1 to 2 dB. The ratio
-follows process and temperature much less than gm times ro would. Cell 2 is
-two instances in parallel, and cells 3 and 4 are three each. Cell 3 carries
-the third instance because it drives cell 4 and the buffer sink gate, and
-cell 4 carries it to hold S21 at 5 GHz. Cell 1 (lna_cell_in)
-carries 8 mA for noise and splits its load between 10 PMOS fingers at VBP and
-an rppd of about 90 ohm from VDD, whose noise current is 4kT/R instead of
-4kT gamma gm. Its drain therefore sits 40 to 170 mV away from the replica's,
-which its headroom allows.
+Cell 1 (lna_cell_in) carries 8 mA in sixteen driver instances. Its load is
+twenty PMOS fingers at VBP in four instances (3 mA), whose gates are also
+AC-coupled to the input, so both devices amplify, and an rppd of about
+120 ohm from VDD for the other 5 mA, whose noise current is 4kT/R. Its drain
+follows no loop and moves with the rppd corner, VDD and temperature.
+
+Cells 2 to 4 are built from 1.2 mA units whose loads are eight PMOS fingers.
+In cell 2 (two instances of lna_cell_split) five fingers are tied to the drain
+above 8 MHz and three stay current sources, so its gain is 3 to 4 dB and the
+later cells add little noise. In cells 3 and 4 (three instances each of
+lna_cell) all eight are tied, so their gain is near 0 dB at 1 GHz. In every
+unit an rppd between the tie capacitor and the load gate (800 ohm in cell 2,
+600 ohm in cells 3 and 4) makes the load inductive at the top of the band and
+lifts the gain there. The gain of these cells is a ratio of
+transconductances, which follows process and temperature much less than
+gm times ro would.
 
 The buffer (lna_buffer) is an NMOS source follower on its own supply pin
 VDDO. Its sink is mirrored from VBN, and its gate is AC-coupled to the gate of
@@ -44,14 +52,14 @@ as the follower lets go.
 
 The bias reference (lna_bias) feeds a four-finger bias diode with a cascoded
 copy of IBIAS, 4.1 times the bench current, so VBN has a source impedance of
-0.34 kohm and every unit finger still carries one IBIAS. Each cell holds a
-start-up bypass: an RC window of about 0.7 us, charged from VBN, during which
-a switch ties the driver gate to VBN and, in cells 2 to 4, another ties the
-diode-load gate to VBP, so the coupling and load capacitors are charged
+0.34 kohm and every unit finger still carries one IBIAS. At enable one RC
+timer in lna_pdown opens a window of about 0.6 to 0.9 us, during which a switch
+in every cell ties the driver gate to VBN and, in cells 2 to 4, another ties
+the diode-load gate to VBP, so the coupling and load capacitors are charged
 before the drains take over. The OTA tail has four more fingers for the first
-0.25 us after enable. All of these are off in operation, and ENB from
-lna_pdown empties every timer while the IP is disabled, so each enable opens
-a full window.
+0.25 us after enable, on a timer of its own. All of these are off in
+operation, and ENB empties both timers while the IP is disabled, so each
+enable opens a full window.
 
 2. Ports
 ========
@@ -75,8 +83,8 @@ The ports of lna_top are listed below.
      - CMOS, high enables
    * - IBIAS
      - in
-     - sunk near 0.36 V at tt; 50 uA constant plus 50 uA proportional to
-       absolute temperature, 100 uA at 27 C
+     - sunk near 0.36 V at tt; proportional to absolute temperature,
+       100 uA at 27 C
    * - VDD
      - supply
      - 1.08 to 1.32 V; cells, bias and replica
@@ -88,7 +96,8 @@ The ports of lna_top are listed below.
      - the substrate
 
 The blocks are leaf subcircuits, one a file, with the ports below. ENB (EN
-inverted) and INB (the gate of cell 4) are the additions to the plan.
+inverted), SX and SY (the start-up window) and INB (the gate of cell 4) are
+the additions to the plan.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +107,11 @@ inverted) and INB (the gate of cell 4) are the additions to the plan.
    * - lna_match
      - RFIN RFG VSS
    * - lna_cell_in
-     - G D VBN VBP ENB VDD VSS
+     - G D VBN VBP SY VDD VSS
+   * - lna_cell_split
+     - G D VBN VBP SX SY VDD VSS
    * - lna_cell
-     - G D VBN VBP ENB VDD VSS
+     - G D VBN VBP SX SY VDD VSS
    * - lna_buffer
      - IN INB OUT VBN VDDO VSS
    * - lna_bias
@@ -108,67 +119,91 @@ inverted) and INB (the gate of cell 4) are the additions to the plan.
    * - lna_replica
      - VBN VBP ENI ENB VDD VSS
    * - lna_pdown
-     - EN ENI ENB VBN VBP VDD VSS
+     - EN ENI ENB SX SY VBN VBP VDD VSS
    * - lna_core
      - RFG RFOUT EN IBIAS VDD VDDO VSS
    * - lna_top
      - RFIN RFOUT EN IBIAS VDD VDDO VSS
 
-The IBIAS law was chosen with the first cut, on the sparam, noise and
-twotone benches. A constant IBIAS left the noise figure at ss_hot over its
-limit, and a current proportional to absolute temperature left S21 at
-ss_cold at 12.6 dB. The mixed law gave 13.0 dB of S21 at the worst corner with
-the noise figure and IIP3 inside their limits, before the start-up bypass
-took 0.17 dB of S21 at the slow corners.
+IBIAS is proportional to absolute temperature, so each driver's current rises
+with temperature as its mobility falls. Against the earlier law of half
+constant and half proportional current it cut the spread between the gain at
+2.4 GHz at ss_cold and the lowest gain at ss_hot from 6.6 to 5.2 dB, with the
+noise figure at ss_hot 0.05 dB lower (doc/failures.rst, note 17).
 
 3. Operating point
 ==================
 
-The values below are the final values of the enable bench at each corner.
+The values below are the final values of the enable bench and the figures of
+the bias bench at each corner, from ``signoff run signoff/lna.toml`` of
+2026-12-24 on a clean clone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Node
+   * - Node or figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
    * - VBN (V)
      - 0.700
-     - 0.760
      - 0.745
-     - 0.660
+     - 0.757
+     - 0.645
    * - VBP (V)
      - 0.508
-     - 0.322
-     - 0.325
-     - 0.689
+     - 0.339
+     - 0.311
+     - 0.705
    * - REP - VDD/2 (% of VDD)
      - 0.08
-     - -0.19
-     - -0.14
-     - 0.08
+     - -0.18
+     - -0.20
+     - 0.07
    * - D1 - REP (mV)
      - -2
-     - 2
-     - -87
-     - 104
+     - 44
+     - -107
+     - 140
+   * - Cells 2 to 4 drains from REP (% of VDD)
+     - 0.010
+     - 0.011
+     - 0.008
+     - 0.012
+   * - Cell 1 driver and load above saturation (V)
+     - 0.33
+     - 0.29
+     - 0.17
+     - 0.30
+   * - VBP margin to the OTA range (V)
+     - 0.26
+     - 0.089
+     - 0.061
+     - 0.46
+   * - OTA tail above saturation (V)
+     - -0.031
+     - -0.076
+     - -0.127
+     - 0.081
 
 VBP stays inside the OTA's output range (0.25 V to VDD - 0.15 V) at every
-corner, but at ss_cold its margin to the floor is 72 mV, short of the 0.1 V
-that the plan asks for. That item is open in signoff/pending. D1 moves away
-from the replica at ss_hot and ff_cold because part of cell 1's load is a
-resistor; the driver keeps at least 0.45 V of VDS there.
+corner, but at the slow corners its margin to the floor is short of the 0.1 V
+that the plan asks for, and the OTA tail, one unit finger from VBN, runs
+below its saturation voltage at three corners. Both stand in signoff/pending.
+The loop still holds REP within 0.21 % of VDD of VDD/2. Cell 1's drain moves
+away from the replica because part of its load is a resistor, and its driver
+and load keep at least 0.17 V above their saturation voltages.
 
 4. Performance
 ==============
 
 The table gives the worst of the four corners (tt; ss at 1.08 V and -40 C; ss
 at 1.08 V and 85 C; ff at 1.32 V and -40 C), from the schematic, in
-``signoff run signoff/lna.toml`` of 2026-12-24. The table by corner is
-doc/results.md, written by doc/results.py from that run, and doc/sparam.png
-and doc/stability.png show the S-parameters and K at the four corners.
+``signoff run signoff/lna.toml`` of 2026-12-24 on a clean clone. The table by
+corner is doc/results.md, written by doc/results.py from that run, and
+doc/sparam.png and doc/stability.png show the S-parameters and K at the four
+corners (``make plots``).
 
 .. list-table::
    :header-rows: 1
@@ -180,37 +215,37 @@ and doc/stability.png show the S-parameters and K at the four corners.
      - Bench
    * - S21, 1 to 5 GHz
      - >= 12 dB
-     - 12.78 dB
-     - ss_hot
+     - 15.03 dB
+     - ss_cold
      - sparam
    * - Noise figure, 2.4 GHz
      - <= 5.5 dB
-     - 5.37 dB
+     - 5.11 dB
      - ss_hot
      - noise
    * - S11, 1 to 5 GHz
      - <= -7 dB
-     - -8.01 dB
-     - ff_cold
+     - -8.17 dB
+     - ss_hot
      - sparam
    * - K, 0.1 to 20 GHz
      - > 1
-     - 86.3
-     - ff_cold
+     - 18.5
+     - tt
      - sparam
    * - B1, 0.1 to 20 GHz
      - > 0
-     - 0.226
+     - 0.325
      - ff_cold
      - sparam
    * - Yield of S21 >= 12 dB at 2.4 GHz
      - >= 95 of 100
-     - 100 of 100
+     - 100 of 100, lowest 20.04 dB
      - ss_cold
      - mismatch
    * - IIP3, 2.4 GHz, transistors
      - >= -15 dBm
-     - -14.77 dBm
+     - -18.72 dBm (missed)
      - ss_cold
      - twotone
    * - Supply power
@@ -225,31 +260,41 @@ and doc/stability.png show the S-parameters and K at the four corners.
      - power
    * - Tone gain, 2.4 GHz
      - >= 12 dB
-     - 16.41 dB
-     - ss_hot
+     - 20.80 dB
+     - ff_cold
      - tone
    * - Enable settling
      - <= 1000 ns
-     - 479 ns
+     - 715 ns
      - ss_cold
      - enable
    * - The same after a 200 ns dropout of EN
      - <= 1000 ns
-     - 436 ns
+     - 568 ns
      - ss_cold
      - enable, dropout=1
 
-The margins of S21, the noise figure, S11 and IIP3 are 0.78, 0.13, 1.0 and
-0.23 dB on the schematic. The stretch noise figure of 4.5 dB at tt is met at
-4.38 dB. The stretch IIP3 of -10 dBm at tt is not: the transistors give
--13.5 dBm there (twotone bench). The disabled power is taken 0.4 to 0.6 us
-after EN falls.
+The stretch noise figure of 4.5 dB at tt is met at 4.24 dB. IIP3 on the
+transistors is -18.72 dBm at ss_cold and -16.89 dBm at ss_hot, with output
+intercepts of +1.8 and +3.7 dBm. It misses the specification's -15 dBm, and
+the stretch IIP3 of -10 dBm at tt is missed too; doc/failures.rst (note 18)
+gives the stage-by-stage analysis and three attempts. S21 at 2.4 GHz at
+ss_cold exceeds the lowest S21 at ss_hot by 4.83 dB. The disabled power is
+taken 0.4 to 0.6 us after EN falls.
+
+The crossings that the four corners leave out were run once with each
+block's shortest bench (``make crossings``, doc/crossings.md): ff at 85 C with
+1.08 and 1.32 V, ss at 85 C with 1.32 V, ff at -40 C with the passives at
+their high corner and ss at 85 C with them at their low corner. Every row
+held, the closest being S11 at -7.38 dB (ff, 85 C, 1.32 V) and the noise
+figure at 5.17 dB (ss, 85 C, low passives).
 
 5. Gain by stage
 ================
 
 Each stage is loaded by the next one. The figures are from the stages bench
-at tt; the match gain is taken against VS/2.
+at tt (``signoff sim signoff/lna.toml stages --corner tt``, 2026-12-24); the
+match gain is taken against VS/2.
 
 .. list-table::
    :header-rows: 1
@@ -258,77 +303,80 @@ at tt; the match gain is taken against VS/2.
      - 2.4 GHz (dB)
      - 5 GHz (dB)
    * - lna_match
-     - 3.82
-     - 5.24
+     - 3.16
+     - -0.04
    * - lna_cell_in
-     - 11.52
-     - 10.68
+     - 13.82
+     - 12.94
    * - coupling 1
-     - -0.23
-     - -0.22
+     - -0.28
+     - -0.25
    * - cell 2, two instances
-     - 1.60
-     - -0.07
+     - 4.21
+     - 2.80
    * - coupling 2
-     - -0.34
-     - -0.32
-   * - cell 3, three instances, into cell 4 and the buffer sink
-     - 1.28
+     - -0.38
      - -0.36
+   * - cell 3, three instances, into cell 4 and the buffer sink
+     - 1.04
+     - 1.20
    * - coupling 3
-     - -0.48
-     - -0.46
+     - -0.53
+     - -0.54
    * - cell 4, three instances
-     - 2.20
-     - 1.31
+     - 1.75
+     - 3.02
    * - coupling 4
-     - -0.14
-     - -0.14
+     - -0.15
+     - -0.16
    * - lna_buffer into 50 ohm
-     - -0.89
-     - -0.72
+     - -0.68
+     - -1.27
    * - whole chain (S21)
-     - 18.34
-     - 14.95
+     - 21.97
+     - 17.35
 
-Over temperature at tt (sparam bench at -40, 27 and 85 C) S21 at 2.4 GHz is
-18.1, 18.3 and 17.3 dB. The cold gain at 2.4 GHz exceeds the lowest hot gain
-from 1 to 5 GHz by 5.0 dB, against 8 dB allowed.
+Over temperature at tt (``make temps``, sparam bench at -40, 27 and 85 C) S21
+at 2.4 GHz is 20.8, 22.0 and 21.4 dB, and the lowest S21 from 1 to 5 GHz is
+15.5, 17.3 and 16.7 dB.
 
 6. Noise
 ========
 
-The noise bench prints every device's share of the output noise. At ss_hot
-the 50 ohm source makes 29 % of it, the cell 1 driver 20 %, the match resistor
-12 %, the cell 1 load 10 % (PMOS and rppd), the two instances of cell 2 14 %
-and the loss of L2 4 %.
-The channel-noise factor of one cell 1 driver, from a .noise run of that
-device alone, is 0.80 to 0.86 (devnoise bench), and one 10 k rppd makes its
-4kTR in .noise within 0.01 %.
+The noise figure is taken against a silent source resistor as
+F = 1 + inoise^2 / (4 k 290 K Rs), and a matched 6 dB pad run through the same
+bench and measurement reads its own F = 1 + (L - 1) T / 290 K within 2e-6 dB
+at every corner (row noise_pad). At ss_hot the added noise divides as
+follows (noise bench of ``signoff sim signoff/lna.toml noise --corner
+ss_hot``, 2026-12-24, shares summed by block from its noise.dat): cell 2
+29 %, the cell 1 drivers 24 %, the match resistor 12 %, cell 1's PMOS load
+11 %, cell 3 10 %, cell 4 4 %, the losses of L1 and L2 3 and 2 %, and cell 1's
+rppd load 2 %. The channel-noise factor of one cell 1 driver, from a .noise
+run of that device alone, is 0.80 to 0.86 (devnoise bench), and one 10 k rppd
+makes its 4kTR in .noise within 0.01 %.
 
 7. Bias, loop and enable
 ========================
 
-The replica loop crosses over at 26 to 67 MHz with 65 to 87 degrees of phase
-margin (loop bench, Tian's two injections at the OTA output). A 5 uA current
-step out of VBP in the closed loop (vbpstep bench) overshoots by 11 % at
-ff_cold and not at the other corners; a two-pole loop would show that
-overshoot at about 57 degrees, so the cross-check agrees in kind but not to
-the degree. After EN rises, VBN, VBP, REP and the four cell outputs settle
-within 1 % of VDD in 0.25 to 0.48 us, and in 0.25 to 0.44 us when EN rises
-again after a 200 ns dropout. REP sits within 0.19 % of VDD of VDD/2. The
-idle ripple at RFOUT is below 1 uV. The OTA tail runs out of saturation at
-every corner, which costs loop gain (36 dB at DC at ss_hot) but not the REP
-accuracy; that item is open in signoff/pending.
+The replica loop crosses over at 26 to 64 MHz with 63 to 84 degrees of phase
+margin and 34 to 48 dB of DC gain (loop bench, Tian's two injections at the
+OTA output). After EN rises, VBN, VBP, REP and the four cell outputs settle
+within 1 % of VDD in 470 to 715 ns, and in 386 to 568 ns when EN rises again
+after a 200 ns dropout. REP sits within 0.21 % of VDD of VDD/2 (row
+replica_mid). The idle ripple at RFOUT is below 1 uV. The closed loop's answer
+to a small current step into VBP (vbpstep bench) was recorded on the first cut
+and was not rerun on the re-centred chain.
 
 8. Verification status
 ======================
 
-The checks that were run are ``signoff run signoff/lna.toml`` (every bench at
-the four corners, the 100-sample mismatch run at ss_cold and the planted fault
-ota_inputs_swapped, which the tone row catches at 1.6 dB) and the pytest tests
-of rfmeas. The following were not run, because the parts are not built yet:
-the drawn and extracted core with DRC, LVS and the project's own rule checks,
-the Verilog-A model with its IIP3 and agreement rows, the planted faults of
-the model and the layout, and the crossings of the specification's ranges
-that set the passives against the transistors. The IP holds no logic.
+The checks that were run are ``signoff run signoff/lna.toml`` on a clean
+clone (every bench with a row at the four corners, the 100-sample mismatch
+run at ss_cold and the planted fault ota_inputs_swapped, which the row
+replica_mid catches), the pytest tests of rfmeas, ``make crossings`` and
+``make probe``. The following were not run, because the parts are not built
+yet: the drawn and extracted core with DRC, LVS and the project's own rule
+checks, the Verilog-A model with its IIP3 and agreement rows, and the planted
+faults of the model and the layout. IIP3, the VBP margin and the OTA tail's
+saturation are met by no run and stand in signoff/pending. The IP holds no
+logic.

@@ -272,7 +272,7 @@ a new one.
        rfdevices bench prints each RF shape's gate resistance and
        capacitance.
      - sparam and noise rows, every corner; rfdevices bench at tt
-     - S21 15.03 dB at ss_cold, NF 5.11 dB at ss_hot
+     - S21 15.03 dB at ss_cold, NF 5.11 dB at ss_hot (4.24 dB at tt)
    * - R13
      - moderate
      - IIP3 -14.77 dBm and power 27.0 mW left no room for the model's error
@@ -280,7 +280,7 @@ a new one.
      - Targets of -14 dBm on the transistors and 27 mW. Power is held; IIP3
        is not met (note 18).
      - iip3_transistors and power rows
-     - 27.0 mW at tt; IIP3 RESULT_IIP3 dBm at ss_cold, listed in
+     - 27.0 mW at tt; IIP3 -18.72 dBm at ss_cold, listed in
        signoff/pending with its analysis
    * - R14
      - moderate
@@ -289,7 +289,7 @@ a new one.
      - One timer in lna_pdown drives SX and SY to every cell; the OTA tail
        boost keeps its own timer (note 14).
      - enable_settle and reenable_settle rows, every corner
-     - RESULT_SETTLE
+     - 470 to 715 ns after enable, 386 to 568 ns after a dropout
    * - R15
      - moderate
      - ``make plots`` needed matplotlib, which nothing installed.
@@ -338,4 +338,6 @@ a new one.
        drain held near REP by a row; cell 1's drain by a window row.
      - goal gain_spread_db; twotone; drain_rep and d1_window rows (bias
        bench), every corner
-     - RESULT_SPREAD
+     - spread 4.83 dB; output intercept +1.8 dBm at ss_cold (both short
+       of their targets, notes 17 and 18); drains within 0.013 % of VDD of
+       REP; cell 1 window 0.168 V at ss_hot

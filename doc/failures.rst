@@ -197,7 +197,8 @@ re-centred on the RF model, as note 17 gives.
 
 The steps below were taken in order, each on top of the one before, on scratch
 copies of the schematic. The figures come from one deck that ran the sparam
-and noise benches' circuits together at each corner (``signoff sim``).
+and noise benches' circuits together at each corner (``signoff sim``), except
+the last row's.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +224,12 @@ and noise benches' circuits together at each corner (``signoff sim``).
      - 23.66
      - 4.07 / 4.91
      - -5.66
-   * - Shunt feedback of 0.4 to 1.5 kohm around cell 1, with cells 3 and 4
-       fully diode-loaded
-     - 12.09 to 14.80 / 11.53 to 13.09
-     - 18.2 to 20.3
+   * - Shunt feedback of 0.4 to 1.5 kohm around cell 1, with the later
+       cells' loads diode-tied
+     - 12.09 to 14.80 / 11.53 to 13.88
+     - not run
      - 4.80 to 7.28 / 5.70 to 8.19
-     - -6.91 to -7.88
+     - -6.91 to -7.88 (tt and ss_hot)
    * - No feedback; cell 2 on a split load, cells 3 and 4 diode-loaded with
        800 ohm of peaking; the match refitted with its shunt branch on the gate
      - 16.89 / 15.11
@@ -236,17 +237,18 @@ and noise benches' circuits together at each corner (``signoff sim``).
      - 4.34 / 5.29
      - -8.17
    * - IBIAS proportional to absolute temperature (100 uA at 27 C) in place of
-       half constant and half proportional
-     - 16.74 / 15.66
+       half constant and half proportional (slow corners only)
+     - not run / 15.66
      - 20.90
-     - 4.34 / 5.24
-     - -8.03
+     - not run / 5.24
+     - -8.03 (slow corners)
    * - Peaking of 800 ohm in cell 2 and 600 ohm in cells 3 and 4; cell 1's
-       PMOS as four instances; the match refitted (the design)
-     - 17.37 / 16.19
-     - 21.03
-     - 4.21 / 5.09
-     - -8.07
+       PMOS as four instances; the match refitted; cell 1's gate resistor of
+       note 20 (the design, ``signoff run signoff/lna.toml`` on a clean clone)
+     - 17.35 / 16.17
+     - 21.00
+     - 4.24 / 5.11
+     - -8.17
 
 The feedback steps were dropped: the feedback resistor took the input's real
 part, but cells 2 and 3 then carried up to 37 % of the noise and the noise
@@ -257,18 +259,21 @@ S-parameters at the four corners (S11 at most -8 dB, the noise figure from
 each element's noise and the core's scaled by the gate voltage, S21 lowest
 and its spread); the fitted match was then checked in the full decks. The
 gain spread (S21 at 2.4 GHz at ss_cold less the lowest S21 at ss_hot) came
-from 10.3 dB to 4.8 dB, short of its 4 dB target: at ss_cold, S21 at 2.4 GHz
+from 10.4 dB to 4.8 dB, short of its 4 dB target: at ss_cold, S21 at 2.4 GHz
 still sits 6.0 dB over its value at 5 GHz, because the slow cells lose
 bandwidth faster than the peaking of cells 3 and 4 restores it.
 
 18. IIP3 on the transistors
 ===========================
 
-After the re-centring the two-tone bench gave an IIP3 of -18.86 dBm at ss_cold
-and -17.03 dBm at ss_hot against -15 dBm, where the first cut had given
--14.77 dBm. Taking the intercept at every stage's node in the same transient
-showed where the third-order products arise, as an input-referred intercept
-that falls stage by stage (ss_cold): -8.1 dBm at the gate of cell 1, -10.6 at
+After the re-centring the two-tone bench gives an IIP3 of -18.72 dBm at
+ss_cold and -16.89 dBm at ss_hot against -15 dBm (``signoff run
+signoff/lna.toml`` on a clean clone), where the first cut had given
+-14.77 dBm. The output intercept is +1.8 dBm at ss_cold, short of its +4 dBm
+target. Taking the intercept at every stage's node in the same transient, on
+the design before its last match refit (-18.86 dBm), showed where the
+third-order products arise, as an input-referred intercept that falls stage
+by stage (ss_cold): -8.1 dBm at the gate of cell 1, -10.6 at
 D1, -13.6 at D2, -16.9 at D3 and -18.8 dBm at D4. Cells 3 and 4 make two
 thirds of the products, with an input intercept near +6.5 dBm each, and the
 gate node and cell 1 make a sixth. The PMOS of cell 1, with its gate on the
@@ -281,7 +286,7 @@ made on scratch copies, each measured with the twotone bench at ss_cold.
    on split loads with 140 to 800 ohm of peaking 0.5 to 1.4 dB lower than
    diode loads (output intercepts +3.1 to +4.9 dBm, IIP3 -18.1 to -20.8 dBm).
 2. Higher overdrive in cells 3 and 4. The two cells took their bias from a
-   second diode of 1 um fingers, and their own intercept rose by 2 to 2.5 dB.
+   second diode of 1 um fingers, and their own intercept rose by about 2.5 dB.
    The chain gave -15.9 dBm at 18.3 dB of gain, with the noise figure at
    ss_hot at 5.67 dB, over the limit, and cell 2 then made a third of the
    products.
@@ -291,8 +296,8 @@ made on scratch copies, each measured with the twotone bench at ss_cold.
    13.3 dB.
 
 The intercept is the output intercept of about +2 dBm less the gain at
-2.4 GHz and ss_cold, 20.6 dB, which the lowest S21 of 15.1 dB at the band
-edge and its 6 dB peak near 3 GHz fix. Reaching -15 dBm would need 3.9 dB less
+2.4 GHz and ss_cold, 20.5 dB, which the lowest S21 of 15.0 dB at the band
+edge and the 6 dB that the chain stands above it at 2.4 GHz fix. Reaching -15 dBm would need 3.9 dB less
 gain at 2.4 GHz with the band edge held, or a more linear front end that keeps
 the PMOS's share of the noise figure, and neither was found within the noise
 limit. The rows iip3_transistors (own) and iip3 (on the model) stand in
@@ -329,3 +334,20 @@ shows the fault plainly: VBP runs to 0.78 V, REP and every cell drain fall to
 8 mV, and rep_err_pct is -49 % at tt. The replica's final value after enable
 is now a row (replica_mid, within 1 % of VDD of VDD/2), and the fault is
 aimed at it.
+
+22. VBP margin
+==============
+
+At the slow corners VBP sits 89 mV (ss_cold) and 61 mV (ss_hot) above the
+0.25 V floor of the OTA's output range, short of the 0.1 V of the plan,
+because the loads need 0.73 to 0.76 V of VSG there. A trial on a scratch copy
+widened every load finger from 6 to 8 um, in the cells and in the replica
+alike. VBP then kept 121 and 107 mV of margin, but the lowest S21 fell from
+15.03 to 13.32 dB (ss_cold), the noise figure at ss_hot rose from 5.11 to
+5.33 dB, and S11 rose to -7.54 dB at ff_cold, which would need the match
+refitted (sparam and noise decks and the bias bench, ``signoff sim``). The
+noise-figure margin was judged worth more than the 0.1 V of the plan, so the
+fingers stay at 6 um and the row stands in signoff/pending. The OTA tail,
+one unit finger from VBN, also stays below its saturation voltage at three
+corners; a wider pair, which would raise the tail node, cost phase margin on
+the first cut (49 degrees at ff_cold).

@@ -71,11 +71,16 @@ figures are single schematic devices on the kit's models, with rfmode 1 and 0.
      - 4.18
      - 35.01
      - 31.54
-   * - diode-tied load
-     - 32.86
-     - 0.14
-     - 45.11
-     - 45.50
+   * - lna_cell diode-tied load, 48 um in 8 fingers
+     - 30.28
+     - 0.10
+     - 59.16
+     - 60.26
+   * - lna_cell_split diode-tied load and cell 1 load unit, 30 um in 5
+     - 34.91
+     - 0.17
+     - 38.08
+     - 38.12
    * - current-source load
      - 43.01
      - 0.28
@@ -92,7 +97,7 @@ figures are single schematic devices on the kit's models, with rfmode 1 and 0.
      - 29.31
      - 26.54
 
-The RF model adds 33 to 45 ohm to every instance and 8 to 11 % of gate
+The RF model adds 30 to 45 ohm to every instance and 8 to 11 % of gate
 capacitance to the NMOS of 2 um fingers, at most 3 % elsewhere.
 
 3. Schematic against extracted
@@ -178,10 +183,11 @@ the core's own wiring is drawn. From the probe_cell rows, 10 fF more load
 cell's gain at 5 GHz. Cells 1 to 4 each drive transistor gates, so 20 % more
 charge on every gate would take about 0.7 dB (four times 0.18 dB) off S21 at
 5 GHz. That figure is scaled from the probe_cell rows and is not a simulation
-of the chain. The schematic meets S21 by 0.78 dB at ss_hot (``signoff run
-signoff/lna.toml`` of 2026-12-24, with rfmode=0), so at least 0.7 dB of S21
-margin should be held on the schematic until the core is drawn and extracted. The lower gate resistance after extraction adds to the gain and
-costs none.
+of the chain. At least 0.7 dB of S21 margin should therefore be held on the
+schematic until the core is drawn and extracted. The re-centred chain, on the
+RF model, meets S21 by 3.0 dB at ss_cold (``signoff run signoff/lna.toml`` of
+2026-12-24 on a clean clone). The lower gate resistance after extraction adds
+to the gain and costs none.
 
 5. Limits
 =========

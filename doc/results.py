@@ -41,8 +41,12 @@ def main(argv):
     ]
     for row, places in rows.items():
         cells = [_format(places.get(corner, "")) for corner in CORNERS]
-        other = "; ".join(f"{where}: {_format(value)}" for where, value in places.items()
-                          if where not in CORNERS)
+        extra = {where: value for where, value in places.items() if where not in CORNERS}
+        samples = [float(value) for where, value in extra.items() if " sample " in where]
+        if samples:
+            other = f"lowest {_format(min(samples))} of {len(samples)} samples"
+        else:
+            other = "; ".join(f"{where}: {_format(value)}" for where, value in extra.items())
         lines.append(f"| {row} | {units[row]} | " + " | ".join(cells)
                      + f" | {other} | {netlists[row]} |")
     (ROOT / "doc" / "results.md").write_text("\n".join(lines) + "\n")
