@@ -351,3 +351,55 @@ fingers stay at 6 um and the row stands in signoff/pending. The OTA tail,
 one unit finger from VBN, also stays below its saturation voltage at three
 corners; a wider pair, which would raise the tail node, cost phase margin on
 the first cut (49 degrees at ff_cold).
+
+23. Targets of the re-centring
+==============================
+
+The re-centring aimed at the targets below, which leave room for the layout
+and the model inside the specification's limits. Figures are from ``signoff
+run signoff/lna.toml`` of 2026-12-24 on a clean clone; the best figures seen
+on the way come from the scratch runs of notes 17, 18 and 22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Design
+     - Best seen, and at what cost
+   * - S21, lowest from 1 to 5 GHz
+     - >= 13 dB
+     - 15.03 dB, met
+     -
+   * - NF at 2.4 GHz, ss_hot
+     - <= 5.0 dB
+     - 5.11 dB, missed
+     - 4.95 dB with S11 at -7.42 dB (cell 1's PMOS split, match not refitted)
+   * - NF at 2.4 GHz, tt
+     - <= 4.5 dB
+     - 4.24 dB, met
+     -
+   * - S11, 1 to 5 GHz
+     - <= -8 dB
+     - -8.17 dB, met
+     -
+   * - S21 at 2.4 GHz, ss_cold, less the lowest S21 at ss_hot
+     - <= 4 dB
+     - 4.83 dB, missed
+     - the design's, among the decks that were run
+   * - Output intercept at ss_cold
+     - >= +4 dBm
+     - +1.8 dBm, missed
+     - +4.9 dBm with the buffer at 7 mA, at -18.7 dBm of IIP3 (note 18)
+   * - IIP3 on the transistors, ss_cold and ss_hot
+     - >= -14 dBm
+     - -18.72 and -16.89 dBm, missed
+     - -15.9 dBm with the noise figure over its limit (note 18)
+   * - Supply power at tt
+     - <= 27 mW
+     - 27.0 mW, met
+     -
+
+The noise figure, the spread and the intercept pull against one another
+through the gain at 2.4 GHz: less gain there lowers the spread and raises
+IIP3, and costs noise figure, as the steps of notes 17, 18 and 22 show.

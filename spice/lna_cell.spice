@@ -20,7 +20,7 @@ XRG     G     VBN   VSS         rppd w=0.5u l=39.1u
 * through CPA above 8 MHz. The cell gain is then a ratio of transconductances
 * (about 0 dB at 1 GHz), which tracks over process and temperature. XRPK
 * delays the diode's gate, so the load turns inductive above a few GHz and
-* the gain rises to 1.5 to 3.5 dB at 5 GHz. This peaking flattens the fall
+* the gain rises to 1 to 3 dB at 5 GHz. This peaking flattens the fall
 * of the match and of cells 1 and 2 at the band edge. 1.2 kohm peaked near
 * 3 GHz and raised the gain at 2.4 GHz, and so the IM3 of this stage, more
 * than at 5 GHz.
