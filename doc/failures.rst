@@ -297,10 +297,10 @@ made on scratch copies, each measured with the twotone bench at ss_cold.
 
 The intercept is the output intercept of about +2 dBm less the gain at
 2.4 GHz and ss_cold, 20.5 dB, which the lowest S21 of 15.0 dB at the band
-edge and the 6 dB that the chain stands above it at 2.4 GHz fix. Reaching -15 dBm would need 3.9 dB less
-gain at 2.4 GHz with the band edge held, or a more linear front end that keeps
-the PMOS's share of the noise figure, and neither was found within the noise
-limit. The rows iip3_transistors (own) and iip3 (on the model) stand in
+edge and the 6 dB that the chain stands above it at 2.4 GHz fix. Reaching
+-15 dBm would need 3.7 dB less gain at 2.4 GHz with the band edge held, or a
+more linear front end that keeps the PMOS's share of the noise figure, and
+neither was found within the noise limit. The rows iip3_transistors (own) and iip3 (on the model) stand in
 signoff/pending with this analysis.
 
 19. Power bench stopped at its first step
@@ -318,8 +318,7 @@ VSS and RFIN, and cell 1's gate resistor of 10 k gave it a time constant of
 0.4 us. VBN was still creeping by 7 mV when the start-up window closed, RFG
 followed it slowly and D1, at a gain of about three, left its 1 % band only
 1.14 us after enable at ss_hot (enable row of ``signoff run
-signoff/lna.toml`` on a clean clone). The gate
-resistor is now 5 k. Settling is 0.47 to 0.72 us, and the noise figure at
+signoff/lna.toml`` on a clean clone). The gate resistor is now 5 k. Settling is 0.47 to 0.72 us, and the noise figure at
 ss_hot rose by 0.03 dB.
 
 21. Planted OTA fault no longer caught
