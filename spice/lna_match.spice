@@ -22,7 +22,8 @@ RL2     N5    RFG   1.96
 * R1 gives the input its real part where L1 is low, in the lower half of the
 * band, and L1 lifts it off the gate towards 5 GHz, where cell 1's own input
 * conductance takes over. The values come from a fit of S11, S21 and the
-* noise figure to the core's S-parameters at the four corners.
+* noise figure to the core's S-parameters at the four corners (doc/failures.rst,
+* note 17).
 * 10.8 pF, with L1 a series resonance near 0.6 GHz
 XC2     RFG   N1                cap_cmim w=84.9u l=84.9u
 * 6.25 nH, with 9.42 ohm for Q = 10

@@ -107,7 +107,7 @@ The files are laid out as below.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file |
-| benches/ | ngspice testbenches, one a bench; benches/make_loop.py writes the opened loop copy in benches/loop.sp; crossings.toml for make crossings |
+| benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp |
 | rfmeas/ | S-parameter, noise figure, tone and IIP3 measurements (numpy and scikit-rf) |
 | tests/ | pytest tests of rfmeas, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml, the locked limits copy lna.limits.toml, and pending |
