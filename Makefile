@@ -4,10 +4,10 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/lna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: sim test pytest signoff loop temps crossings twotone plots probe clean
+.PHONY: sim test pytest layout rules signoff loop temps crossings twotone plots probe clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole chain at the typical corner
@@ -22,12 +22,23 @@ sim:
 # What CI runs
 # ------------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: loop
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/lna_core.py
+
+# the project's own LU.b and wide-metal space measurement
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/lna_core.gds --cell lna_core
+
+signoff: loop layout
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done

@@ -39,7 +39,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .options method=gear
 .save v(vdd) v(rfout) v(drop) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
-+ v(xdut.xcore.xrep.rep) v(xdut.xcore.d1) v(xdut.xcore.d2)
++ v(xdut.xcore.xrep_rep) v(xdut.xcore.d1) v(xdut.xcore.d2)
 + v(xdut.xcore.d3) v(xdut.xcore.d4)
 
 .control
@@ -69,7 +69,7 @@ let band = 0.01 * vdd_end
 
 meas tran vbn_end avg v(xdut.xcore.vbn)      from=5.2u to=5.3u
 meas tran vbp_end avg v(xdut.xcore.vbp)      from=5.2u to=5.3u
-meas tran rep_end avg v(xdut.xcore.xrep.rep) from=5.2u to=5.3u
+meas tran rep_end avg v(xdut.xcore.xrep_rep) from=5.2u to=5.3u
 meas tran d1_end  avg v(xdut.xcore.d1)       from=5.2u to=5.3u
 meas tran d2_end  avg v(xdut.xcore.d2)       from=5.2u to=5.3u
 meas tran d3_end  avg v(xdut.xcore.d3)       from=5.2u to=5.3u
@@ -77,7 +77,7 @@ meas tran d4_end  avg v(xdut.xcore.d4)       from=5.2u to=5.3u
 
 let err_vbn = abs(v(xdut.xcore.vbn) - vbn_end)
 let err_vbp = abs(v(xdut.xcore.vbp) - vbp_end)
-let err_rep = abs(v(xdut.xcore.xrep.rep) - rep_end)
+let err_rep = abs(v(xdut.xcore.xrep_rep) - rep_end)
 let err_d1  = abs(v(xdut.xcore.d1) - d1_end)
 let err_d2  = abs(v(xdut.xcore.d2) - d2_end)
 let err_d3  = abs(v(xdut.xcore.d3) - d3_end)

@@ -26,11 +26,11 @@ RLOAD   rfout 0     50
 XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .control
-save v(rfout) v(vdd) v(xdut.xcore.xrep.rep)
+save v(rfout) v(vdd) v(xdut.xcore.xrep_rep)
 
 * A sample whose operating point is not the enabled one must not count.
 op
-let rep_dc = v(xdut.xcore.xrep.rep)
+let rep_dc = v(xdut.xcore.xrep_rep)
 let vdd_dc = v(vdd)
 if abs(rep_dc - vdd_dc / 2) > 0.02 * vdd_dc
   echo "mismatch: error, the replica is off mid-rail at the operating point"

@@ -33,7 +33,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .options method=gear
 .save v(sup) i(vsup) v(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vbp)
-+ v(xdut.xcore.xrep.rep)
++ v(xdut.xcore.xrep_rep)
 
 .control
 tran 2p 1u 0 0.1n
@@ -44,7 +44,7 @@ tran 2p 1u 0 0.1n
 * The operating point is taken enabled. A failed one turns silently into a
 * transient one, so both states are checked before power is reported.
 meas tran vdd_on  avg v(vdd)                from=200n to=400n
-meas tran rep_on  avg v(xdut.xcore.xrep.rep) from=200n to=400n
+meas tran rep_on  avg v(xdut.xcore.xrep_rep) from=200n to=400n
 meas tran vbn_off max v(xdut.xcore.vbn)      from=800n to=1u
 meas tran vbp_off min v(xdut.xcore.vbp)      from=800n to=1u
 meas tran vdd_off avg v(vdd)                from=800n to=1u

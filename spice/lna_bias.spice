@@ -50,8 +50,4 @@ XMB     VBN   VBN   VSS   VSS   sg13_lv_nmos w=8u l=0.13u ng=4
 * 5 pF against the diode's 0.34 kohm, 94 MHz
 XCB     VBN   VSS               cap_cmim w=57.7u l=57.7u
 
-* wire loads
-XWB     VBN   VSS   cparasitic c=40f
-XWI     IBIAS VSS   cparasitic c=10f
-
 .ends lna_bias

@@ -35,17 +35,9 @@ XCSG    INB   SG                cap_cmim w=51.6u l=51.6u
 * ------------------------------------------------------------------------------
 * Output DC block
 * ------------------------------------------------------------------------------
-* 12 pF is 13 ohm at 1 GHz in series with the 50 ohm load
-XCO     OUT   SRC               cap_cmim w=89.4u l=89.4u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XWIN    IN    VSS   cparasitic c=15f
-* source net with the output capacitor bottom plate (Metal5, 7.1 aF/um2 with fringe)
-XWSRC   SRC   VSS   cparasitic c=95f
-XWOUT   OUT   VSS   cparasitic c=20f
-* sink gate with the XCSG bottom plate
-XWSG    SG    VSS   cparasitic c=40f
+* 12 pF is 13 ohm at 1 GHz in series with the 50 ohm load, as two 6 pF units
+* under the kit's largest MIM
+XCO1    OUT   SRC               cap_cmim w=63.2u l=63.2u
+XCO2    OUT   SRC               cap_cmim w=63.2u l=63.2u
 
 .ends lna_buffer

@@ -48,7 +48,7 @@ XMP1    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XMP2    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XMP3    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XMP4    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
-XRL     VDD   D     VSS         rppd w=4u l=1.579u
+XRL     VDD   D     VSS         rppd w=4u l=1.58u
 * VBP filter, 20 k with 2 pF, 4 MHz
 XRP     PG    VBP   VSS         rppd w=0.5u l=39.1u
 XCP     PG    G                 cap_cmim w=36.5u l=36.5u
@@ -63,12 +63,5 @@ XCP     PG    G                 cap_cmim w=36.5u l=36.5u
 * 1.5 kohm with its bulk on VBN, and the drain, on G, is the inner diffusion.
 * Twice the width costs 0.07 dB of S11 at ff_cold and settles no faster.
 XMGS    G     SY    VBN   VBN   sg13_lv_pmos w=4u l=0.13u ng=2
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XWD     D     VSS   cparasitic c=25f
-XWG     G     VSS   cparasitic c=15f
-XWPG    PG    VSS   cparasitic c=5f
 
 .ends lna_cell_in

@@ -51,15 +51,4 @@ XMGS    G     SY    VBN   VBN   sg13_lv_pmos w=3u l=0.13u ng=2
 * 2.8 to 7.6 kohm against the 40 k of RPA, with the body effect of VBP
 XMAS    PGA   SX    VBP   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* two thirds of the full cell's wiring, with the stage's strap between instances
-XWD     D     VSS   cparasitic c=10f
-XWG     G     VSS   cparasitic c=7f
-* CPA bottom plate on Metal5, 7.1 aF/um2 with fringe
-XWPGA   PGA   VSS   cparasitic c=5f
-XWPK    PK    VSS   cparasitic c=3f
-XWPGB   PGB   VSS   cparasitic c=3f
-
 .ends lna_cell_split

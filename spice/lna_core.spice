@@ -40,22 +40,15 @@ XPD     EN    ENI   ENB   SX    SY    VBN   VBP   VDD   VSS   lna_pdown
 * Supply decoupling
 * ------------------------------------------------------------------------------
 * 30 pF on VDD and 12 pF on VDDO, each damped by 5 ohm of rppd so the bench's
-* 1 nH feed does not ring near 0.9 GHz
+* 1 nH feed does not ring near 0.9 GHz. The capacitors are units of 7.5 pF and
+* 6 pF, under the kit's largest MIM of 75 um square.
 XRDD    VDD   NDD   VSS         rppd w=40u l=0.5u
-XCDD    NDD   VSS               cap_cmim w=141.4u l=141.4u
+XCDD1   NDD   VSS               cap_cmim w=70.7u l=70.7u
+XCDD2   NDD   VSS               cap_cmim w=70.7u l=70.7u
+XCDD3   NDD   VSS               cap_cmim w=70.7u l=70.7u
+XCDD4   NDD   VSS               cap_cmim w=70.7u l=70.7u
 XRDO    VDDO  NDO   VSS         rppd w=40u l=0.5u
-XCDO    NDO   VSS               cap_cmim w=89.4u l=89.4u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* coupling capacitor bottom plates on the drain side, Metal5 at 7.1 aF/um2 with fringe
-XWD1    D1    VSS   cparasitic c=25f
-XWD2    D2    VSS   cparasitic c=25f
-XWD3    D3    VSS   cparasitic c=35f
-XWD4    D4    VSS   cparasitic c=35f
-XWRFG   RFG   VSS   cparasitic c=30f
-XWVBP   VBP   VSS   cparasitic c=80f
-XWVBN   VBN   VSS   cparasitic c=80f
+XCDO1   NDO   VSS               cap_cmim w=63.2u l=63.2u
+XCDO2   NDO   VSS               cap_cmim w=63.2u l=63.2u
 
 .ends lna_core

@@ -54,14 +54,4 @@ XMRX    SX    ENI   VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1
 XMI2N   SY    SX    VSS   VSS   sg13_lv_nmos w=1u l=0.13u ng=1
 XMI2P   SY    SX    VDD   VDD   sg13_lv_pmos w=2u l=0.13u ng=1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* ENB reaches the replica's tail timer only
-XWE     ENB   VSS   cparasitic c=15f
-XWI     ENI   VSS   cparasitic c=10f
-* SX and SY run to the start-up switches of every cell
-XWSX    SX    VSS   cparasitic c=40f
-XWSY    SY    VSS   cparasitic c=40f
-
 .ends lna_pdown

@@ -83,17 +83,8 @@ XMRU    REP   ENI   VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1
 * VBP decoupling
 * ------------------------------------------------------------------------------
 * 10 pF puts the crossover at 26 to 70 MHz with the 100 uA tail, 63 degrees
-* of phase margin or more. Bottom plate on VDD.
-XCP     VBP   VDD               cap_cmim w=81.6u l=81.6u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XWREP   REP   VSS   cparasitic c=10f
-XWDIO   DIO   VSS   cparasitic c=5f
-XWTAIL  TAIL  VSS   cparasitic c=5f
-XWVBP   VBP   VSS   cparasitic c=60f
-* XCP bottom plate, Metal5 at 7.1 aF/um2 with fringe
-XWCP    VDD   VSS   cparasitic c=47f
+* of phase margin or more, as two 5 pF units. Bottom plates on VDD.
+XCP1    VBP   VDD               cap_cmim w=57.7u l=57.7u
+XCP2    VBP   VDD               cap_cmim w=57.7u l=57.7u
 
 .ends lna_replica
