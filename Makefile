@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/lna_core.toml signoff/lna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: sim test pytest layout rules signoff loop temps crossings twotone plots probe clean
+.PHONY: sim test pytest layout rules signoff loop temps crossings twotone plots picture probe clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole chain at the typical corner
@@ -76,6 +76,10 @@ twotone:
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	$(PYTHON) doc/plots.py
+
+# the drawn core as doc/lna_core.png
+picture: layout
+	$(PYTHON) layout/picture.py
 
 # drawn RF device probes: draw, extract, then compare with the schematic at tt
 probe:

@@ -36,7 +36,7 @@ ac lin 1 2.4e9 2.4e9
 * Into a matched load the available power is |vs|^2 / 8 Rs, so the transducer
 * gain is |2 v(rfout) / vs|^2.
 let gain = db(2 * v(rfout))
-let core_s21_2g4_db = gain[0]
+let core_s21_2g4_db = gain
 echo "core_s21_2g4_db = $&core_s21_2g4_db"
 .endc
 .end
