@@ -402,3 +402,75 @@ on the way come from the scratch runs of notes 17, 18 and 22.
 The noise figure, the spread and the intercept pull against one another
 through the gain at 2.4 GHz: less gain there lowers the spread and raises
 IIP3, and costs noise figure, as the steps of notes 17, 18 and 22 show.
+
+24. Drawn shapes off the grid
+=============================
+
+The first drawing of the core failed the kit deck's off-grid check. Shape
+edges were computed from the PCells' boxes and from half widths, and some of
+them fell between the points of the kit's 5 nm grid. Every coordinate that
+layout/lna_core.py draws or places now passes through its grid() function,
+and the kit deck finds no off-grid edge (drc check of ``signoff run
+signoff/lna_core.toml``).
+
+25. DRC errors of the first drawing
+===================================
+
+The kit deck flagged four more kinds of error on the first drawing, each fixed
+in the script and checked by the drc item of ``signoff run
+signoff/lna_core.toml``:
+
+- a Metal1 notch where the guard ring's four tap PCells meet; Metal1 bands now
+  run over the whole of each side of the ring;
+- a gap between a device's tap and its source bar narrower than the Metal1
+  space; where source and bulk are one net, a Metal1 band now joins the two;
+- the Metal2 and Metal3 end-of-line enclosure of Via2 on the supplies' three
+  cuts; each vertical now runs 0.15 um beyond its outer cuts;
+- the Metal1 minimum area (M1.d) of small landing pads; pads now enclose their
+  cuts by 0.05 um or more at 0.70 um square.
+
+26. LVS without the blocks' subcircuits
+=======================================
+
+The drawn core is one flat cell, but the schematic of lna_core is a
+hierarchy. LVS could not be run until every block under lna_core was listed in
+the configuration's library with an empty layout, so that signoff reads its
+subcircuit from spice/ and flattens the schematic. It then matched uniquely:
+129 devices and 58 nets (lvs item of ``signoff run signoff/lna_core.toml``).
+
+27. RF model lost on unnamed nets
+=================================
+
+The extracted netlist first gave rfmode=1 to fewer fingers than the
+schematic's RF instances hold: fingers on the local nets of the repeated cells
+(the load gate of each cell, for one), which had no name in the layout, came
+out without it. Each such net now
+carries a text label with its flat schematic name (xcell2a_pga and the like),
+and the extraction gives rfmode=1 to 340 fingers: 100 in cell 1, 20 in each of
+the eight instances of cells 2 to 4 and 80 in the buffer, as the schematic has.
+The labels also let the benches probe the replica's output as
+v(xdut.xcore.xrep_rep) on the extracted core.
+
+28. MIM capacitors over the kit's largest plate
+===============================================
+
+The supply decoupling (XCDD), the output decoupling (XCDO), the replica's
+capacitor (XCP) and the buffer's coupling capacitor (XCO) were each larger than
+the kit's largest MIM plate (MIM.g, 5625 um^2). Each is now split into equal
+parallel plates in the schematic and in the drawing, XCDD into four of
+70.7 um, XCDO into two of 63.2 um, XCP into two of 57.7 um and XCO into two of
+63.2 um, so that LVS compares one drawn device with one schematic instance.
+
+29. Simulation time of the extracted core
+=========================================
+
+The extracted core is a matrix of 15648 equations: each of its 340 RF
+fingers is one instance of the kit's NQS transistor model, where the schematic
+had one instance for each multi-finger device. With ngspice's default Sparse
+1.3 solver the core bench took 155 s at tt, 152 s of it in reordering the
+matrix for the AC point, and the sparam bench 2.5 to 5.5 minutes a corner.
+The option klu in [spice] of both configurations selects KLU: the core bench
+then takes 9 s and prints the same gain to six digits (22.5071 dB), the
+sparam bench 14 s at tt with the same figures to four digits, and a mismatch
+sample about 23 s at ss_cold (``signoff sim`` of the core, sparam and
+mismatch benches, extracted).
