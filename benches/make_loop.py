@@ -70,7 +70,7 @@ def subcircuit(path, name):
 
 def replica_copy(ports, body):
     """Move the drains of the MOS devices on VBP (the OTA output) to OTA."""
-    if ports != ["VBN", "VBP", "ENI", "ENB", "VDD", "VSS"]:
+    if ports != ["VBN", "VBP", "ENI", "ENB", "VDD", "VSS", "REP"]:
         raise LoopError(f"lna_replica ports changed: {' '.join(ports)}")
 
     out, moved = [], []

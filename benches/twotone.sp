@@ -32,7 +32,11 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 set wr_vecnames
 set wr_singlescale
 save v(rfout)
-tran 2p 110n 0 2p
+* At most 5 ps a step, 83 points a period at 2.4 GHz. On the schematic at
+* ss_cold, 2 ps gave -18.159 dBm and 5 ps -18.162 dBm (8 ps -18.167 dBm). On
+* the extracted core at ss_cold 2 ps had not finished after 20 minutes, and
+* 5 ps took 8.4 minutes on two threads.
+tran 5p 110n 0 5p
 linearize v(rfout)
 wrdata tran.dat v(rfout)
 .endc

@@ -33,7 +33,7 @@ XBUF    GB    G4    RFOUT VBN   VDDO  VSS   lna_buffer
 * Bias
 * ------------------------------------------------------------------------------
 XBIAS   IBIAS VBN   VDD   VSS   lna_bias
-XREP    VBN   VBP   ENI   ENB   VDD   VSS   lna_replica
+XREP    VBN   VBP   ENI   ENB   VDD   VSS   XREP_REP lna_replica
 XPD     EN    ENI   ENB   SX    SY    VBN   VBP   VDD   VSS   lna_pdown
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,9 @@
 * lna_replica.spice  replica cell and OTA that set the load bias
 * ==============================================================================
 
-.subckt lna_replica VBN VBP ENI ENB VDD VSS
+.subckt lna_replica VBN VBP ENI ENB VDD VSS REP
+* REP, the replica's output, is a port only so that the benches probe it by
+* one name, XREP_REP, on the schematic and on the extracted core.
 
 * ------------------------------------------------------------------------------
 * Replica cell
