@@ -2,10 +2,13 @@
 lna_top: 1 to 5 GHz replica-biased LNA
 ============================================
 
-IHP SG13G2, one 1.2 V supply. Every figure in this datasheet comes from the
-schematic (kit transistors with the RF model on the signal path, estimated
-wire loads and junction areas), in the ``signoff`` run named beside it. None
-is from an extracted layout or from a model yet.
+IHP SG13G2, one 1.2 V supply. The figures in this datasheet come from two
+views of the same circuit, each named beside its figure with the ``signoff``
+run that made it: the extracted layout (lna_top with the drawn lna_core's
+C-only extraction, every RF finger simulated on its own, and the off-core
+match as schematic), and the schematic (kit transistors with the RF model on
+the signal path and junction areas, without wire loads since the core is
+drawn). None is from a model yet: the Verilog-A model is not built.
 
 1. Design
 =========
@@ -136,7 +139,10 @@ noise figure at ss_hot 0.05 dB lower (doc/failures.rst, note 17).
 
 The values below are the final values of the enable bench and the figures of
 the bias bench at each corner, from ``signoff run signoff/lna.toml`` of
-2026-12-24 on a clean clone.
+2026-12-24 on a clean clone, on the extracted core. The bias bench reads the
+saturation margins of cell 1 and of the OTA from a schematic copy of lna_core
+on its own identical supply, because the extracted devices have no schematic
+names; a C-only extraction moves no DC voltage.
 
 .. list-table::
    :header-rows: 1
@@ -162,16 +168,16 @@ the bias bench at each corner, from ``signoff run signoff/lna.toml`` of
      - -0.20
      - 0.07
    * - D1 - REP (mV)
-     - -2
+     - -3
      - 44
      - -107
      - 140
    * - Cells 2 to 4 drains from REP (% of VDD)
-     - 0.010
-     - 0.011
-     - 0.008
-     - 0.012
-   * - Cell 1 driver and load above saturation (V)
+     - 0.030
+     - 0.033
+     - 0.026
+     - 0.034
+   * - Cell 1 driver and load above saturation (V), schematic copy
      - 0.33
      - 0.29
      - 0.17
@@ -181,7 +187,7 @@ the bias bench at each corner, from ``signoff run signoff/lna.toml`` of
      - 0.089
      - 0.061
      - 0.46
-   * - OTA tail above saturation (V)
+   * - OTA tail above saturation (V), schematic copy
      - -0.031
      - -0.076
      - -0.127
@@ -199,91 +205,108 @@ and load keep at least 0.17 V above their saturation voltages.
 ==============
 
 The table gives the worst of the four corners (tt; ss at 1.08 V and -40 C; ss
-at 1.08 V and 85 C; ff at 1.32 V and -40 C), from the schematic, in
-``signoff run signoff/lna.toml`` of 2026-12-24 on a clean clone. The table by
-corner is doc/results.md, written by doc/results.py from that run, and
-doc/sparam.png and doc/stability.png show the S-parameters and K at the four
-corners (``make plots``).
+at 1.08 V and 85 C; ff at 1.32 V and -40 C) on the extracted core, from
+``signoff run signoff/lna.toml`` of 2026-12-24 on a clean clone, and on the
+schematic, from ``signoff sim signoff/lna.toml`` with every bench and
+``--schematic`` on the same day. The tables by corner of both runs are
+doc/results.md, written by doc/results.py from their values.csv.
+doc/sparam.png and doc/stability.png show the S-parameters and K of the
+schematic before the core was drawn (``make plots``); they are not redrawn
+from the extracted core yet.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Worst
-     - Corner
+     - Extracted, worst
+     - Schematic, worst
      - Bench
    * - S21, 1 to 5 GHz
      - >= 12 dB
-     - 15.03 dB
-     - ss_cold
+     - 15.05 dB, ss_cold
+     - 16.35 dB, ss_hot
      - sparam
    * - Noise figure, 2.4 GHz
      - <= 5.5 dB
-     - 5.11 dB
-     - ss_hot
+     - 4.67 dB, ss_hot
+     - 5.05 dB, ss_hot
      - noise
    * - S11, 1 to 5 GHz
      - <= -7 dB
-     - -8.17 dB
-     - ss_hot
+     - -7.60 dB, ss_hot
+     - -7.48 dB, tt
      - sparam
    * - K, 0.1 to 20 GHz
      - > 1
-     - 18.5
-     - tt
+     - 17.6, tt
+     - 14.6, tt
      - sparam
    * - B1, 0.1 to 20 GHz
      - > 0
-     - 0.325
-     - ff_cold
+     - 0.326, ff_cold
+     - 0.325, ff_cold
      - sparam
-   * - Yield of S21 >= 12 dB at 2.4 GHz
+   * - Yield of S21 >= 12 dB at 2.4 GHz, ss_cold
      - >= 95 of 100
-     - 100 of 100, lowest 20.04 dB
-     - ss_cold
+     - 100 of 100, lowest 20.81 dB
+     - 100 of 100, lowest 20.19 dB
      - mismatch
    * - IIP3, 2.4 GHz, transistors
      - >= -15 dBm
-     - -18.72 dBm (missed)
-     - ss_cold
+     - -19.46 dBm, ss_cold (missed)
+     - -18.16 dBm, ss_cold (missed)
      - twotone
    * - Supply power
      - <= 28 mW
-     - 27.0 mW
-     - tt
+     - 27.0 mW, tt
+     - 27.0 mW, tt
      - power
    * - Disabled power, IBIAS flowing
      -
-     - 0.12 mW
-     - tt
+     - 0.12 mW, tt
+     - 0.12 mW, tt
      - power
    * - Tone gain, 2.4 GHz
      - >= 12 dB
-     - 20.80 dB
-     - ff_cold
+     - 21.40 dB, ff_cold
+     - 20.75 dB, ss_hot
      - tone
    * - Enable settling
      - <= 1000 ns
-     - 715 ns
-     - ss_cold
+     - 715 ns, ss_cold
+     - 714 ns, ss_cold
      - enable
    * - The same after a 200 ns dropout of EN
      - <= 1000 ns
-     - 568 ns
-     - ss_cold
+     - 567 ns, ss_cold
+     - 567 ns, ss_cold
      - enable, dropout=1
 
-The stretch noise figure of 4.5 dB at tt is met at 4.24 dB. IIP3 on the
-transistors is -18.72 dBm at ss_cold and -16.89 dBm at ss_hot, with output
-intercepts of +1.8 and +3.7 dBm. It misses the specification's -15 dBm, and
-the stretch IIP3 of -10 dBm at tt is missed too; doc/failures.rst (note 18)
-gives the stage-by-stage analysis and three attempts. S21 at 2.4 GHz at
-ss_cold exceeds the lowest S21 at ss_hot by 4.83 dB. The disabled power is
-taken 0.4 to 0.6 us after EN falls.
+The stretch noise figure of 4.5 dB at tt is met at 3.83 dB extracted and
+4.19 dB on the schematic. IIP3 on the transistors is -19.46 dBm at ss_cold and
+-17.69 dBm at ss_hot on the extracted core (-18.16 and -16.26 dBm on the
+schematic). It misses the specification's -15 dBm, and the stretch IIP3 of
+-10 dBm at tt is missed too; doc/failures.rst (note 18) gives the
+stage-by-stage analysis and three attempts. The disabled power is taken 0.4
+to 0.6 us after EN falls.
+
+The drawn core changes the figures as follows. At 2.4 GHz it gives 0.4 to
+0.8 dB more S21 than the schematic (22.68 against 21.89 dB at tt, 21.68
+against 21.03 dB at ss_cold, sparam bench) and 0.3 to 0.4 dB less noise
+figure: the extraction simulates every RF finger as its own device, with
+more gate capacitance and less gate resistance than one multi-finger
+instance (``signoff help drawn``). Its wiring capacitance lowers the top of
+the band: S21 at 5 GHz is 17.52 against 19.59 dB at tt and 15.05 against
+17.96 dB at ss_cold, where the lowest S21 of the band sits. The gain from
+the source to cell 4's output is 1.1 dB higher at tt (section 5), and the
+last cells set the intercept, so IIP3 is 1.3 to 1.4 dB lower. Every row that the
+schematic met is still met; the S21 row keeps 3.05 dB of margin at ss_cold.
 
 The crossings that the four corners leave out were run once with each
-block's shortest bench (``make crossings``, doc/crossings.md): ff at 85 C with
+block's shortest bench, on the schematic with the estimated wire loads that
+it had before the core was drawn (``make crossings``, doc/crossings.md), and
+were not rerun since: ff at 85 C with
 1.08 and 1.32 V, ss at 85 C with 1.32 V, ff at -40 C with the passives at
 their high corner and ss at 85 C with them at their low corner. Every row
 held, the closest being S11 at -7.38 dB (ff, 85 C, 1.32 V) and the noise
@@ -293,50 +316,82 @@ figure at 5.17 dB (ss, 85 C, low passives).
 ================
 
 Each stage is loaded by the next one. The figures are from the stages bench
-at tt (``signoff sim signoff/lna.toml stages --corner tt``, 2026-12-24); the
-match gain is taken against VS/2.
+at tt on the extracted core (``signoff sim signoff/lna.toml stages --corner
+tt``, 2026-12-24) and on the schematic (the same bench in the
+``--schematic`` run of section 4); the match gain is taken against VS/2.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 2.4 GHz (dB)
-     - 5 GHz (dB)
+     - Extracted, 2.4 GHz (dB)
+     - Extracted, 5 GHz (dB)
+     - Schematic, 2.4 GHz (dB)
+     - Schematic, 5 GHz (dB)
    * - lna_match
-     - 3.16
-     - -0.04
+     - 3.35
+     - 0.56
+     - 3.25
+     - 0.43
    * - lna_cell_in
-     - 13.82
-     - 12.94
+     - 13.81
+     - 12.72
+     - 13.74
+     - 13.29
    * - coupling 1
+     - -0.31
      - -0.28
      - -0.25
+     - -0.23
    * - cell 2, two instances
+     - 4.45
+     - 2.50
      - 4.21
-     - 2.80
+     - 3.60
    * - coupling 2
-     - -0.38
-     - -0.36
+     - -0.43
+     - -0.41
+     - -0.33
+     - -0.33
    * - cell 3, three instances, into cell 4 and the buffer sink
-     - 1.04
-     - 1.20
+     - 1.31
+     - 1.17
+     - 0.88
+     - 1.59
    * - coupling 3
-     - -0.53
-     - -0.54
+     - -0.61
+     - -0.62
+     - -0.45
+     - -0.46
    * - cell 4, three instances
-     - 1.75
-     - 3.02
+     - 2.08
+     - 3.45
+     - 1.51
+     - 2.94
    * - coupling 4
      - -0.15
      - -0.16
+     - -0.12
+     - -0.13
    * - lna_buffer into 50 ohm
-     - -0.68
-     - -1.27
+     - -0.81
+     - -1.41
+     - -0.54
+     - -1.10
    * - whole chain (S21)
-     - 21.97
-     - 17.35
+     - 22.68
+     - 17.52
+     - 21.89
+     - 19.59
 
-Over temperature at tt (``make temps``, sparam bench at -40, 27 and 85 C) S21
+The extracted cells 2 to 4 gain 0.2 to 0.6 dB more at 2.4 GHz than their
+schematics; at 5 GHz cells 2 and 3 gain 1.1 and 0.4 dB less and cell 4
+0.5 dB more, and the couplings lose 0.03 to
+0.16 dB more to the wiring capacitance of the gate nets.
+
+Over temperature at tt, on the schematic with the estimated wire loads that
+it had before the core was drawn (``make temps``, sparam bench at -40, 27 and
+85 C, not rerun since), S21
 at 2.4 GHz is 20.8, 22.0 and 21.4 dB, and the lowest S21 from 1 to 5 GHz is
 15.5, 17.3 and 16.7 dB.
 
@@ -347,8 +402,10 @@ The noise figure is taken against a silent source resistor as
 F = 1 + inoise^2 / (4 k 290 K Rs), and a matched 6 dB pad run through the same
 bench and measurement reads its own F = 1 + (L - 1) T / 290 K within 2e-6 dB
 at every corner (row noise_pad). At ss_hot the added noise divides as
-follows (noise bench of ``signoff sim signoff/lna.toml noise --corner
-ss_hot``, 2026-12-24, shares summed by block from its noise.dat): cell 2
+follows on the schematic with the estimated wire loads that it had before
+the core was drawn (noise bench of ``signoff sim signoff/lna.toml noise
+--corner ss_hot``, 2026-12-24, shares summed by block from its noise.dat;
+not rerun on the extracted core): cell 2
 29 %, the cell 1 drivers 24 %, the match resistor 12 %, cell 1's PMOS load
 11 %, cell 3 10 %, cell 4 4 %, the losses of L1 and L2 3 and 2 %, and cell 1's
 rppd load 2 %. The channel-noise factor of one cell 1 driver, from a .noise
@@ -360,23 +417,84 @@ makes its 4kTR in .noise within 0.01 %.
 
 The replica loop crosses over at 26 to 64 MHz with 63 to 84 degrees of phase
 margin and 34 to 48 dB of DC gain (loop bench, Tian's two injections at the
-OTA output). After EN rises, VBN, VBP, REP and the four cell outputs settle
-within 1 % of VDD in 470 to 715 ns, and in 386 to 568 ns when EN rises again
-after a 200 ns dropout. REP sits within 0.21 % of VDD of VDD/2 (row
-replica_mid). The idle ripple at RFOUT is below 1 uV. The closed loop's answer
-to a small current step into VBP (vbpstep bench) was recorded on the first cut
-and was not rerun on the re-centred chain.
+OTA output, on a generated schematic copy of lna_core in both runs of
+section 4). On the extracted core, after EN rises, VBN, VBP, REP and the four
+cell outputs settle within 1 % of VDD in 470 to 715 ns, and in 385 to 567 ns
+when EN rises again after a 200 ns dropout; REP sits within 0.21 % of VDD of
+VDD/2 (row replica_mid), and the idle ripple at RFOUT is below 1 uV (enable
+bench, ``signoff run`` of section 4). The closed loop's answer to a small
+current step into VBP moves VBP by 1.2 to 2.3 mV with -1.2 to 11.1 % of
+overshoot (vbpstep bench, in the ``--schematic`` run of section 4; it holds no
+row and CI does not run it).
 
-8. Verification status
+8. Drawn core
+=============
+
+lna_core is drawn by layout/lna_core.py, a script on klayout.db that places
+the kit's PCells one at a time and wires them; ``make layout`` writes
+build/layout/lna_core.gds, and no GDS is committed. The core is 1161.9 um by
+250.5 um, 2.9105e5 um^2 (``signoff run signoff/lna_core.toml``, figure
+lna_core.area_um2). The signal chain runs in one row from RFG at the left to
+RFOUT at the right on Metal3 tracks, with its coupling capacitors above it.
+The bias reference, the replica with its OTA and the power-down switches lie
+in a second row under it, with the supply decoupling capacitors above them.
+The replica's fingers have the width, length and orientation of the cells'
+fingers; the reference and its mirrors are unit fingers of 4 um at 2 um; the
+OTA pair is eight unit fingers in the order ABBAABBA with a dummy at each
+end; each half of the mid-rail divider is two interleaved units in series;
+a guard ring surrounds cell 1. doc/lna_core.png shows the drawing
+(``make picture``).
+
+.. image:: lna_core.png
+   :width: 100%
+
+The checks of the drawn core below were run by CI on a clean clone on
+2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - DRC, the kit's deck
+     - zero errors
+     - ``signoff run signoff/lna_core.toml``, drc
+   * - LVS against spice/lna_core.spice and its blocks
+     - match
+     - the same run, lvs
+   * - Gain of the extracted core alone at 2.4 GHz (row core_gain, core bench)
+     - 22.51 dB tt, 21.60 dB ss_hot, 21.22 dB ff_cold
+     - the same run, spec
+   * - Planted layout fault load_filter_on_vbn (one cell's load filter resistor drawn to VBN)
+     - caught by LVS
+     - the same run, faults
+   * - LU.b and wide-metal spacing, the project's own measurement
+     - no violation of either
+     - ``make rules`` (layout/rules.py)
+   * - Planted circuit fault ota_inputs_swapped, patched into the schematic and the drawing script, the layout rebuilt
+     - caught by the row replica_mid
+     - ``signoff run signoff/lna.toml``, faults
+
+The kit deck's wide-space checks were not compared with the project's own on
+a case where a wide line lies beside another wide line; this stands in
+signoff/pending (drc_wide_space_shielding). doc/failures.rst (notes 24 to 30)
+records the layout's failures on the way, each with its cause and fix.
+
+9. Verification status
 ======================
 
-The checks that were run are ``signoff run signoff/lna.toml`` on a clean
-clone (every bench with a row at the four corners, the 100-sample mismatch
-run at ss_cold and the planted fault ota_inputs_swapped, which the row
-replica_mid catches), the pytest tests of rfmeas, ``make crossings`` and
-``make probe``. The following were not run, because the parts are not built
-yet: the drawn and extracted core with DRC, LVS and the project's own rule
-checks, the Verilog-A model with its IIP3 and agreement rows, and the planted
-faults of the model and the layout. IIP3, the VBP margin and the OTA tail's
+The checks that were run on a clean clone on 2026-12-24 are the pytest tests
+of rfmeas and of layout/rules.py, ``make rules``, ``signoff run
+signoff/lna_core.toml`` (DRC, LVS, extraction, the core's row and the layout
+fault) and ``signoff run signoff/lna.toml`` on the extracted core (every
+bench with a row at the four corners, the 100-sample mismatch run at ss_cold
+and the planted fault ota_inputs_swapped, which the row replica_mid catches).
+The schematic figures come from ``signoff sim ... --schematic`` of the same
+day, outside CI. ``make crossings``, ``make temps`` and ``make probe`` were
+run before the core was drawn and not since. The following were not run,
+because the parts are not built yet: the Verilog-A model with its IIP3 and
+agreement rows, and the planted circuit fault that moves a figure of the
+model. IIP3 on the transistors, the VBP margin and the OTA tail's
 saturation are met by no run and stand in signoff/pending. The IP holds no
 logic.

@@ -1,12 +1,14 @@
-===================================
+=====================================
 LNA design review: findings and fixes
-===================================
+=====================================
 
 The plan was reviewed before the first cut, and a second reading of the plan
 and the specification added three cases. Each finding below is given with its
 failing case, its severity, the fix and the test or run that covers it. The
-result column gives the figure of the named run, from the schematic, at the
-corner where it is worst. Runs are ``signoff sim signoff/lna.toml BENCH`` or
+result column gives the figure of the named run at the corner where it is
+worst, from the schematic unless it says extracted (lna_top with the drawn
+lna_core extracted, in ``signoff run signoff/lna.toml`` of 2026-12-24 on a
+clean clone). Runs are ``signoff sim signoff/lna.toml BENCH`` or
 ``signoff run signoff/lna.toml``.
 
 1. Findings on the plan
@@ -33,8 +35,8 @@ The table lists the ten findings of the first review.
        The noise factor of one driver is measured, and every device's share
        is printed.
      - noise bench, every corner; devnoise bench (rppd against 4kTR, gamma)
-     - NF 5.37 dB at ss_hot, 4.38 dB at tt; rppd noise 1.000 of 4kTR;
-       gamma 0.80 to 0.86
+     - NF 4.67 dB at ss_hot, 3.83 dB at tt, extracted; rppd noise 1.000 of
+       4kTR; gamma 0.80 to 0.86
    * - R2
      - serious
      - A PMOS-input OTA cannot reach the VBP that ff_cold needs, and REP
@@ -42,8 +44,8 @@ The table lists the ten findings of the first review.
      - NMOS-input 5T OTA, long pair, PMOS mirror sized near VDD - VBP, tail
        from VBN; REP on the diode side against an rppd VDD/2 reference.
      - enable bench (rep_err_pct, vbp_margin_v), every corner
-     - REP within 0.19 % of VDD of VDD/2; VBP margin 72 mV at ss_cold, short
-       of the 0.1 V of the plan (listed)
+     - REP within 0.21 % of VDD of VDD/2; VBP margin 61 mV at ss_hot,
+       extracted, short of the 0.1 V of the plan (listed)
    * - R3
      - serious
      - Coupling capacitors of 8 times the next input lose 4.1 dB in four
@@ -73,8 +75,9 @@ The table lists the ten findings of the first review.
        27 C); the match lifts the band edge.
      - sparam at tt at -40, 27 and 85 C; gain_spread_db goal; twotone
        bench (iip3_transistors row)
-     - S21 at 2.4 GHz 18.1, 18.3 and 17.3 dB at -40, 27 and 85 C; spread
-       5.0 dB; IIP3 -14.77 dBm at ss_cold
+     - S21 at 2.4 GHz 18.1, 18.3 and 17.3 dB at -40, 27 and 85 C on the
+       first cut; spread 5.37 dB extracted (goal gain_spread_db); IIP3
+       -19.46 dBm at ss_cold extracted, not met (note 18)
    * - R6
      - moderate
      - A follower sized for -3 dB presents 0.3 to 0.8 pF to cell 4.
@@ -137,17 +140,21 @@ The three cases below were found by reading the plan and the specification.
        an output intercept 5.5 dB lower than the diode-tied load. IIP3 is
        measured on the transistors now.
      - twotone bench at both slow corners (own row iip3_transistors)
-     - -14.77 dBm at ss_cold, 0.23 dB inside the limit
+     - -14.77 dBm at ss_cold on the first cut; -19.46 dBm extracted on the
+       chain re-centred for the RF model, not met (note 18)
    * - C2
      - serious
      - Rows that must hold on the extracted transistors are judged on the
        schematic while signoff/lna.toml is of kind models.
-     - Not built yet. Once the core is drawn, lna_core gets its layout key
-       and the sparam, noise and model benches run on lna_top with the
-       extracted lna_core. Until then the rows are met on the schematic only,
-       and the drawn core is listed in signoff/pending.
-     - sparam, noise and model benches on the extracted core
-     - not run
+     - The core is drawn (layout/lna_core.py), lna_core has its layout key
+       in signoff/lna.toml, and every bench simulates lna_top with the
+       C-only extraction of lna_core; the off-core match stays schematic.
+       The model bench is not built yet.
+     - every bench of signoff/lna.toml on the extracted core
+     - closed for the transistor rows: ``signoff run signoff/lna.toml`` of
+       2026-12-24 on a clean clone meets S21 (15.05 dB), NF (4.67 dB), S11
+       (-7.60 dB), K (17.6) and B1 (0.326) at their worst corners on the
+       extracted core; the model rows are not run
    * - C3
      - moderate
      - A 6 dB spread between the cold gain at 2.4 GHz and the hot gain leaves
@@ -272,7 +279,8 @@ a new one.
        rfdevices bench prints each RF shape's gate resistance and
        capacitance.
      - sparam and noise rows, every corner; rfdevices bench at tt
-     - S21 15.03 dB at ss_cold, NF 5.11 dB at ss_hot (4.24 dB at tt)
+     - S21 15.05 dB at ss_cold, NF 4.67 dB at ss_hot (3.83 dB at tt),
+       extracted
    * - R13
      - moderate
      - IIP3 -14.77 dBm and power 27.0 mW left no room for the model's error
@@ -280,7 +288,7 @@ a new one.
      - Targets of -14 dBm on the transistors and 27 mW. Power is held; IIP3
        is not met (note 18).
      - iip3_transistors and power rows
-     - 27.0 mW at tt; IIP3 -18.72 dBm at ss_cold, listed in
+     - 27.0 mW at tt; IIP3 -19.46 dBm at ss_cold extracted, listed in
        signoff/pending with its analysis
    * - R14
      - moderate
@@ -338,6 +346,6 @@ a new one.
        drain held near REP by a row; cell 1's drain by a window row.
      - goal gain_spread_db; twotone; drain_rep and d1_window rows (bias
        bench), every corner
-     - spread 4.83 dB; output intercept +1.8 dBm at ss_cold (both short
-       of their targets, notes 17 and 18); drains within 0.013 % of VDD of
-       REP; cell 1 window 0.168 V at ss_hot
+     - extracted: spread 5.37 dB; output intercept +1.6 dBm at ss_cold
+       (both short of their targets, notes 17 and 18); drains within
+       0.034 % of VDD of REP; cell 1 window 0.168 V at ss_hot

@@ -474,3 +474,24 @@ then takes 9 s and prints the same gain to six digits (22.5071 dB), the
 sparam bench 14 s at tt with the same figures to four digits, and a mismatch
 sample about 23 s at ss_cold (``signoff sim`` of the core, sparam and
 mismatch benches, extracted).
+
+The two-tone bench still took longer than the 20 minutes it was given: at
+ss_cold on the extracted core it had not finished after 20 minutes at a
+largest step of 2 ps. At 5 ps it took 8.4 minutes (on two threads) and gave
+-19.46 dBm. On the schematic at ss_cold the two steps gave -18.159 and
+-18.162 dBm, and 8 ps gave -18.167 dBm (ngspice runs of the bench's deck at
+each step, measured with rfmeas.iip3), so the bench now steps at 5 ps and
+has 30 minutes.
+
+30. Benches that probed the extracted name only
+===============================================
+
+With the replica's output probed as v(xdut.xcore.xrep_rep), the flat name of
+note 27, the power, enable, bias and mismatch benches failed on the schematic
+(``signoff sim signoff/lna.toml ... --schematic``: no such vector), where the
+net was xdut.xcore.xrep.rep, so the schematic figures that the datasheet
+shows beside the extracted ones could not be made. REP is now a port of
+lna_replica, tied in lna_core to a net named XREP_REP, the same name as the
+drawn label; the benches probe one name on both views, and both runs give
+their figures (bias bench at tt: drain_rep 0.0104 % on the schematic,
+0.0304 % extracted).

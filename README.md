@@ -24,41 +24,59 @@ tracks over process and temperature.
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` of 2026-12-24 on
-a clean clone, on the schematic, with the kit's RF transistor model on every
-signal-path device and the noise figure taken against a silent 290 K source.
-No layout is drawn yet, so none is from an extracted netlist, and the model
-is not built yet. Each is the worst of the four corners (tt; ss at 1.08 V and
--40 C; ss at 1.08 V and 85 C; ff at 1.32 V and -40 C). doc/results.md has
-every corner and doc/sparam.png the S-parameters.
+The figures below come from two runs of 2026-12-24. The extracted column is
+`signoff run signoff/lna.toml` on a clean clone (CI): lna_top with the drawn
+lna_core's C-only extraction and the off-core match as schematic. The
+schematic column is `signoff sim signoff/lna.toml` with every bench and
+`--schematic`. Both use the kit's RF transistor model on every signal-path
+device and take the noise figure against a silent 290 K source. The
+Verilog-A model is not built yet, so no figure is from it. Each is the worst
+of the four corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at
+1.32 V and -40 C). doc/results.md has every corner of both runs.
 
-| Figure | Limit | Schematic, worst corner | Corner |
+| Figure | Limit | Extracted, worst corner | Schematic, worst corner |
 |---|---|---|---|
-| S21, lowest from 1 to 5 GHz | >= 12 dB | 15.03 dB | ss_cold |
-| Tone gain at 2.4 GHz, whole chain in a transient | >= 12 dB | 20.80 dB (21.93 dB at tt) | ff_cold |
-| Noise figure at 2.4 GHz | <= 5.5 dB | 5.11 dB (4.24 dB at tt) | ss_hot |
-| S11, highest from 1 to 5 GHz | <= -7 dB | -8.17 dB | ss_hot |
-| K, lowest from 0.1 to 20 GHz | > 1 | 18.5 | tt |
-| B1, lowest from 0.1 to 20 GHz | > 0 | 0.325 | ff_cold |
-| Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 20.04 dB | ss_cold |
-| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -18.72 dBm, missed | ss_cold |
-| Supply power | <= 28 mW | 27.0 mW | tt |
-| Replica loop phase margin | >= 50 deg | 62.6 deg | ff_cold |
-| Enable settling to 1 % of VDD | <= 1000 ns | 715 ns | ss_cold |
-| The same after a 200 ns dropout of EN | <= 1000 ns | 568 ns | ss_cold |
+| S21, lowest from 1 to 5 GHz | >= 12 dB | 15.05 dB, ss_cold | 16.35 dB, ss_hot |
+| Tone gain at 2.4 GHz, whole chain in a transient | >= 12 dB | 21.40 dB, ff_cold (22.64 dB at tt) | 20.75 dB, ss_hot (21.86 dB at tt) |
+| Noise figure at 2.4 GHz | <= 5.5 dB | 4.67 dB, ss_hot (3.83 dB at tt) | 5.05 dB, ss_hot (4.19 dB at tt) |
+| S11, highest from 1 to 5 GHz | <= -7 dB | -7.60 dB, ss_hot | -7.48 dB, tt |
+| K, lowest from 0.1 to 20 GHz | > 1 | 17.6, tt | 14.6, tt |
+| B1, lowest from 0.1 to 20 GHz | > 0 | 0.326, ff_cold | 0.325, ff_cold |
+| Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 20.81 dB, ss_cold | 100 of 100, lowest 20.19 dB, ss_cold |
+| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.46 dBm, ss_cold, missed | -18.16 dBm, ss_cold, missed |
+| Supply power | <= 28 mW | 27.0 mW, tt | 27.0 mW, tt |
+| Replica loop phase margin (schematic copy in both) | >= 50 deg | 63.1 deg, ff_cold | 63.1 deg, ff_cold |
+| Enable settling to 1 % of VDD | <= 1000 ns | 715 ns, ss_cold | 714 ns, ss_cold |
+| The same after a 200 ns dropout of EN | <= 1000 ns | 567 ns, ss_cold | 567 ns, ss_cold |
 
-Every row of the specification that has a bench is met on the schematic but
-IIP3. The chain now runs on the kit's RF model (rfmode=1), whose gate charge,
-gate resistance and channel noise cost the first cut 1.9 dB of S21 and 0.6 dB
-of noise figure; the re-centred chain has 3.0 dB of S21 margin and 0.39 dB of
-noise-figure margin, but its IIP3 on the transistors is 3.7 dB short, and
-doc/failures.rst (note 18) gives the analysis and three attempts. The IIP3
-row of the specification is judged on the model, which is not built yet; the
-transistor figure is held to the same limit by a row of the project's own.
-That row, the VBP margin and the OTA tail's saturation stand in
-[signoff/pending](signoff/pending) with their reasons, and so does every part
-of the specification not built yet (the drawn and extracted core, the
-Verilog-A model, two of the planted faults).
+Every row of the specification that has a bench is met on the extracted core
+at every corner but IIP3. The drawn core gives 0.4 to 0.8 dB more S21 at
+2.4 GHz than the schematic and 0.3 to 0.4 dB less noise figure, because the
+extracted RF fingers are simulated one by one with less gate resistance; its
+wiring costs 1.1 to 2.9 dB of S21 at 5 GHz, where the lowest S21 sits, and
+1.3 to 1.4 dB of IIP3. IIP3 on the transistors is 4.5 dB short of the limit
+at ss_cold, and doc/failures.rst (note 18) gives the analysis and three
+attempts. The IIP3 row of the specification is judged on the model, which is
+not built yet; the transistor figure is held to the same limit by a row of
+the project's own. That row, the VBP margin and the OTA tail's saturation
+stand in [signoff/pending](signoff/pending) with their reasons, and so does
+every part of the specification not built yet (the Verilog-A model and the
+planted fault that moves a figure of it).
+
+## Layout
+
+lna_core is drawn by layout/lna_core.py, a script on klayout.db with the
+kit's PCells, which writes build/layout/lna_core.gds (`make layout`; no GDS is
+committed). The core is 1161.9 um by 250.5 um, 2.9105e5 um^2: the signal
+chain runs in one row from RFG at the left to RFOUT at the right, with its
+coupling capacitors above it, and the bias, replica, OTA and power-down blocks
+lie in a second row under it, with the supply decoupling capacitors above
+them. `signoff run signoff/lna_core.toml`
+in CI finds zero DRC errors in the kit deck and an LVS match, and holds the
+gain of the extracted core alone at three corners; `make rules` measures the
+kit's LU.b and wide-metal spacing rules with the project's own script
+(layout/rules.py) and finds no violation. doc/lna_core.png shows the drawing
+(`make picture`).
 
 ## Ports
 
@@ -81,9 +99,11 @@ The project needs the machine's sign-off command `signoff` (read
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands
 in signoff/pending. It also needs ngspice 45 with the OSDI models of IHP
 SG13G2 under `$PDK_ROOT/ihp-sg13g2`, GNU make and Python 3.11 with the
-packages in requirements.txt (numpy, scikit-rf and pytest). `make plots`
-installs matplotlib from doc/requirements.txt first, and `make probe` needs
-`$PYTHON_EXE`, a Python with the klayout module.
+packages in requirements.txt (numpy, scikit-rf, pytest, and klayout, whose
+klayout.db module draws and checks the core with the kit's PCells under
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`). `make plots` installs matplotlib
+from doc/requirements.txt first, and `make probe` needs `$PYTHON_EXE`, a
+Python with the klayout module.
 
 ## Use
 
@@ -91,14 +111,18 @@ Two commands do all of the set-up and the checking:
 
 - `make sim` runs the chain at tt (S-parameters, noise, the 2.4 GHz tone, the
   stage gains, power and the operating point) and prints the figures.
-- `make test` is what CI runs: the pytest tests of the measurement package,
-  then `signoff run` on every configuration in signoff/, then the pending list.
+- `make test` is what CI runs: the pytest tests of the measurement package and
+  of the rule script, the drawing of the core (`make layout`), the project's
+  own LU.b and wide-metal spacing checks on it (`make rules`), then
+  `signoff run` on signoff/lna_core.toml and signoff/lna.toml, then the
+  pending list.
 
 Other make targets record longer runs: `make temps` (S21 at tt from -40 to
 85 C), `make crossings` (the corner crossings in benches/crossings.toml,
 recorded in doc/crossings.md), `make twotone` (IIP3 on the transistors at
-every corner), `make plots` and `make probe` (three RF devices drawn,
-extracted and compared with the schematic, doc/probe.rst).
+every corner), `make plots`, `make picture` (doc/lna_core.png) and
+`make probe` (three RF devices drawn, extracted and compared with the
+schematic, doc/probe.rst).
 
 ## Tree
 
@@ -109,7 +133,7 @@ The files are laid out as below.
 | spice/ | one hand-written subcircuit a file |
 | benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp |
 | rfmeas/ | S-parameter, noise figure, tone and IIP3 measurements (numpy and scikit-rf) |
-| tests/ | pytest tests of rfmeas, with typed cases in tests/cases and the planted faults in tests/faults |
-| signoff/ | lna.toml, the locked limits copy lna.limits.toml, and pending |
-| layout/ | the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
+| tests/ | pytest tests of rfmeas and layout/rules.py, with typed cases in tests/cases and the planted faults in tests/faults |
+| signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
+| layout/ | lna_core.py (the drawing of lna_core), rules.py (own LU.b and wide-metal spacing checks), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
 | doc/ | datasheet, design review, design failure notes, results, crossings and plots |
