@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/lna_core.toml signoff/lna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
 
-.PHONY: sim test pytest layout rules signoff loop temps crossings twotone plots picture probe clean
+.PHONY: sim test pytest layout rules signoff loop temps crossings twotone touchstone plots picture probe clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole chain at the typical corner
@@ -73,7 +73,12 @@ twotone:
 	  $(SIGNOFF) sim signoff/lna.toml twotone --corner $$corner | head -n 1; \
 	done
 
-plots:
+# S-parameters of the extracted core at every corner, build/touchstone/*.s2p
+touchstone: layout
+	$(PYTHON) doc/plots.py touchstone
+
+# datasheet figures from the extracted core, reusing the touchstone run
+plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	$(PYTHON) doc/plots.py
 

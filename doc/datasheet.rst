@@ -8,7 +8,9 @@ run that made it: the extracted layout (lna_top with the drawn lna_core's
 C-only extraction, every RF finger simulated on its own, and the off-core
 match as schematic), and the schematic (kit transistors with the RF model on
 the signal path and junction areas, without wire loads since the core is
-drawn). None is from a model yet: the Verilog-A model is not built.
+drawn). The IIP3 row of the specification and the model's agreement come from
+the behavioural model (model/lna.va), fitted at each corner from block
+simulations (section 11).
 
 1. Design
 =========
@@ -99,8 +101,8 @@ The ports of lna_top are listed below.
      - the substrate
 
 The blocks are leaf subcircuits, one a file, with the ports below. ENB (EN
-inverted), SX and SY (the start-up window) and INB (the gate of cell 4) are
-the additions to the plan.
+inverted), SX and SY (the start-up window), INB (the gate of cell 4) and REP
+(the replica output, a probe point) are the additions to the plan.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +122,7 @@ the additions to the plan.
    * - lna_bias
      - IBIAS VBN VDD VSS
    * - lna_replica
-     - VBN VBP ENI ENB VDD VSS
+     - VBN VBP ENI ENB VDD VSS REP
    * - lna_pdown
      - EN ENI ENB SX SY VBN VBP VDD VSS
    * - lna_core
@@ -134,7 +136,47 @@ constant and half proportional current it cut the spread between the gain at
 2.4 GHz at ss_cold and the lowest gain at ss_hot from 6.6 to 5.2 dB, with the
 noise figure at ss_hot 0.05 dB lower (doc/failures.rst, note 17).
 
-3. Operating point
+3. Operating conditions
+=======================
+
+The IP is specified and simulated over the conditions below. Each figure of
+this datasheet names its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD and VDDO
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+IBIAS is 100 uA at 27 C and proportional to absolute temperature (78 uA at
+-40 C, 119 uA at 85 C), sunk into the IP from a source that the benches model
+as an ideal current in parallel with 1 Mohm. Both supplies are fed through
+1 nH and 0.5 ohm in every bench. The source and load are 50 ohm.
+
+4. Operating point
 ==================
 
 The values below are the final values of the enable bench and the figures of
@@ -201,7 +243,7 @@ The loop still holds REP within 0.21 % of VDD of VDD/2. Cell 1's drain moves
 away from the replica because part of its load is a resistor, and its driver
 and load keep at least 0.17 V above their saturation voltages.
 
-4. Performance
+5. Performance
 ==============
 
 The table gives the worst of the four corners (tt; ss at 1.08 V and -40 C; ss
@@ -312,7 +354,41 @@ their high corner and ss at 85 C with them at their low corner. Every row
 held, the closest being S11 at -7.38 dB (ff, 85 C, 1.32 V) and the noise
 figure at 5.17 dB (ss, 85 C, low passives).
 
-5. Gain by stage
+6. Frequency and temperature
+============================
+
+The plots below are drawn by ``make plots`` (doc/plots.py) from ``signoff
+sim`` runs of the extracted core, and the IIP3 plot from the model fitted at
+each corner; each plot's title names its run. S21 peaks near 2.8 GHz and is
+lowest at the 5 GHz band edge at every corner, and S11 stays under -7 dB from
+1 to 5 GHz.
+
+.. image:: sparam.png
+   :width: 100%
+
+.. image:: stability.png
+   :width: 100%
+
+The noise figure is lowest near 3.4 GHz. The specification holds it at
+2.4 GHz, where it is 3.29 to 4.67 dB. At 1 GHz it is 5.63 to 7.26 dB, above
+5.5 dB at every corner, and at ss_hot it is above 5.5 dB below about 1.7 GHz
+and above about 5.5 GHz; the specification sets no noise limit there.
+
+.. image:: noise.png
+   :width: 100%
+
+At tt, S21 at 2.4 GHz is 21.49, 22.68 and 22.08 dB at -40, 27 and 85 C, and
+the noise figure 3.41, 3.83 and 4.39 dB.
+
+.. image:: temperature.png
+   :width: 100%
+
+IIP3_PARAGRAPH
+
+.. image:: iip3.png
+   :width: 100%
+
+7. Gain by stage
 ================
 
 Each stage is loaded by the next one. The figures are from the stages bench
@@ -395,7 +471,7 @@ it had before the core was drawn (``make temps``, sparam bench at -40, 27 and
 at 2.4 GHz is 20.8, 22.0 and 21.4 dB, and the lowest S21 from 1 to 5 GHz is
 15.5, 17.3 and 16.7 dB.
 
-6. Noise
+8. Noise
 ========
 
 The noise figure is taken against a silent source resistor as
@@ -412,7 +488,7 @@ rppd load 2 %. The channel-noise factor of one cell 1 driver, from a .noise
 run of that device alone, is 0.80 to 0.86 (devnoise bench), and one 10 k rppd
 makes its 4kTR in .noise within 0.01 %.
 
-7. Bias, loop and enable
+9. Bias, loop and enable
 ========================
 
 The replica loop crosses over at 26 to 64 MHz with 63 to 84 degrees of phase
@@ -427,8 +503,8 @@ current step into VBP moves VBP by 1.2 to 2.3 mV with -1.2 to 11.1 % of
 overshoot (vbpstep bench, in the ``--schematic`` run of section 4; it holds no
 row and CI does not run it).
 
-8. Drawn core
-=============
+10. Drawn core
+==============
 
 lna_core is drawn by layout/lna_core.py, a script on klayout.db that places
 the kit's PCells one at a time and wires them; ``make layout`` writes
@@ -481,8 +557,8 @@ a case where a wide line lies beside another wide line; this stands in
 signoff/pending (drc_wide_space_shielding). doc/failures.rst (notes 24 to 30)
 records the layout's failures on the way, each with its cause and fix.
 
-9. Verification status
-======================
+12. Verification status
+=======================
 
 The checks that were run on a clean clone on 2026-12-24 are the pytest tests
 of rfmeas and of layout/rules.py, ``make rules``, ``signoff run

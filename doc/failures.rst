@@ -495,3 +495,57 @@ lna_replica, tied in lna_core to a net named XREP_REP, the same name as the
 drawn label; the benches probe one name on both views, and both runs give
 their figures (bias bench at tt: drain_rep 0.0104 % on the schematic,
 0.0304 % extracted).
+
+31. Block decks that left out the later stages
+==============================================
+
+The model's first block decks loaded each cell with the next two stages
+alone. At tt the gain from RFG to G2 was then 14.83 dB, where a deck of the
+whole chain built from the same blocks gave 13.71 dB and the extracted chain
+13.50 dB. The later stages feed back to the earlier ones through the shared
+VDD, whose on-core decoupling has 5 ohm of damping in series, and through
+VBN and VBP. Each block deck now holds every
+stage after the one it measures, so that this feedback is in the fit, and
+the model then gave 23.46 dB of S21 at 2.4 GHz at tt against 22.68 dB on the
+extracted chain (model bench, ``signoff sim`` of a scratch copy of the
+configuration at tt). What remains is the supply ripple that the earlier
+stages make and the later stages see, which no block deck driven at its own
+input holds.
+
+32. Wiring capacitance taken to ground
+======================================
+
+The block decks first put the whole extracted capacitance of each net to
+ground. The load gate of every cell (PGA) is tied to the drain above 8 MHz
+through RPK and CPA, and capacitance from PGA to ground weakens that tie, so
+the cells gained more than on the extracted core; RFG to D1 (14 fF) and other
+couplings lost their Miller effect. The decks now keep each extracted
+capacitor between its two nets: inside each instance's copy of its cell where
+the other end is one of its own nets or ports, at the top of the deck between
+two of its nets, and to ground only where the other end is not in the deck.
+
+33. Run time of the model bench
+===============================
+
+The single tones of the cubic fit ran 20 ns at 2 ps a step, about 4 minutes
+each on decks that hold every later stage, so eight tones took half an hour
+at one corner. At 5 ps over 10 ns, measured over the last 12 periods, cell
+1's gain at tt moved by 1e-4 and a tone took about a minute. The transistors'
+two-tone run at the slow corners is started first and runs beside the fit.
+The noise deck of the fit needs ``.options sparse``, because ngspice 45 does
+not run .noise with KLU.
+
+34. The model's IIP3 at ss_cold
+===============================
+
+The model bench of 2026-12-24 (``signoff sim signoff/lna.toml model``, all
+four corners, extracted core) gave the model's IIP3 1.20 dB above the
+transistors' two-tone figure at ss_cold (-18.26 against -19.46 dBm), over the
+1 dB of the row model_iip3, and 0.08 dB at ss_hot; the model's S21 at 2.4 GHz
+was within 0.78 to 0.81 dB of the extracted chain at every corner. The cubic
+terms come from the compression of one tone at one and two times the swing of
+each stage in the chain. Two tones 10 MHz apart also move VDD, VBN and VBP at
+10 MHz through the damped decoupling and the bias filters, and that envelope
+remixes into the third-order products; one tone makes no such envelope, so
+the fit would miss it. That cause is the likely one, and not yet shown: this
+is the first fit, and the row stays in signoff/pending with this figure.

@@ -1,0 +1,18 @@
+* fit_block: a cubic stage of known a1, a3 and pole for the model fit tests
+
+* ==============================================================================
+* fit_block.sp  known block: y = H(s) (a1 x + a3 x^3)
+* ==============================================================================
+* a1 = -4, a3 = 40 per V^2, pole at 3 GHz (1 k with 53.0516 fF)
+.param a1=-4 a3=40
+VS      src   0     dc 0 ac 1 sin(0 AMPLITUDE 2.4e9)
+RS      src   in    50
+BCUBE   core  0     v = a1*v(in) + a3*v(in)*v(in)*v(in)
+RP      core  out   1k
+CP      out   0     53.0516f
+.control
+set wr_vecnames
+set wr_singlescale
+ANALYSIS
+.endc
+.end

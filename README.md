@@ -98,7 +98,8 @@ The project needs the machine's sign-off command `signoff` (read
 `signoff help`). It is the project's sign-off: only a last line of
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure stands
 in signoff/pending. It also needs ngspice 45 with the OSDI models of IHP
-SG13G2 under `$PDK_ROOT/ihp-sg13g2`, GNU make and Python 3.11 with the
+SG13G2 under `$PDK_ROOT/ihp-sg13g2`, OpenVAF (`openvaf`, which compiles the
+behavioural model model/lna.va), GNU make and Python 3.11 with the
 packages in requirements.txt (numpy, scikit-rf, pytest, and klayout, whose
 klayout.db module draws and checks the core with the kit's PCells under
 `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`). `make plots` installs matplotlib
@@ -120,7 +121,10 @@ Two commands do all of the set-up and the checking:
 Other make targets record longer runs: `make temps` (S21 at tt from -40 to
 85 C), `make crossings` (the corner crossings in benches/crossings.toml,
 recorded in doc/crossings.md), `make twotone` (IIP3 on the transistors at
-every corner), `make plots`, `make picture` (doc/lna_core.png) and
+every corner), `make touchstone` (build/touchstone/lna_top_CORNER.s2p, the
+extracted chain's S-parameters at each corner), `make plots` (doc/sparam.png,
+doc/stability.png, doc/noise.png, doc/temperature.png and doc/iip3.png),
+`make picture` (doc/lna_core.png) and
 `make probe` (three RF devices drawn, extracted and compared with the
 schematic, doc/probe.rst).
 
@@ -132,8 +136,9 @@ The files are laid out as below.
 |---|---|
 | spice/ | one hand-written subcircuit a file |
 | benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp |
+| model/ | the behavioural model lna.va (Verilog-A), its block decks and fit (blocks.py, fit.py), the model bench (bench.py) and its ngspice runner (simulate.py) |
 | rfmeas/ | S-parameter, noise figure, tone and IIP3 measurements (numpy and scikit-rf) |
-| tests/ | pytest tests of rfmeas and layout/rules.py, with typed cases in tests/cases and the planted faults in tests/faults |
+| tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
 | layout/ | lna_core.py (the drawing of lna_core), rules.py (own LU.b and wide-metal spacing checks), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
 | doc/ | datasheet, design review, design failure notes, results, crossings and plots |
