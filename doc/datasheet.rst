@@ -251,10 +251,9 @@ at 1.08 V and 85 C; ff at 1.32 V and -40 C) on the extracted core, from
 ``signoff run signoff/lna.toml`` of 2026-12-24 on a clean clone, and on the
 schematic, from ``signoff sim signoff/lna.toml`` with every bench and
 ``--schematic`` on the same day. The tables by corner of both runs are
-doc/results.md, written by doc/results.py from their values.csv.
-doc/sparam.png and doc/stability.png show the S-parameters and K of the
-schematic before the core was drawn (``make plots``); they are not redrawn
-from the extracted core yet.
+doc/results.md, written by doc/results.py from their values.csv. The model's
+rows are in section 11, and the curves over frequency and temperature in
+section 6.
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +293,11 @@ from the extracted core yet.
      - 100 of 100, lowest 20.81 dB
      - 100 of 100, lowest 20.19 dB
      - mismatch
+   * - IIP3, 2.4 GHz, model (section 11)
+     - >= -15 dBm
+     - model fitted on the extracted core: -18.26 dBm, ss_cold (missed)
+     -
+     - model
    * - IIP3, 2.4 GHz, transistors
      - >= -15 dBm
      - -19.46 dBm, ss_cold (missed)
@@ -341,7 +345,7 @@ more gate capacitance and less gate resistance than one multi-finger
 instance (``signoff help drawn``). Its wiring capacitance lowers the top of
 the band: S21 at 5 GHz is 17.52 against 19.59 dB at tt and 15.05 against
 17.96 dB at ss_cold, where the lowest S21 of the band sits. The gain from
-the source to cell 4's output is 1.1 dB higher at tt (section 5), and the
+the source to cell 4's output is 1.1 dB higher at tt (section 7), and the
 last cells set the intercept, so IIP3 is 1.3 to 1.4 dB lower. Every row that the
 schematic met is still met; the S21 row keeps 3.05 dB of margin at ss_cold.
 
@@ -359,7 +363,10 @@ figure at 5.17 dB (ss, 85 C, low passives).
 
 The plots below are drawn by ``make plots`` (doc/plots.py) from ``signoff
 sim`` runs of the extracted core, and the IIP3 plot from the model fitted at
-each corner; each plot's title names its run. S21 peaks near 2.8 GHz and is
+each corner; each plot's title names its run. The S-parameter, noise and
+temperature runs were made on the tree of commit 71c51b2 with the plotting
+and model files not yet committed ("dirty" in their titles), and the circuit
+and layout have not changed since. S21 peaks near 2.8 GHz and is
 lowest at the 5 GHz band edge at every corner, and S11 stays under -7 dB from
 1 to 5 GHz.
 
@@ -383,7 +390,11 @@ the noise figure 3.41, 3.83 and 4.39 dB.
 .. image:: temperature.png
    :width: 100%
 
-IIP3_PARAGRAPH
+The model's IIP3 rises with frequency at every corner, from -18.9 to
+-16.2 dBm at ss_cold between 1 and 5 GHz, because the later cells gain less
+at the top of the band. It stays below the specification's -15 dBm
+everywhere. The plot comes from the model fitted in the model bench run of
+section 11, swept by ``make plots``.
 
 .. image:: iip3.png
    :width: 100%
@@ -394,7 +405,7 @@ IIP3_PARAGRAPH
 Each stage is loaded by the next one. The figures are from the stages bench
 at tt on the extracted core (``signoff sim signoff/lna.toml stages --corner
 tt``, 2026-12-24) and on the schematic (the same bench in the
-``--schematic`` run of section 4); the match gain is taken against VS/2.
+``--schematic`` run of section 5); the match gain is taken against VS/2.
 
 .. list-table::
    :header-rows: 1
@@ -494,13 +505,13 @@ makes its 4kTR in .noise within 0.01 %.
 The replica loop crosses over at 26 to 64 MHz with 63 to 84 degrees of phase
 margin and 34 to 48 dB of DC gain (loop bench, Tian's two injections at the
 OTA output, on a generated schematic copy of lna_core in both runs of
-section 4). On the extracted core, after EN rises, VBN, VBP, REP and the four
+section 5). On the extracted core, after EN rises, VBN, VBP, REP and the four
 cell outputs settle within 1 % of VDD in 470 to 715 ns, and in 385 to 567 ns
 when EN rises again after a 200 ns dropout; REP sits within 0.21 % of VDD of
 VDD/2 (row replica_mid), and the idle ripple at RFOUT is below 1 uV (enable
-bench, ``signoff run`` of section 4). The closed loop's answer to a small
+bench, ``signoff run`` of section 5). The closed loop's answer to a small
 current step into VBP moves VBP by 1.2 to 2.3 mV with -1.2 to 11.1 % of
-overshoot (vbpstep bench, in the ``--schematic`` run of section 4; it holds no
+overshoot (vbpstep bench, in the ``--schematic`` run of section 5; it holds no
 row and CI does not run it).
 
 10. Drawn core
@@ -557,20 +568,177 @@ a case where a wide line lies beside another wide line; this stands in
 signoff/pending (drc_wide_space_shielding). doc/failures.rst (notes 24 to 30)
 records the layout's failures on the way, each with its cause and fix.
 
+11. Behavioural model
+=====================
+
+model/lna.va is a Verilog-A model of lna_top, compiled with OpenVAF. Its
+input is a shunt rin and cin, followed by a series noise voltage en. Six
+stages follow, the match, the four cells and the buffer, each
+y = (1 + s/wz) / (1 + s/wp) (a1 x + a3 x^3) with its pole and zero as an
+internal RC node. The buffer's output drives RFOUT through rout in parallel
+with cout. The model bench (``python3 -m model.bench``, the command of the
+bench model in signoff/lna.toml) fits it at each corner from block
+simulations. Each block deck holds the schematic blocks split into their
+drawn fingers (as the extraction has them), every extracted wiring
+capacitor of the drawn core between its two nets, the bias blocks, and every
+stage after the one measured, because the later stages feed back through VDD
+and the bias lines (doc/failures.rst, note 31). An AC sweep from 0.4 to 6 GHz
+gives each stage's a1, wp and wz (a Levy fit, with a1 scaled to the exact
+gain at 2.4 GHz), and the port admittances at 2.4 GHz give rin, cin, rout and
+cout. A single 2.4 GHz tone at one and at two times the swing that each stage
+sees in the chain at -35 dBm gives a3 from the compression of the
+fundamental. A .noise run of the match and cell 1 gives en. No fit sees the
+whole chain's S21.
+
+The fitted stage parameters at tt and ss_cold are listed below (model bench
+run of 2026-12-24, ``signoff sim signoff/lna.toml model``, all four corners;
+model.json in each corner's run folder). A negative fz is a right-half-plane
+zero and fp = 0 means no pole below 10 THz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage
+     - a1 (V/V)
+     - a3/a1 (1/V^2)
+     - fp (GHz)
+     - fz (GHz)
+   * - tt
+     - match
+     - 1.006
+     - 0
+     - 19.1
+     - -5.7
+   * - tt
+     - cell 1
+     - -4.941
+     - 26.6
+     - 7.6
+     - -22.1
+   * - tt
+     - cell 2
+     - -1.730
+     - -3.71
+     - 6.5
+     - -27.8
+   * - tt
+     - cell 3
+     - -1.099
+     - -2.09
+     - 15.6
+     - -15.0
+   * - tt
+     - cell 4
+     - -1.324
+     - -2.15
+     - none
+     - -13.4
+   * - tt
+     - buffer
+     - 1.331
+     - -0.0443
+     - none
+     - 11.9
+   * - ss_cold
+     - match
+     - 1.010
+     - 0
+     - 22.1
+     - -5.9
+   * - ss_cold
+     - cell 1
+     - -5.151
+     - 30
+     - 5.8
+     - -26.2
+   * - ss_cold
+     - cell 2
+     - -1.715
+     - -4.77
+     - 5.5
+     - -27.7
+   * - ss_cold
+     - cell 3
+     - -1.100
+     - -2.75
+     - 11.2
+     - -15.9
+   * - ss_cold
+     - cell 4
+     - -1.297
+     - -2.81
+     - none
+     - -10.9
+   * - ss_cold
+     - buffer
+     - 1.339
+     - -0.266
+     - none
+     - 14.6
+
+The ports at tt are rin = 111 ohm with cin = 0.34 pF, rout = 25.4 ohm with
+cout = 0.70 pF, and en = 0.57 nV/sqrt(Hz). The agreement with the extracted
+transistors is given below, from the same run. The model's noise figure holds
+the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 2.4 GHz, model (dB)
+     - S21 at 2.4 GHz, extracted (dB)
+     - IIP3, model (dBm)
+     - IIP3, extracted transistors (dBm)
+     - NF, model (dB)
+   * - tt
+     - 23.46
+     - 22.68
+     - -17.31
+     - not run
+     - 2.77
+   * - ss_cold
+     - 22.46
+     - 21.68
+     - -18.26
+     - -19.46
+     - 2.40
+   * - ss_hot
+     - 22.39
+     - 21.62
+     - -17.61
+     - -17.69
+     - 3.33
+   * - ff_cold
+     - 22.26
+     - 21.45
+     - -16.62
+     - not run
+     - 2.26
+
+The model's S21 at 2.4 GHz is within 0.78 to 0.81 dB of the extracted
+chain, inside the specification's 1 dB (row model_s21). Its IIP3 is within
+0.08 dB of the transistors at ss_hot but 1.20 dB above them at ss_cold, over
+the project's own 1 dB (row model_iip3), which stands in signoff/pending
+(doc/failures.rst, note 34). The specification's IIP3 row, judged on the
+model at both slow corners, is missed at -18.26 dBm, as it is on the
+transistors. A planted circuit fault (coupling_digit_dropped, cell 2's
+coupling capacitor drawn and netlisted at a tenth of its side) must drop the
+model's gain at tt under 12 dB and is caught by the row model_gain.
+
 12. Verification status
 =======================
 
 The checks that were run on a clean clone on 2026-12-24 are the pytest tests
-of rfmeas and of layout/rules.py, ``make rules``, ``signoff run
-signoff/lna_core.toml`` (DRC, LVS, extraction, the core's row and the layout
-fault) and ``signoff run signoff/lna.toml`` on the extracted core (every
-bench with a row at the four corners, the 100-sample mismatch run at ss_cold
-and the planted fault ota_inputs_swapped, which the row replica_mid catches).
-The schematic figures come from ``signoff sim ... --schematic`` of the same
-day, outside CI. ``make crossings``, ``make temps`` and ``make probe`` were
-run before the core was drawn and not since. The following were not run,
-because the parts are not built yet: the Verilog-A model with its IIP3 and
-agreement rows, and the planted circuit fault that moves a figure of the
-model. IIP3 on the transistors, the VBP margin and the OTA tail's
-saturation are met by no run and stand in signoff/pending. The IP holds no
-logic.
+of rfmeas, layout/rules.py, the model runner and the model fit, ``make
+rules``, ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, the
+core's row and the layout fault) and ``signoff run signoff/lna.toml`` on the
+extracted core (every bench with a row at the four corners, the model bench,
+the 100-sample mismatch run at ss_cold, and the planted faults
+ota_inputs_swapped and coupling_digit_dropped). The figures of sections 5 and
+11 come from the runs named there. The schematic figures come from
+``signoff sim ... --schematic`` of the same day, outside CI. ``make
+crossings``, ``make temps`` and ``make probe`` were run before the core was
+drawn and not since. IIP3 on the model and on the transistors, the model's
+IIP3 agreement at ss_cold, the VBP margin and the OTA tail's saturation are
+met by no run and stand in signoff/pending. The IP holds no logic.

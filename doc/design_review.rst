@@ -104,9 +104,11 @@ The table lists the ten findings of the first review.
    * - R9
      - moderate
      - A model fitted to the chain's own S21 would print only its residual.
-     - Not built yet: the model bench is listed in signoff/pending.
-     - model bench
-     - not run
+     - Each stage is fitted from its own block deck (model/blocks.py); no
+       fit sees the chain's S21, which is only the reference of s21_err_db.
+     - model bench (model_s21 row)
+     - model S21 within 0.78 to 0.81 dB of the extracted chain at 2.4 GHz
+       at every corner
    * - R10
      - moderate
      - The loop's speed was overstated.
@@ -319,9 +321,11 @@ a new one.
      - serious
      - Once the drawn core is simulated, a fault that patches spice/ alone
        no longer reaches it, and block benches lose the wire loads.
-     - Not built yet: it belongs to the drawn core and the model.
-     - the faults' rows after drawing; the model bench
-     - not built yet (core_layout, model in signoff/pending)
+     - Both planted circuit faults patch the schematic and the drawing script,
+       and the core is drawn again before their rows run. The block decks
+       take every extracted wiring capacitor of the drawn core.
+     - faults ota_inputs_swapped and coupling_digit_dropped; model bench
+     - both faults caught in ``signoff run signoff/lna.toml``
    * - R18
      - serious
      - The once-met s21 and nf rows must not drop into pending.
@@ -333,11 +337,11 @@ a new one.
    * - R19
      - serious
      - A cubic term from cell 4 and the buffer alone reads IIP3 high.
-     - The model is not built yet. The intercept taken at every stage's node
-       shows cells 3 and 4 making two thirds of the products and the front
-       end a sixth (note 18), so the model needs a cubic term for every cell.
-     - model bench; iip3_transistors
-     - not built yet (model in signoff/pending)
+     - The model has a cubic term for every cell and the buffer, each from
+       the compression of a tone at the swing that stage sees in the chain.
+     - model bench; model_iip3 and iip3_transistors rows
+     - model -18.26 dBm against -19.46 dBm on the extracted transistors at
+       ss_cold (1.20 dB, listed), -17.61 against -17.69 dBm at ss_hot
    * - R20
      - serious
      - 13 dB at ss_hot with a 5 dB spread allows 18 dB at ss_cold, where a

@@ -549,3 +549,16 @@ each stage in the chain. Two tones 10 MHz apart also move VDD, VBN and VBP at
 remixes into the third-order products; one tone makes no such envelope, so
 the fit would miss it. That cause is the likely one, and not yet shown: this
 is the first fit, and the row stays in signoff/pending with this figure.
+
+35. Two drawings at once
+========================
+
+The first clean-clone run with two planted faults that both rebuild the core
+(``build = "make layout"``) failed the fault check: signoff built them in
+parallel, and the kit's PyCell library, which writes each preprocessed module
+to one fixed name in the temporary folder and deletes it after loading,
+deleted a file that the other drawing still needed (FileNotFoundError for
+via_stack_code_pre.py, build.log of ota_inputs_swapped). Its spec check had
+passed with every row met but the listed ones. layout/lna_core.py now gives
+the library a temporary folder of its own for each run; two ``make layout``
+at once then both wrote the core.

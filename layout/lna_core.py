@@ -11,8 +11,20 @@ os.environ["KLAYOUT_PATH"] = KIT
 sys.path += [os.path.join(KIT, "python"),
              os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
+import atexit
+import shutil
+import tempfile
+
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+# The kit's PyCell library writes its preprocessed modules under one fixed
+# name in the temporary folder and deletes them, so two drawings at once (the
+# planted faults are built in parallel) removed each other's files. Each run
+# gets its own folder.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
