@@ -300,7 +300,7 @@ section 6.
      - model
    * - IIP3, 2.4 GHz, transistors
      - >= -15 dBm
-     - -19.46 dBm, ss_cold (missed)
+     - -19.45 dBm, ss_cold (missed)
      - -18.16 dBm, ss_cold (missed)
      - twotone
    * - Supply power
@@ -330,7 +330,7 @@ section 6.
      - enable, dropout=1
 
 The stretch noise figure of 4.5 dB at tt is met at 3.83 dB extracted and
-4.19 dB on the schematic. IIP3 on the transistors is -19.46 dBm at ss_cold and
+4.19 dB on the schematic. IIP3 on the transistors is -19.45 dBm at ss_cold and
 -17.69 dBm at ss_hot on the extracted core (-18.16 and -16.26 dBm on the
 schematic). It misses the specification's -15 dBm, and the stretch IIP3 of
 -10 dBm at tt is missed too; doc/failures.rst (note 18) gives the
@@ -701,7 +701,7 @@ the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
      - 22.46
      - 21.68
      - -18.26
-     - -19.46
+     - -19.45
      - 2.40
    * - ss_hot
      - 22.39

@@ -77,7 +77,7 @@ The table lists the ten findings of the first review.
        bench (iip3_transistors row)
      - S21 at 2.4 GHz 18.1, 18.3 and 17.3 dB at -40, 27 and 85 C on the
        first cut; spread 5.37 dB extracted (goal gain_spread_db); IIP3
-       -19.46 dBm at ss_cold extracted, not met (note 18)
+       -19.45 dBm at ss_cold extracted, not met (note 18)
    * - R6
      - moderate
      - A follower sized for -3 dB presents 0.3 to 0.8 pF to cell 4.
@@ -142,7 +142,7 @@ The three cases below were found by reading the plan and the specification.
        an output intercept 5.5 dB lower than the diode-tied load. IIP3 is
        measured on the transistors now.
      - twotone bench at both slow corners (own row iip3_transistors)
-     - -14.77 dBm at ss_cold on the first cut; -19.46 dBm extracted on the
+     - -14.77 dBm at ss_cold on the first cut; -19.45 dBm extracted on the
        chain re-centred for the RF model, not met (note 18)
    * - C2
      - serious
@@ -290,7 +290,7 @@ a new one.
      - Targets of -14 dBm on the transistors and 27 mW. Power is held; IIP3
        is not met (note 18).
      - iip3_transistors and power rows
-     - 27.0 mW at tt; IIP3 -19.46 dBm at ss_cold extracted, listed in
+     - 27.0 mW at tt; IIP3 -19.45 dBm at ss_cold extracted, listed in
        signoff/pending with its analysis
    * - R14
      - moderate
@@ -340,7 +340,7 @@ a new one.
      - The model has a cubic term for every cell and the buffer, each from
        the compression of a tone at the swing that stage sees in the chain.
      - model bench; model_iip3 and iip3_transistors rows
-     - model -18.26 dBm against -19.46 dBm on the extracted transistors at
+     - model -18.26 dBm against -19.45 dBm on the extracted transistors at
        ss_cold (1.20 dB, listed), -17.61 against -17.69 dBm at ss_hot
    * - R20
      - serious

@@ -540,7 +540,7 @@ not run .noise with KLU.
 
 The model bench of 2026-12-24 (``signoff sim signoff/lna.toml model``, all
 four corners, extracted core) gave the model's IIP3 1.20 dB above the
-transistors' two-tone figure at ss_cold (-18.26 against -19.46 dBm), over the
+transistors' two-tone figure at ss_cold (-18.26 against -19.45 dBm), over the
 1 dB of the row model_iip3, and 0.08 dB at ss_hot; the model's S21 at 2.4 GHz
 was within 0.78 to 0.81 dB of the extracted chain at every corner. The cubic
 terms come from the compression of one tone at one and two times the swing of
@@ -561,4 +561,5 @@ deleted a file that the other drawing still needed (FileNotFoundError for
 via_stack_code_pre.py, build.log of ota_inputs_swapped). Its spec check had
 passed with every row met but the listed ones. layout/lna_core.py now gives
 the library a temporary folder of its own for each run; two ``make layout``
-at once then both wrote the core.
+at once then both wrote the core, and the clean-clone run of 9934500 caught
+both planted faults (faults 2 of 2, 612 s).

@@ -30,6 +30,11 @@ COPY_ROWS = {
     "loop_pm": "schematic copy (loop bench)",
     "d1_window": "schematic copy (bias bench)",
     "ota_saturation": "schematic copy (bias bench)",
+    "iip3": "model (model bench)",
+    "iip3_stretch": "model (model bench)",
+    "model_gain": "model (model bench)",
+    "model_s21": "model against the extracted chain",
+    "model_iip3": "model against the extracted chain",
 }
 
 

@@ -32,9 +32,8 @@ schematic column is `signoff sim signoff/lna.toml` with every bench and
 device and take the noise figure against a silent 290 K source. The model
 rows come from the Verilog-A model (model/lna.va), fitted at each corner by
 the model bench in the same `signoff run` (doc/datasheet.rst, section 11).
-Each is the worst
-of the four corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at
-1.32 V and -40 C). doc/results.md has every corner of both runs.
+Each is the worst of the four corners (tt; ss at 1.08 V and -40 C; ss at
+1.08 V and 85 C; ff at 1.32 V and -40 C). doc/results.md has every corner of both runs.
 
 | Figure | Limit | Extracted, worst corner | Schematic, worst corner |
 |---|---|---|---|
@@ -47,7 +46,8 @@ of the four corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at
 | Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 20.81 dB, ss_cold | 100 of 100, lowest 20.19 dB, ss_cold |
 | IIP3 at 2.4 GHz, on the model | >= -15 dBm | model: -18.26 dBm, ss_cold, missed | |
 | Model S21 against the extracted chain at 2.4 GHz | <= 1 dB | model: 0.81 dB, ff_cold | |
-| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.46 dBm, ss_cold, missed | -18.16 dBm, ss_cold, missed |
+| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 1.20 dB, ss_cold, missed | |
+| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.45 dBm, ss_cold, missed | -18.16 dBm, ss_cold, missed |
 | Supply power | <= 28 mW | 27.0 mW, tt | 27.0 mW, tt |
 | Replica loop phase margin (schematic copy in both) | >= 50 deg | 63.1 deg, ff_cold | 63.1 deg, ff_cold |
 | Enable settling to 1 % of VDD | <= 1000 ns | 715 ns, ss_cold | 714 ns, ss_cold |
