@@ -574,21 +574,31 @@ records the layout's failures on the way, each with its cause and fix.
 model/lna.va is a Verilog-A model of lna_top, compiled with OpenVAF. Its
 input is a shunt rin and cin, followed by a series noise voltage en. Six
 stages follow, the match, the four cells and the buffer, each
-y = (1 + s/wz) / (1 + s/wp) (a1 x + a3 x^3) with its pole and zero as an
-internal RC node. The buffer's output drives RFOUT through rout in parallel
-with cout. The model bench (``python3 -m model.bench``, the command of the
-bench model in signoff/lna.toml) fits it at each corner from block
-simulations. Each block deck holds the schematic blocks split into their
-drawn fingers (as the extraction has them), every extracted wiring
-capacitor of the drawn core between its two nets, the bias blocks, and every
-stage after the one measured, because the later stages feed back through VDD
-and the bias lines (doc/failures.rst, note 31). An AC sweep from 0.4 to 6 GHz
-gives each stage's a1, wp and wz (a Levy fit, with a1 scaled to the exact
-gain at 2.4 GHz), and the port admittances at 2.4 GHz give rin, cin, rout and
-cout. A single 2.4 GHz tone at one and at two times the swing that each stage
-sees in the chain at -35 dBm gives a3 from the compression of the
-fundamental. A .noise run of the match and cell 1 gives en. No fit sees the
-whole chain's S21.
+u = a1 x + a3 x^3 + (b3/w3) d(x^3)/dt and y = (1 + s/wz) / (1 + s/wp) u,
+with its pole and zero as an internal RC node. b3 is the part of the cubic
+term in quadrature with the input at w3 = 2 pi 2.4 GHz: the turn of a stage's
+gain phase as its swing grows (AM-PM), from its nonlinear capacitances. The
+buffer's output drives RFOUT through rout in parallel with cout. The model
+bench (``python3 -m model.bench``, the command of the bench model in
+signoff/lna.toml) fits it at each corner from block simulations. Each block
+deck holds the schematic blocks split into their drawn fingers (as the
+extraction has them), every extracted wiring capacitor of the drawn core
+between its two nets, the bias blocks, and every stage after the one
+measured, because the later stages feed back through VDD and the bias lines
+(doc/failures.rst, note 31). An AC sweep from 0.4 to 6 GHz gives each
+stage's a1, wp and wz (a Levy fit, with a1 scaled to the exact gain at
+2.4 GHz), and the port admittances at 2.4 GHz give rin, cin, rout and cout.
+A single 2.4 GHz tone at one and at two times the swing that each stage sees
+in the chain at -35 dBm gives a3 and b3 from the complex gain, output phasor
+over input phasor, at the two swings. Each stage's tones run in the deck that
+starts one stage upstream, so that the stage is driven by the block before
+it, as in the chain: the match and cell 1 in the match's deck from 50 ohm,
+cell 2 in cell 1's deck, and so on to cell 4 and the buffer in cell 3's deck
+(doc/failures.rst, note 36). A .noise run of the match and cell 1 gives en.
+No fit sees the whole chain's S21. Away from 2.4 GHz the cubic terms keep
+their fitted values, and the quadrature term grows with frequency as its
+d/dt does, so the model's IIP3 over the band (section 6) is a sketch, fitted
+at one frequency.
 
 The fitted stage parameters at tt and ss_cold are listed below (model bench
 run of 2026-12-24, ``signoff sim signoff/lna.toml model``, all four corners;

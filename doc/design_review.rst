@@ -337,8 +337,10 @@ a new one.
    * - R19
      - serious
      - A cubic term from cell 4 and the buffer alone reads IIP3 high.
-     - The model has a cubic term for every cell and the buffer, each from
-       the compression of a tone at the swing that stage sees in the chain.
+     - The model has a cubic term for the match, every cell and the buffer,
+       in phase (a3) and in quadrature (b3), each from the complex gain of a
+       tone at one and two times the swing that stage sees in the chain,
+       driven by the block before it (doc/failures.rst notes 34 and 36).
      - model bench; model_iip3 and iip3_transistors rows
      - model -18.26 dBm against -19.45 dBm on the extracted transistors at
        ss_cold (1.20 dB, listed), -17.61 against -17.69 dBm at ss_hot

@@ -563,3 +563,41 @@ passed with every row met but the listed ones. layout/lna_core.py now gives
 the library a temporary folder of its own for each run; two ``make layout``
 at once then both wrote the core, and the clean-clone run of 9934500 caught
 both planted faults (faults 2 of 2, 612 s).
+
+36. The model's IIP3 at ss_cold, second fit
+===========================================
+
+The cause that note 34 named was not the one. Re-fitting the stored single
+tones of that run (the ss_cold folder of the model bench of 2026-12-24) with
+complex gains, output phasor over input phasor, showed the gap. Cell 1's gain
+turns by 0.76 degrees between 8 and 16 mV at its gate, and its magnitude
+rises a little: the fit of magnitudes read that as an expansion, a3/a1 =
++30 per V^2, which cancelled part of the compression of the later cells. In
+complex form its ratio (a3 + j b3)/a1 is 29 - 91j per V^2, mostly in
+quadrature, and a quadrature term adds in power to the others instead of
+cancelling them. That re-fit put the model at -18.52 dBm, 0.93 dB from the
+transistors.
+
+Two more gaps were in the drive of the tone decks. Each cell's tones came
+from an ideal source at its gate, so its gate never saw the source impedance
+that it has in the chain (the match before cell 1, the PMOS load of the
+previous cell before the others), nor the previous block's second harmonic.
+Cell 1 driven through the match gives 48 - 86j per V^2, cell 4 driven by
+cell 3 gives -3.6 - 3.3j against -2.8 - 1.3j from an ideal source. And the
+match had no cubic term, though cell 1's gate hangs on it: -2.6 - 27j per V^2
+from RFIN to RFG.
+
+The fix: model/lna.va has a quadrature cubic term b3 for every stage,
+(b3/w3) d(x^3)/dt with w3 at 2.4 GHz; the fit takes complex gains; and each
+stage's tones come from the deck that starts one stage upstream (the match's
+own deck for the match and cell 1). tests/test_fit.py gives a block of known
+a3 and b3 back, and shows that magnitudes alone lose b3. The model bench at
+ss_cold (``signoff sim signoff/lna.toml model --corner ss_cold``, 2026-12-24,
+run folder build/signoff/m5) gave the model -20.00 dBm against the extracted
+transistors' -19.45 dBm, 0.54 dB apart, within the 1 dB of model_iip3. Its
+S21 stayed 0.78 dB from the extracted chain.
+The two tones of each deck and the .noise run now go beside the other runs;
+the bench took 10.7 minutes at ss_hot, where the transistors' two tones set
+its length, and 5.7 minutes at tt (the same ``signoff sim`` at those corners,
+run folders build/signoff/m6 and m7), against 18 minutes at ss_cold before.
+At ss_hot the model gave -17.83 dBm against the transistors' -17.69 dBm.

@@ -107,28 +107,47 @@ class Blocks:
         path = run(self.folder / f"{name}_ac", deck.text, "ac.dat")
         return phasors(path, nodes)
 
-    def tone(self, name, amplitude, nodes, label):
+    def tones(self, name, amplitudes, nodes):
+        """Phasors of NODES for a tone of each amplitude, the runs side by side."""
         saved = " ".join(f"v({node})" for node in nodes)
         analysis = control(TONE_TRAN, f"linearize {saved}", f"wrdata tran.dat {saved}")
-        deck = self.deck(name, blocks.drive_lines(name, amplitude), analysis)
-        path = run(self.folder / f"{name}_{label}", deck.text, "tran.dat")
-        table = wrdata.read(path)
-        found = {}
-        for node in nodes:
-            time, values, step = tone.node_signal(table, f"v({node})")
-            found[node] = abs(tone.tone_phasor(time, values, step, F0, TONE_START, str(path)))
-        return found
+        started = []
+        for index, amplitude in enumerate(amplitudes, start=1):
+            deck = self.deck(name, blocks.drive_lines(name, amplitude), analysis)
+            folder = self.folder / f"{name}_tone{index}"
+            started.append((start(folder, deck.text), folder))
+        try:
+            paths = [finish(process, folder, "tran.dat") for process, folder in started]
+        finally:
+            for process, _ in started:
+                if process.poll() is None:
+                    process.kill()
+        return [self.read_tone(path, nodes) for path in paths]
 
-    def noise(self):
+    def start_noise(self):
+        """The .noise run of the match and cell 1, started at once."""
         # ngspice 45 refuses .noise with KLU
         analysis = ".options sparse\n" + control(
             "noise v(g2) VS lin 3 2.3e9 2.5e9 1", "setplot noise1",
             "wrdata noise.dat inoise_spectrum")
         deck = self.deck("match", blocks.drive_lines("match"), analysis)
-        path = run(self.folder / "match_noise", deck.text, "noise.dat")
+        return start(self.folder / "match_noise", deck.text)
+
+    def finish_noise(self, process):
+        """Input-referred noise voltage of the match deck at F0 (V/sqrt(Hz))."""
+        path = finish(process, self.folder / "match_noise", "noise.dat")
         table = wrdata.read(path, complex_pairs=False)
         return float(wrdata.interpolate(table.scale, table.vector("inoise_spectrum"),
                                         F0, str(path)))
+
+    @staticmethod
+    def read_tone(path, nodes):
+        table = wrdata.read(path)
+        found = {}
+        for node in nodes:
+            time, values, step = tone.node_signal(table, f"v({node})")
+            found[node] = tone.tone_phasor(time, values, step, F0, TONE_START, str(path))
+        return found
 
 
 def output_impedance(bench):
@@ -176,9 +195,7 @@ def linear_fits(bench):
 
 def chain_amplitudes(stages, ports):
     """Peak amplitude of one -35 dBm tone at every stage input, in the chain."""
-    source = 2 * math.sqrt(2 * RSOURCE * 10 ** (PIN_DBM / 10) * 1e-3)
-    z_in = ports["zin_f0"]
-    amplitude = abs(source * z_in / (z_in + RSOURCE))
+    amplitude = abs(source_amplitude() * input_divider(ports))
     found = {}
     for name, _, _ in blocks.STAGES:
         found[name] = amplitude
@@ -187,33 +204,69 @@ def chain_amplitudes(stages, ports):
     return found
 
 
+def source_amplitude():
+    """Open-circuit peak of one tone of PIN_DBM available from 50 ohm."""
+    return 2 * math.sqrt(2 * RSOURCE * 10 ** (PIN_DBM / 10) * 1e-3)
+
+
+def input_divider(ports):
+    z_in = ports["zin_f0"]
+    return z_in / (z_in + RSOURCE)
+
+
+# The deck whose tones give each stage's cubic terms: the deck that starts one
+# stage upstream, so that the stage is driven by the block before it and not by
+# an ideal source. Its input then sees the source impedance that it sees in the
+# chain, and the previous block's harmonics, as there. The match's own deck
+# drives it from 50 ohm, as the chain does, and its cubic term is that of cell
+# 1's gate at RFG behind the match (doc/failures.rst note 36).
+TONE_DECKS = {
+    "match":  "match",
+    "cell1":  "match",
+    "cell2":  "cell1",
+    "cell3":  "cell2",
+    "cell4":  "cell3",
+    "buffer": "cell3",
+}
+
+
 def cubic_fits(bench, stages, drive_gain, amplitudes):
-    """a3 of every cell and the buffer, from tones at one and two chain swings."""
+    """a3 and b3 of every stage, from tones at one and two chain swings.
+
+    Each tone deck is driven so that its first stage sees the swing of a
+    -35 dBm tone in the chain. The gains are complex (output phasor over input
+    phasor), so the ratio (a3 + j b3) / a1 holds both the compression and the
+    turn of the gain's phase with swing.
+    """
+    nodes = {name: (first, last) for name, first, last in blocks.STAGES}
+    decks = {}
+    for stage, deck in TONE_DECKS.items():
+        decks.setdefault(deck, []).append(stage)
+
     result = {}
-    for name in ("cell1", "cell2", "cell3", "cell4"):
-        _, first, last = next(stage for stage in blocks.STAGES if stage[0] == name)
-        nodes = (first, last, "rfout") if name == "cell4" else (first, last)
-        source = amplitudes[name] / drive_gain[name]
-        small = bench.tone(name, source, nodes, "tone1")
-        large = bench.tone(name, 2 * source, nodes, "tone2")
-        pairs = [(name, first, last)]
-        if name == "cell4":
-            pairs.append(("buffer", "gb", "rfout"))
-        for stage, node_in, node_out in pairs:
-            ratio = fit.cubic_ratio(small[node_in], small[node_out] / small[node_in],
-                                    large[node_in], large[node_out] / large[node_in], stage)
-            result[stage] = ratio
+    for deck, measured in decks.items():
+        if deck == "match":
+            source = source_amplitude()
+        else:
+            source = amplitudes[deck] / drive_gain[deck]
+        saved = list(dict.fromkeys(node for stage in measured for node in nodes[stage]))
+        # the two runs go side by side (see main for the runs beside them)
+        small, large = bench.tones(deck, (source, 2 * source), saved)
+        for stage in measured:
+            node_in, node_out = nodes[stage]
+            result[stage] = fit.cubic_ratio(
+                abs(small[node_in]), complex(small[node_out] / small[node_in]),
+                abs(large[node_in]), complex(large[node_out] / large[node_in]), stage)
     for name, ratio in result.items():
-        stages[name]["a3"] = ratio * stages[name]["a1"]
-    stages["match"]["a3"] = 0.0
+        term = ratio * stages[name]["a1"]
+        stages[name]["a3"] = term.real
+        stages[name]["b3"] = term.imag
     return result
 
 
-def input_noise(bench, ports):
+def input_noise(bench, process, ports):
     """Series noise voltage at the model's input from the match and cell 1."""
-    inoise = bench.noise()
-    z_in = ports["zin_f0"]
-    return inoise * abs(z_in / (z_in + RSOURCE))
+    return bench.finish_noise(process) * abs(input_divider(ports))
 
 
 # ------------------------------------------------------------------------------
@@ -242,7 +295,7 @@ def chain_s21(folder, header, netlist):
 
 def chain_twotone(folder, header, netlist):
     """The twotone bench's circuit on the extracted chain, started at once."""
-    amplitude = math.sqrt(2 * RSOURCE * 10 ** (PIN_DBM / 10) * 1e-3) * 2
+    amplitude = source_amplitude()
     deck = "\n".join([
         "* model bench: two-tone IIP3 of the extracted chain",
         f".include {header}", f".include {netlist}", blocks.BIAS, TOP,
@@ -278,31 +331,35 @@ def main():
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     corner = environment("SIGNOFF_CORNER")
+    bench = Blocks(folder, header, netlist.read_text())
 
-    # the transistors' two tones take longest, so they run beside the fit
-    twotone = None
+    # The transistors' two tones take longest, and the .noise run of the whole
+    # match deck three minutes: both run beside the fit, so that at most four
+    # ngspice runs go at once (these two and a pair of tones).
+    started = {"noise": bench.start_noise()}
     if corner in TRANSISTOR_CORNERS:
-        twotone = chain_twotone(folder, header, netlist)
+        started["twotone"] = chain_twotone(folder, header, netlist)
 
     try:
-        figures = fitted_figures(folder, header, netlist, corner, twotone)
+        figures = fitted_figures(bench, header, netlist, corner, started)
     finally:
-        if twotone and twotone.poll() is None:
-            twotone.kill()
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
 
 
-def fitted_figures(folder, header, netlist, corner, twotone):
-    bench = Blocks(folder, header, netlist.read_text())
+def fitted_figures(bench, header, netlist, corner, started):
+    folder = bench.folder
     stages, ports, drive_gain = linear_fits(bench)
     amplitudes = chain_amplitudes(stages, ports)
     cubic_fits(bench, stages, drive_gain, amplitudes)
-    en = input_noise(bench, ports)
+    en = input_noise(bench, started["noise"], ports)
 
     params = {key: ports[key] for key in ("rin", "cin", "lin", "rout", "cout")}
     params["en"] = en
-    params["stages"] = [{key: stages[name][key] for key in ("a1", "a3", "fp", "fz")}
+    params["stages"] = [{key: stages[name][key] for key in ("a1", "a3", "b3", "fp", "fz")}
                         for name, _, _ in blocks.STAGES]
     (folder / "model.json").write_text(json.dumps(
         {"corner": corner, "params": params, "amplitudes": amplitudes}, indent=2) + "\n")
@@ -320,8 +377,8 @@ def fitted_figures(folder, header, netlist, corner, twotone):
         "chain_s21_2g4_db": 20 * math.log10(abs(reference)),
         "nf_2g4_db": model_nf,
     }
-    if twotone:
-        transistors = chain_iip3(twotone, folder)
+    if "twotone" in started:
+        transistors = chain_iip3(started["twotone"], folder)
         figures["iip3_transistors_dbm"] = transistors
         figures["iip3_err_db"] = abs(model_iip3 - transistors)
     return figures

@@ -1,9 +1,10 @@
 # ==============================================================================
 # fit.py  stage parameters from block responses
 # ==============================================================================
-"""Gain, pole, zero and cubic term of one stage, and port immittances.
+"""Gain, pole, zero and cubic terms of one stage, and port immittances.
 
-A stage is y = H(s) (a1 x + a3 x^3) with H(s) = (1 + s/wz) / (1 + s/wp).
+A stage is y = H(s) (a1 x + a3 x^3 + (b3 / w3) d(x^3)/dt) with
+H(s) = (1 + s/wz) / (1 + s/wp); b3 is in quadrature at w3.
 """
 
 import math
@@ -112,14 +113,22 @@ def shunt(impedance, frequency):
 # ------------------------------------------------------------------------------
 
 def cubic_ratio(x1, gain1, x2, gain2, label="stage"):
-    """a3/a1 from the fundamental gain at two input amplitudes.
+    """(a3 + j b3) / a1 from the fundamental gain at two input amplitudes.
 
-    The fundamental of a1 x + a3 x^3 at amplitude x is a1 x (1 + 3/4 a3/a1 x^2),
-    so two gains give a3/a1 whatever the stage's linear part.
+    The fundamental of a1 x + (a3 + j b3) x^3 at amplitude x is
+    a1 x (1 + 3/4 (a3 + j b3)/a1 x^2), so two complex gains (output phasor over
+    input phasor) give the ratio whatever the stage's linear part. Its real
+    part is the compression or expansion, its imaginary part the turn of the
+    gain's phase (AM-PM). Real gains give a real ratio.
     """
-    values = [x1, gain1, x2, gain2]
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise FitError(f"{label}: amplitudes and gains must be positive, got {values}")
+    amplitudes, gains = [x1, x2], [complex(gain1), complex(gain2)]
+    if not all(math.isfinite(value) and value > 0 for value in amplitudes):
+        raise FitError(f"{label}: amplitudes must be positive, got {amplitudes}")
+    if not all(math.isfinite(abs(gain)) and gain != 0 for gain in gains):
+        raise FitError(f"{label}: gains must be finite and not zero, got {gains}")
     if x2 <= x1 * 1.05:
         raise FitError(f"{label}: the two amplitudes {x1:.4g} and {x2:.4g} V are too close")
-    return (gain2 - gain1) / (0.75 * (gain1 * x2 ** 2 - gain2 * x1 ** 2))
+    ratio = (gains[1] - gains[0]) / (0.75 * (gains[0] * x2 ** 2 - gains[1] * x1 ** 2))
+    if isinstance(gain1, complex) or isinstance(gain2, complex):
+        return ratio
+    return ratio.real

@@ -41,7 +41,7 @@ RESISTANCE  = 50.0
 FREQUENCY   = 2.4e9
 STAGES      = 6
 KEYS        = ("rin", "cin", "lin", "en", "rout", "cout", "stages")
-STAGE_KEYS  = ("a1", "a3", "fp", "fz")
+STAGE_KEYS  = ("a1", "a3", "b3", "fp", "fz")
 POSITIVE    = ("rin", "rout")
 NONNEGATIVE = ("cin", "lin", "en", "cout", "fp")
 
@@ -131,7 +131,7 @@ def model_values(params):
     """Flat instance parameters of lna.va from a parameter dict.
 
     The dict holds rin, cin, lin, en, rout, cout (ohm, F, H, V/sqrt(Hz)) and
-    stages, a list of six dicts of a1, a3, fp and fz (Hz, 0 for none).
+    stages, a list of six dicts of a1, a3, b3, fp and fz (Hz, 0 for none).
     """
     check_keys(params, KEYS, "parameters")
     stages = params["stages"]

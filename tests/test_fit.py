@@ -13,7 +13,7 @@ from rfmeas import wrdata
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
-A1, A3, POLE = -4.0, 40.0, 3e9
+A1, A3, B3, POLE = -4.0, 40.0, -25.0, 3e9
 
 
 def block(tmp_path, name, analysis, amplitude=0.0):
@@ -29,14 +29,14 @@ def swept(tmp_path):
 
 
 def gain_at(tmp_path, name, amplitude):
-    analysis = ("tran 1p 20n 0 2p\nlinearize v(in) v(out)\nwrdata out.dat v(in) v(out)")
+    analysis = ("tran 0.25p 20n 0 0.25p\nlinearize v(in) v(out)\nwrdata out.dat v(in) v(out)")
     path = block(tmp_path, name, analysis, amplitude)
     table = wrdata.read(path)
     found = {}
     for node in ("in", "out"):
         time, values, step = bench.tone.node_signal(table, f"v({node})")
-        found[node] = abs(bench.tone.tone_phasor(time, values, step, 2.4e9, 10e-9, str(path)))
-    return found["in"], found["out"] / found["in"]
+        found[node] = bench.tone.tone_phasor(time, values, step, 2.4e9, 10e-9, str(path))
+    return abs(found["in"]), found["out"] / found["in"]
 
 
 # ------------------------------------------------------------------------------
@@ -52,12 +52,24 @@ def test_gain_and_pole_come_back(tmp_path):
     assert result["fz"] == 0.0
 
 
-def test_cubic_term_comes_back(tmp_path):
+def test_cubic_terms_come_back(tmp_path):
     x1, gain1 = gain_at(tmp_path, "small", 0.05)
     x2, gain2 = gain_at(tmp_path, "large", 0.10)
     ratio = fit.cubic_ratio(x1, gain1, x2, gain2)
 
-    assert ratio * A1 == pytest.approx(A3, rel=0.02)
+    assert (ratio * A1).real == pytest.approx(A3, rel=0.02)
+    assert (ratio * A1).imag == pytest.approx(B3, rel=0.02)
+
+
+def test_magnitudes_alone_miss_the_quadrature_term(tmp_path):
+    # the fit of the first model took magnitudes only: the quadrature term
+    # moves the magnitude in second order only, so the fit loses it
+    x1, gain1 = gain_at(tmp_path, "small", 0.05)
+    x2, gain2 = gain_at(tmp_path, "large", 0.10)
+    ratio = fit.cubic_ratio(x1, abs(gain1), x2, abs(gain2))
+
+    assert isinstance(ratio, float)
+    assert abs(ratio * A1 - complex(A3, B3)) > 0.9 * abs(B3)
 
 
 def test_zero_and_pole_of_a_lead_lag():

@@ -24,7 +24,7 @@ SOURCE_290 = 4 * BOLTZMANN * 290 * R0
 
 
 def unity():
-    return {"a1": 1.0, "a3": 0.0, "fp": 0.0, "fz": 0.0}
+    return {"a1": 1.0, "a3": 0.0, "b3": 0.0, "fp": 0.0, "fz": 0.0}
 
 
 def chain(**changes):
@@ -136,13 +136,14 @@ def test_frequencies_in_any_order(osdi, tmp_path):
 # IIP3
 # ------------------------------------------------------------------------------
 
-def intercept_dbm(a1, a3, gain_before):
+def intercept_dbm(a1, a3, gain_before, b3=0.0):
     """Available power per tone whose amplitude at rfin reaches the intercept.
 
-    With rin = 50 ohm rfin sees half of the open-circuit source voltage, so a
-    peak A at rfin is A^2 / (2 * 50) available.
+    The third-order product of a1 x + a3 x^3 with b3 in quadrature is
+    3/4 |a3 + j b3| A^3 near f3. With rin = 50 ohm rfin sees half of the
+    open-circuit source voltage, so a peak A at rfin is A^2 / (2 * 50) available.
     """
-    amplitude = math.sqrt(4 / 3 * abs(a1 / a3)) / gain_before
+    amplitude = math.sqrt(4 / 3 * abs(a1 / complex(a3, b3))) / gain_before
     return 10 * math.log10(amplitude ** 2 / (2 * R0) / 1e-3)
 
 
@@ -159,6 +160,31 @@ def test_cubic_stage_intercept(osdi, tmp_path, gain_before):
     pin_dbm = -35.0 - 20 * math.log10(gain_before)
     measured = simulate.iip3_dbm(params, osdi, tmp_path, pin_dbm=pin_dbm)
     assert measured == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("a3, b3", [(0.0, -4000 / 3), (-800.0, 1066.6666666666667)],
+                         ids=["quadrature", "mixed"])
+def test_quadrature_cubic_term_intercept(osdi, tmp_path, a3, b3):
+    # |a3 + j b3| = 4000/3 in both cases: the intercept at -10 dBm again
+    params = chain(stage_2={"a1": 10.0, "a3": a3, "b3": b3})
+    expected = intercept_dbm(10.0, a3, 1.0, b3)
+    assert expected == pytest.approx(-10.0, abs=1e-9)
+    assert simulate.iip3_dbm(params, osdi, tmp_path) == pytest.approx(expected, abs=0.2)
+
+
+def test_quadrature_term_adds_in_power_to_an_in_phase_one(osdi, tmp_path):
+    # Stage 2 (a1 = 10, a3 = -1000) drives stage 4 through unity stage 3, so the
+    # chain's output cubic term is a3_2 + c 10^3 for stage 4's term c. With c =
+    # 0.5 in phase the two partly cancel (-500); with c = 0.5 in quadrature
+    # they add as -1000 + 500 j.
+    output_terms = {"opposed": ({"a3": 0.5}, complex(-1000.0, 0.0) + 500.0),
+                    "crossed": ({"b3": 0.5}, complex(-1000.0, 500.0))}
+    for name, (stage_4, term) in output_terms.items():
+        params = chain(stage_2={"a1": 10.0, "a3": -1000.0}, stage_4=stage_4)
+        amplitude_squared = 4 / 3 * 10.0 / abs(term)
+        expected = 10 * math.log10(amplitude_squared / (2 * R0) / 1e-3)
+        measured = simulate.iip3_dbm(params, osdi, tmp_path / name)
+        assert measured == pytest.approx(expected, abs=0.2), name
 
 
 def test_linear_chain_has_no_intercept(osdi, tmp_path):
@@ -373,7 +399,7 @@ def test_command_line(osdi, tmp_path):
     assert list(found) == ["s21_2g4_db", "iip3_dbm", "nf_2g4_db"]
     assert found["s21_2g4_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
     assert found["iip3_dbm"] == pytest.approx(
-        intercept_dbm(stage["a1"], stage["a3"], 1.0), abs=0.2)
+        intercept_dbm(stage["a1"], stage["a3"], 1.0, stage["b3"]), abs=0.2)
     assert found["nf_2g4_db"] == pytest.approx(expected_nf_db(params, 2.4e9), abs=0.05)
 
 
