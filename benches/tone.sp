@@ -31,7 +31,9 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 set wr_vecnames
 set wr_singlescale
 save v(rfout)
-tran 2p 16n 0 2p
+* 5 ps a step, 83 a period: against 2 ps, the gain at tt moved by 0.003 dB
+* (22.640 against 22.637 dB, extracted core) and the run took 105 s
+tran 5p 16n 0 5p
 linearize v(rfout)
 wrdata tran.dat v(rfout)
 .endc

@@ -295,7 +295,7 @@ section 6.
      - mismatch
    * - IIP3, 2.4 GHz, model (section 11)
      - >= -15 dBm
-     - model fitted on the extracted core: -18.26 dBm, ss_cold (missed)
+     - model fitted on the extracted core: -20.00 dBm, ss_cold (missed)
      -
      - model
    * - IIP3, 2.4 GHz, transistors
@@ -390,11 +390,14 @@ the noise figure 3.41, 3.83 and 4.39 dB.
 .. image:: temperature.png
    :width: 100%
 
-The model's IIP3 rises with frequency at every corner, from -18.9 to
--16.2 dBm at ss_cold between 1 and 5 GHz, because the later cells gain less
-at the top of the band. It stays below the specification's -15 dBm
-everywhere. The plot comes from the model fitted in the model bench run of
-section 11, swept by ``make plots``.
+The model's IIP3 changes by less than 1.6 dB from 1 to 5 GHz at every
+corner. At ss_cold it stays between -20.04 and -19.81 dBm, and at tt it
+falls from -18.16 to -19.70 dBm, because the quadrature terms grow with
+frequency while every cubic term keeps its value fitted at 2.4 GHz. It stays
+below the specification's -15 dBm everywhere. The plot sweeps the parameters
+of each corner from the clean-clone CI run of 605047c (section 11) through
+doc/plots.py, on model/lna.va with the derivative pole of note 36, which that
+run did not yet have; at 2.4 GHz the two agree within 0.01 dB.
 
 .. image:: iip3.png
    :width: 100%
@@ -577,8 +580,10 @@ stages follow, the match, the four cells and the buffer, each
 u = a1 x + a3 x^3 + (b3/w3) d(x^3)/dt and y = (1 + s/wz) / (1 + s/wp) u,
 with its pole and zero as an internal RC node. b3 is the part of the cubic
 term in quadrature with the input at w3 = 2 pi 2.4 GHz: the turn of a stage's
-gain phase as its swing grows (AM-PM), from its nonlinear capacitances. The
-buffer's output drives RFOUT through rout in parallel with cout. The model
+gain phase as its swing grows (AM-PM), from its nonlinear capacitances. Its
+derivative is taken through a pole at 1 THz, which turns it by 0.14 degrees
+at 2.4 GHz, because a bare d/dt stalled the transient at 4 GHz
+(doc/failures.rst, note 36). The buffer's output drives RFOUT through rout in parallel with cout. The model
 bench (``python3 -m model.bench``, the command of the bench model in
 signoff/lna.toml) fits it at each corner from block simulations. Each block
 deck holds the schematic blocks split into their drawn fingers (as the
@@ -601,9 +606,9 @@ d/dt does, so the model's IIP3 over the band (section 6) is a sketch, fitted
 at one frequency.
 
 The fitted stage parameters at tt and ss_cold are listed below (model bench
-run of 2026-12-24, ``signoff sim signoff/lna.toml model``, all four corners;
-model.json in each corner's run folder). A negative fz is a right-half-plane
-zero and fp = 0 means no pole below 10 THz.
+in the clean-clone CI run of 605047c, ``signoff run signoff/lna.toml``, on
+2026-12-24; model.json in each corner's run folder). A negative fz is a
+right-half-plane zero and fp = 0 means no pole below 10 THz.
 
 .. list-table::
    :header-rows: 1
@@ -612,78 +617,91 @@ zero and fp = 0 means no pole below 10 THz.
      - Stage
      - a1 (V/V)
      - a3/a1 (1/V^2)
+     - b3/a1 (1/V^2)
      - fp (GHz)
      - fz (GHz)
    * - tt
      - match
      - 1.006
-     - 0
+     - 3.15
+     - -21
      - 19.1
      - -5.7
    * - tt
      - cell 1
      - -4.941
-     - 26.6
+     - 46.9
+     - -58.2
      - 7.6
      - -22.1
    * - tt
      - cell 2
      - -1.730
-     - -3.71
+     - -3.59
+     - -0.431
      - 6.5
      - -27.8
    * - tt
      - cell 3
      - -1.099
-     - -2.09
+     - -2.2
+     - -1.43
      - 15.6
      - -15.0
    * - tt
      - cell 4
      - -1.324
-     - -2.15
+     - -2.23
+     - -2.14
      - none
      - -13.4
    * - tt
      - buffer
      - 1.331
-     - -0.0443
+     - -0.415
+     - 0.385
      - none
      - 11.9
    * - ss_cold
      - match
      - 1.010
-     - 0
+     - -2.57
+     - -27.4
      - 22.1
      - -5.9
    * - ss_cold
      - cell 1
      - -5.151
-     - 30
+     - 47.7
+     - -86.4
      - 5.8
      - -26.2
    * - ss_cold
      - cell 2
      - -1.715
-     - -4.77
+     - -4.45
+     - -0.219
      - 5.5
      - -27.7
    * - ss_cold
      - cell 3
      - -1.100
-     - -2.75
+     - -3.41
+     - -1.87
      - 11.2
      - -15.9
    * - ss_cold
      - cell 4
      - -1.297
-     - -2.81
+     - -3.6
+     - -3.29
      - none
      - -10.9
    * - ss_cold
      - buffer
      - 1.339
-     - -0.266
+     - -0.643
+     - 0.575
      - none
      - 14.6
 
@@ -704,34 +722,35 @@ the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
    * - tt
      - 23.46
      - 22.68
-     - -17.31
+     - -18.67
      - not run
      - 2.77
    * - ss_cold
      - 22.46
      - 21.68
-     - -18.26
+     - -20.00
      - -19.45
      - 2.40
    * - ss_hot
      - 22.39
      - 21.62
-     - -17.61
+     - -17.83
      - -17.69
      - 3.33
    * - ff_cold
-     - 22.26
+     - 22.25
      - 21.45
-     - -16.62
+     - -19.06
      - not run
      - 2.26
 
 The model's S21 at 2.4 GHz is within 0.78 to 0.81 dB of the extracted
-chain, inside the specification's 1 dB (row model_s21). Its IIP3 is within
-0.08 dB of the transistors at ss_hot but 1.20 dB above them at ss_cold, over
-the project's own 1 dB (row model_iip3), which stands in signoff/pending
-(doc/failures.rst, note 34). The specification's IIP3 row, judged on the
-model at both slow corners, is missed at -18.26 dBm, as it is on the
+chain, inside the specification's 1 dB (row model_s21). Its IIP3 is 0.54 dB
+below the transistors' at ss_cold and 0.15 dB below at ss_hot, inside the
+project's own 1 dB (row model_iip3). The first fit, from the magnitudes of
+tones driven by an ideal source at each stage, read 1.20 dB high at ss_cold
+(doc/failures.rst, notes 34 and 36). The specification's IIP3 row, judged on
+the model at both slow corners, is missed at -20.00 dBm, as it is on the
 transistors. A planted circuit fault (coupling_digit_dropped, cell 2's
 coupling capacitor drawn and netlisted at a tenth of its side) must drop the
 model's gain at tt under 12 dB and is caught by the row model_gain.
@@ -749,6 +768,6 @@ ota_inputs_swapped and coupling_digit_dropped). The figures of sections 5 and
 11 come from the runs named there. The schematic figures come from
 ``signoff sim ... --schematic`` of the same day, outside CI. ``make
 crossings``, ``make temps`` and ``make probe`` were run before the core was
-drawn and not since. IIP3 on the model and on the transistors, the model's
-IIP3 agreement at ss_cold, the VBP margin and the OTA tail's saturation are
-met by no run and stand in signoff/pending. The IP holds no logic.
+drawn and not since. IIP3 on the model and on the transistors, the VBP margin
+and the OTA tail's saturation are met by no run and stand in
+signoff/pending. The IP holds no logic.

@@ -342,8 +342,9 @@ a new one.
        tone at one and two times the swing that stage sees in the chain,
        driven by the block before it (doc/failures.rst notes 34 and 36).
      - model bench; model_iip3 and iip3_transistors rows
-     - model -18.26 dBm against -19.45 dBm on the extracted transistors at
-       ss_cold (1.20 dB, listed), -17.61 against -17.69 dBm at ss_hot
+     - model -20.00 dBm against -19.45 dBm on the extracted transistors at
+       ss_cold (0.54 dB, met), -17.83 against -17.69 dBm at ss_hot, in the
+       clean-clone CI run of 605047c
    * - R20
      - serious
      - 13 dB at ss_hot with a 5 dB spread allows 18 dB at ss_cold, where a

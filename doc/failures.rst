@@ -601,3 +601,14 @@ the bench took 10.7 minutes at ss_hot, where the transistors' two tones set
 its length, and 5.7 minutes at tt (the same ``signoff sim`` at those corners,
 run folders build/signoff/m6 and m7), against 18 minutes at ss_cold before.
 At ss_hot the model gave -17.83 dBm against the transistors' -17.69 dBm.
+
+The sweep of the fitted model over the band (doc/plots.py, parameters of the
+clean-clone CI run of 605047c) then stalled at 4 GHz at ss_cold, timestep too
+small at cell 4's nonlinearity, where the bare d/dt of x^3 was taken. Cell
+4's stage has a zero and no pole, so its output held the second derivative
+of that cube, and the buffer's stage took the derivative of that again. The
+derivative now goes
+through a pole at 1 THz, (x^3 - c)/tau with c = x^3/(1 + s tau), 0.14
+degrees at 2.4 GHz. The sweep ran at every corner and frequency, within
+0.01 dB of that run at 2.4 GHz, and tests/test_model.py runs the fitted
+ss_cold parameters (tests/cases/model_fitted_ss_cold.json) at 4 GHz.

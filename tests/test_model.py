@@ -187,6 +187,28 @@ def test_quadrature_term_adds_in_power_to_an_in_phase_one(osdi, tmp_path):
         assert measured == pytest.approx(expected, abs=0.2), name
 
 
+def test_quadrature_term_grows_with_frequency(osdi, tmp_path):
+    # behind a zero without a pole, as the buffer's stage is
+    f1, b3 = 4.0e9, -800.0
+    params = chain(stage_4={"fz": 20e9}, stage_5={"a1": 10.0, "b3": b3})
+    gain_before = abs(1 + 1j * f1 / 20e9)
+    amplitude_squared = 4 / 3 * 10.0 / (abs(b3) * f1 / 2.4e9) / gain_before ** 2
+    expected = 10 * math.log10(amplitude_squared / (2 * R0) / 1e-3)
+    measured = simulate.iip3_dbm(params, osdi, tmp_path, f1=f1, f2=f1 + 10e6)
+    assert measured == pytest.approx(expected, abs=0.3)
+
+
+def test_fitted_model_runs_two_tones_at_4_ghz(osdi, tmp_path):
+    # A bare d/dt of x^3 stalled this fit's transient at 4 GHz (timestep too
+    # small at cell 4's nonlinearity), so the model takes it through a pole.
+    params = json.loads((CASES / "model_fitted_ss_cold.json").read_text())
+    params.pop("generated")
+    at_band = simulate.iip3_dbm(params, osdi, tmp_path / "centre")
+    at_4_ghz = simulate.iip3_dbm(params, osdi, tmp_path / "high", f1=4.0e9, f2=4.01e9)
+    assert at_band == pytest.approx(-20.0, abs=0.1)
+    assert abs(at_4_ghz - at_band) < 1.0
+
+
 def test_linear_chain_has_no_intercept(osdi, tmp_path):
     with pytest.raises(SimulationError, match="noise floor"):
         simulate.iip3_dbm(chain(stage_2={"a1": 10.0}), osdi, tmp_path)
