@@ -31,6 +31,7 @@ RL      rfout 0     50
 XDUT    rfg   rfout en    ibias vdd   vddo  0     lna_core
 
 .control
+pre_set num_threads=1
 ac lin 1 2.4e9 2.4e9
 
 * Into a matched load the available power is |vs|^2 / 8 Rs, so the transducer

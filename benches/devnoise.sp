@@ -25,6 +25,7 @@ XM      d     g     0     0     sg13_lv_nmos w=20u l=0.13u ng=10
 
 .options sparse
 .control
+pre_set num_threads=1
 op
 let rval = -1/i(vm)
 set rv = "$&rval"

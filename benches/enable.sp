@@ -43,6 +43,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 + v(xdut.xcore.d3) v(xdut.xcore.d4)
 
 .control
+pre_set num_threads=1
 tran 0.1n 5.3u 0 1n
 
 * ------------------------------------------------------------------------------

@@ -26,6 +26,7 @@ RLOAD   rfout 0     50
 XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .control
+pre_set num_threads=1
 save v(rfout) v(vdd) v(xdut.xcore.xrep_rep)
 
 * A sample whose operating point is not the enabled one must not count.

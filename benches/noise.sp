@@ -29,6 +29,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .options sparse
 .control
+pre_set num_threads=1
 set wr_vecnames
 set wr_singlescale
 noise v(rfout) VS lin 3 2.3e9 2.5e9 1

@@ -35,6 +35,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 * .noise with KLU.
 .options sparse
 .control
+pre_set num_threads=1
 set wr_vecnames
 set wr_singlescale
 noise v(rfout) VS lin 56 0.5e9 6e9 1

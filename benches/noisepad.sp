@@ -23,6 +23,7 @@ BTEMP   tc    0     v=temper
 
 .options sparse
 .control
+pre_set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op

@@ -36,6 +36,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 + v(xdut.xcore.xrep_rep)
 
 .control
+pre_set num_threads=1
 * No RF drives the chain, so 2 ns a step at most: against 0.1 ns, power at
 * tt was the same to five digits (26.995 and 0.12311 mW, extracted core) and
 * the run took 40 s instead of ten minutes

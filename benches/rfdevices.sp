@@ -100,7 +100,7 @@ VG_SINK_RF0    g_sink_rf0    0 dc {vgs_sink} ac 1
 XSINK_RF0      dk    g_sink_rf0    0   0   sg13_lv_nmos w={w_sink} l=0.13u ng={ng_sink} rfmode=0
 
 .control
-set num_threads=1
+pre_set num_threads=1
 ac lin 1 2.4e9 2.4e9
 
 * Re(Zin) and Im(Yin)/w of every gate

@@ -25,6 +25,7 @@ V2      rfout 0     dc 0 ac 0 portnum 2 z0 50
 XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .control
+pre_set num_threads=1
 set wr_vecnames
 set wr_singlescale
 sp lin 200 1e8 2e10

@@ -26,6 +26,7 @@ RLOAD   rfout 0     50
 XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .control
+pre_set num_threads=1
 save v(rfout) v(xdut.rfg) v(xdut.xcore.d1) v(xdut.xcore.g2) v(xdut.xcore.d2) v(xdut.xcore.g3) v(xdut.xcore.d3) v(xdut.xcore.g4) v(xdut.xcore.d4) v(xdut.xcore.gb)
 ac lin 27 2.4e9 5e9
 * match gain is taken against VS/2, the voltage across a matched load

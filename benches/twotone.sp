@@ -29,6 +29,7 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 
 .options method=gear
 .control
+pre_set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(rfout)

@@ -43,6 +43,7 @@ ISTEP   xdut.xcore.vbp 0 dc 0 pwl(0 0 100n 0 100.1n 5u)
 .save v(xdut.xcore.vbp)
 
 .control
+pre_set num_threads=1
 tran 0.02n 200n 0 0.05n
 
 * ------------------------------------------------------------------------------

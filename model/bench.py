@@ -72,7 +72,11 @@ def run(folder, text, output):
 
 
 def control(*lines):
-    return "\n".join([".control", "set wr_vecnames", "set wr_singlescale", *lines, ".endc"])
+    # ngspice ran the kit's models on two threads a run here. Beside the other
+    # runs of signoff one thread does the same work in about a third less CPU
+    # time.
+    return "\n".join([".control", "pre_set num_threads=1", "set wr_vecnames",
+                      "set wr_singlescale", *lines, ".endc"])
 
 
 def phasors(path, nodes):
