@@ -239,6 +239,9 @@ VBP stays inside the OTA's output range (0.25 V to VDD - 0.15 V) at every
 corner, but at the slow corners its margin to the floor is short of the 0.1 V
 that the plan asks for, and the OTA tail, one unit finger from VBN, runs
 below its saturation voltage at three corners. Both stand in signoff/pending.
+A trial on schematic copies meets both at every corner, at a cost of 0.5 dB
+of IIP3 at ss_cold and 0.64 dB of the lowest S21, and is not yet drawn into
+the core (doc/failures.rst, note 37).
 The loop still holds REP within 0.21 % of VDD of VDD/2. Cell 1's drain moves
 away from the replica because part of its load is a resistor, and its driver
 and load keep at least 0.17 V above their saturation voltages.

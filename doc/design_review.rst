@@ -226,7 +226,10 @@ was checked by the benches named in its row but not reviewed again.
        100 uA at tt) and at ss_hot XMIN is too, so the loop gain at DC is
        36 dB there against 45 dB at tt.
      - Not fixed. A wider pair lowered the phase margin at ff_cold to
-       49 degrees and was dropped. Listed in signoff/pending.
+       49 degrees and was dropped. Trial A9 of doc/failures.rst note 37 (a
+       low-density tail from its own leg, a 0.5 um pair, shunted loads)
+       meets the saturation and VBP rows on schematic copies at 0.5 dB of
+       IIP3, and is not drawn yet. Listed in signoff/pending.
      - loop bench (loop_dc_db) at ss_hot
      - 36.1 dB; REP still within 0.19 % of VDD/2
 

@@ -612,3 +612,85 @@ through a pole at 1 THz, (x^3 - c)/tau with c = x^3/(1 + s tau), 0.14
 degrees at 2.4 GHz. The sweep ran at every corner and frequency, within
 0.01 dB of that run at 2.4 GHz, and tests/test_model.py runs the fitted
 ss_cold parameters (tests/cases/model_fitted_ss_cold.json) at 4 GHz.
+
+37. VBP margin and OTA tail, further trials
+===========================================
+
+Both rows of note 22 come from one headroom. The pair's inputs sit at VDD/2,
+0.54 V at the slow corners, so TAIL is only about 0.1 V above ground, while
+the unit tail finger from VBN needs 0.26 to 0.30 V of VDS at ss_hot. A tail
+of lower density needs about 0.14 V, but the pair then needs about 0.15 V of
+its own, so the output device XMIN stays saturated only with VBP at 0.35 V
+or more, and VBP is set by the VSG that the loads need. The two rows can only
+be met together. Ten trials were run on schematic copies of the tree at
+605047c (``signoff sim signoff/lna.toml BENCH --corner X --schematic``,
+2026-12-24). Their margins are listed below in mV, at tt, ss_cold and ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Change
+     - vbp_margin
+     - ota_saturation
+     - Outcome
+   * - A1
+     - OTA alone: a 16-finger tail from a local leg of low density (one VBN
+       finger into a PMOS mirror into a 16-finger diode), pair 40u/1u
+     - 258, 89, 62
+     - 101, 70, -55
+     - tail saturated, but XMIN drops out at ss_hot with VBP still at 0.31 V
+   * - A2
+     - loads alone: an rppd from VDD to every drain (6 k in the replica,
+       1.5 k in each cell instance), cell 1 with 30 load fingers
+     - 311, 138, 105
+     - -29, -75, -125
+     - VBP met, the OTA not
+   * - A3
+     - A2 with the OTA of A1 at 25 uA a side
+     - 312, 140, 107
+     - 136, 99, -32
+     - XMIN out of saturation at ss_hot, tail starved to 28 uA
+   * - A4
+     - A3 with a 20u/0.5u pair and the leg mirror at 3/4
+     - 311, 139, 106
+     - 126, 49, 17
+     - both met, but S11 -6.75 dB at ss_hot, over -7 dB, from cell 1's
+       extra load fingers on the input
+   * - A5, A6
+     - A4 with cell 1 as drawn; A6 with a 16u/0.5u pair
+     - 312, 139, 106
+     - 126, 49, 17 (A6: 113, 39, 28)
+     - both met, but cell 1's drain window fell to 0.106 V at ss_hot and
+       the gain at 2.4 GHz rose 1.9 dB at ss_cold
+   * - A7
+     - A5 with 139 k from cell 1's load gate to ground, 13 % below VBP
+     - 310, 138, 105
+     - 129, 52, 15
+     - every row met, but IIP3 on the transistors -20.03 dBm at ss_cold
+       against -18.16 dBm, from 2.3 dB more gain
+   * - A9
+     - A7 with 7 um load fingers and shunts of 10.8 k (replica) and 2.7 k
+       (each cell 2 to 4 instance)
+     - 305, 130, 108
+     - 129, 51, 18
+     - every row met
+   * - A10
+     - A9 with 7.5 um fingers and shunts of 13.5 k and 3.4 k
+     - 308, 132, 114
+     - 129, 52, 24
+     - every row met
+
+A8 was a partial run between A7 and A9. A9 meets both rows at every corner
+on the schematic, with 408 and 214 mV at ff_cold, a loop phase margin of 83
+to 93 degrees and enable settling of 788 ns at ss_cold. It costs 0.5 dB of
+IIP3 at ss_cold (-18.66 against -18.16 dBm on the transistors; ss_hot gains
+0.3 dB, -15.98 against -16.27 dBm), 0.64 dB of the lowest S21 (15.71 against
+16.35 dB at ss_hot) and 0.36 mW (27.36 mW at tt), and it leaves the noise
+figure at 5.05 dB at ss_hot. A10 loses 0.18 dB of IIP3 but 1.2 dB of the
+lowest S21 and 0.08 dB of noise figure. The margins at ss_hot are thin, 8 mV
+over the VBP limit and 18 mV of saturation, and the 0.5 um pair has a quarter
+of the gate area, so about twice the offset. Neither trial is built: it would
+redraw the replica, the OTA and every cell load in the core, and every figure
+of the datasheet would have to be taken again on the extracted core. Both
+rows stay in signoff/pending with A9 as the candidate.
