@@ -30,8 +30,8 @@ cell 2 scaled by 1/8 in unit fingers compares its output with an rppd VDD/2
 reference in a five-transistor OTA, which drives VBP until the replica output
 sits at VDD/2. Every cell then runs at the replica's operating point. Every
 transistor whose gate or drain carries the signal uses the kit's RF model
-(rfmode=1), in instances of five or ten fingers, each of which the layout
-will draw as one device.
+(rfmode=1), in instances of five or ten fingers, and the layout draws
+each finger as one device.
 
 Cell 1 (lna_cell_in) carries 8 mA in sixteen driver instances. Its load is
 twenty PMOS fingers at VBP in four instances (3 mA), whose gates are also
@@ -398,9 +398,10 @@ corner. At ss_cold it stays between -20.04 and -19.81 dBm, and at tt it
 falls from -18.16 to -19.70 dBm, because the quadrature terms grow with
 frequency while every cubic term keeps its value fitted at 2.4 GHz. It stays
 below the specification's -15 dBm everywhere. The plot sweeps the parameters
-of each corner from the clean-clone CI run of 605047c (section 11) through
-doc/plots.py, on model/lna.va with the derivative pole of note 36, which that
-run did not yet have; at 2.4 GHz the two agree within 0.01 dB.
+of each corner from the clean-clone CI run of 605047c through doc/plots.py,
+on model/lna.va with the derivative pole of note 36, which that run did not
+yet have. The run of 5a28e35 (section 11) fitted the same parameters with the
+pole, and its IIP3 at 2.4 GHz is that of the plot within 0.01 dB.
 
 .. image:: iip3.png
    :width: 100%
@@ -609,8 +610,9 @@ d/dt does, so the model's IIP3 over the band (section 6) is a sketch, fitted
 at one frequency.
 
 The fitted stage parameters at tt and ss_cold are listed below (model bench
-in the clean-clone CI run of 605047c, ``signoff run signoff/lna.toml``, on
-2026-12-24; model.json in each corner's run folder). A negative fz is a
+in the clean-clone CI run of 5a28e35, ``signoff run signoff/lna.toml``, on
+2026-12-24; model.json in each corner's run folder). The CI run of 605047c
+fitted the same parameters to every digit. A negative fz is a
 right-half-plane zero and fp = 0 means no pole below 10 THz.
 
 .. list-table::
@@ -725,7 +727,7 @@ the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
    * - tt
      - 23.46
      - 22.68
-     - -18.67
+     - -18.68
      - not run
      - 2.77
    * - ss_cold
@@ -743,7 +745,7 @@ the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
    * - ff_cold
      - 22.25
      - 21.45
-     - -19.06
+     - -19.07
      - not run
      - 2.26
 

@@ -347,7 +347,7 @@ a new one.
      - model bench; model_iip3 and iip3_transistors rows
      - model -20.00 dBm against -19.45 dBm on the extracted transistors at
        ss_cold (0.54 dB, met), -17.83 against -17.69 dBm at ss_hot, in the
-       clean-clone CI run of 605047c
+       clean-clone CI run of 5a28e35
    * - R20
      - serious
      - 13 dB at ss_hot with a 5 dB spread allows 18 dB at ss_cold, where a

@@ -694,3 +694,22 @@ of the gate area, so about twice the offset. Neither trial is built: it would
 redraw the replica, the OTA and every cell load in the core, and every figure
 of the datasheet would have to be taken again on the extracted core. Both
 rows stay in signoff/pending with A9 as the candidate.
+
+38. Run time of CI
+==================
+
+The clean-clone CI run of 605047c took 38 minutes, 1876 s of it in the spec
+check of signoff/lna.toml. Three causes were found in its run folders.
+ngspice ran the kit's models on two threads a run, so eight runs at once
+asked for sixteen cores: one mismatch sample took 24 s on two threads and
+30 s on one, 46 against 30 s of CPU. The power bench stepped at 0.1 ns at
+most through a microsecond with no RF on the chain, ten minutes a run. The
+tone bench stepped at 2 ps. Every bench and block deck now sets one thread
+(``pre_set num_threads=1``), the power bench steps at 2 ns at most and the
+tone bench at 5 ps, with the figures of their own comments. The clean-clone
+run of 5a28e35 took 36 minutes, 1721 s in the spec check and 369 s in the
+fault check, with every figure as before within 0.005 dB. The model bench is
+now the longest part: signoff starts it after the 100 mismatch samples, and
+at the slow corners the transistors' two tones of 110 ns set its length of
+about 19 minutes beside the other runs. CI still runs over its aim of 30
+minutes.
