@@ -259,8 +259,8 @@ def cubic_fits(bench, stages, drive_gain, amplitudes):
         for stage in measured:
             node_in, node_out = nodes[stage]
             result[stage] = fit.cubic_ratio(
-                abs(small[node_in]), complex(small[node_out] / small[node_in]),
-                abs(large[node_in]), complex(large[node_out] / large[node_in]), stage)
+                abs(small[node_in]), small[node_out] / small[node_in],
+                abs(large[node_in]), large[node_out] / large[node_in], stage)
     for name, ratio in result.items():
         term = ratio * stages[name]["a1"]
         stages[name]["a3"] = term.real

@@ -119,7 +119,7 @@ def cubic_ratio(x1, gain1, x2, gain2, label="stage"):
     a1 x (1 + 3/4 (a3 + j b3)/a1 x^2), so two complex gains (output phasor over
     input phasor) give the ratio whatever the stage's linear part. Its real
     part is the compression or expansion, its imaginary part the turn of the
-    gain's phase (AM-PM). Real gains give a real ratio.
+    gain's phase (AM-PM).
     """
     amplitudes, gains = [x1, x2], [complex(gain1), complex(gain2)]
     if not all(math.isfinite(value) and value > 0 for value in amplitudes):
@@ -128,7 +128,4 @@ def cubic_ratio(x1, gain1, x2, gain2, label="stage"):
         raise FitError(f"{label}: gains must be finite and not zero, got {gains}")
     if x2 <= x1 * 1.05:
         raise FitError(f"{label}: the two amplitudes {x1:.4g} and {x2:.4g} V are too close")
-    ratio = (gains[1] - gains[0]) / (0.75 * (gains[0] * x2 ** 2 - gains[1] * x1 ** 2))
-    if isinstance(gain1, complex) or isinstance(gain2, complex):
-        return ratio
-    return ratio.real
+    return (gains[1] - gains[0]) / (0.75 * (gains[0] * x2 ** 2 - gains[1] * x1 ** 2))

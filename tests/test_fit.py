@@ -68,7 +68,7 @@ def test_magnitudes_alone_miss_the_quadrature_term(tmp_path):
     x2, gain2 = gain_at(tmp_path, "large", 0.10)
     ratio = fit.cubic_ratio(x1, abs(gain1), x2, abs(gain2))
 
-    assert isinstance(ratio, float)
+    assert ratio.imag == 0
     assert abs(ratio * A1 - complex(A3, B3)) > 0.9 * abs(B3)
 
 

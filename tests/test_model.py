@@ -177,7 +177,7 @@ def test_quadrature_term_adds_in_power_to_an_in_phase_one(osdi, tmp_path):
     # chain's output cubic term is a3_2 + c 10^3 for stage 4's term c. With c =
     # 0.5 in phase the two partly cancel (-500); with c = 0.5 in quadrature
     # they add as -1000 + 500 j.
-    output_terms = {"opposed": ({"a3": 0.5}, complex(-1000.0, 0.0) + 500.0),
+    output_terms = {"opposed": ({"a3": 0.5}, complex(-500.0, 0.0)),
                     "crossed": ({"b3": 0.5}, complex(-1000.0, 500.0))}
     for name, (stage_4, term) in output_terms.items():
         params = chain(stage_2={"a1": 10.0, "a3": -1000.0}, stage_4=stage_4)
