@@ -750,7 +750,7 @@ the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
      - 2.26
 
 The model's S21 at 2.4 GHz is within 0.78 to 0.81 dB of the extracted
-chain, inside the specification's 1 dB (row model_s21). Its IIP3 is 0.54 dB
+chain, inside the specification's 1 dB (row model_s21). Its IIP3 is 0.55 dB
 below the transistors' at ss_cold and 0.15 dB below at ss_hot, inside the
 project's own 1 dB (row model_iip3). The first fit, from the magnitudes of
 tones driven by an ideal source at each stage, read 1.20 dB high at ss_cold

@@ -346,7 +346,7 @@ a new one.
        driven by the block before it (doc/failures.rst notes 34 and 36).
      - model bench; model_iip3 and iip3_transistors rows
      - model -20.00 dBm against -19.45 dBm on the extracted transistors at
-       ss_cold (0.54 dB, met), -17.83 against -17.69 dBm at ss_hot, in the
+       ss_cold (0.55 dB, met), -17.83 against -17.69 dBm at ss_hot, in the
        clean-clone CI run of 5a28e35
    * - R20
      - serious

@@ -67,6 +67,13 @@ def finish(process, folder, output):
     return folder / output
 
 
+def stop(processes):
+    """Kill every run of PROCESSES that is still going."""
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+
+
 def run(folder, text, output):
     return finish(start(folder, text), folder, output)
 
@@ -123,9 +130,7 @@ class Blocks:
         try:
             paths = [finish(process, folder, "tran.dat") for process, folder in started]
         finally:
-            for process, _ in started:
-                if process.poll() is None:
-                    process.kill()
+            stop(process for process, _ in started)
         return [self.read_tone(path, nodes) for path in paths]
 
     def start_noise(self):
@@ -347,9 +352,7 @@ def main():
     try:
         figures = fitted_figures(bench, header, netlist, corner, started)
     finally:
-        for process in started.values():
-            if process.poll() is None:
-                process.kill()
+        stop(started.values())
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
 

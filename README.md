@@ -46,7 +46,7 @@ Each is the worst of the four corners (tt; ss at 1.08 V and -40 C; ss at
 | Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 20.81 dB, ss_cold | 100 of 100, lowest 20.19 dB, ss_cold |
 | IIP3 at 2.4 GHz, on the model | >= -15 dBm | model: -20.00 dBm, ss_cold, missed | |
 | Model S21 against the extracted chain at 2.4 GHz | <= 1 dB | model: 0.81 dB, ff_cold | |
-| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 0.54 dB, ss_cold | |
+| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 0.55 dB, ss_cold | |
 | IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.45 dBm, ss_cold, missed | -18.16 dBm, ss_cold, missed |
 | Supply power | <= 28 mW | 27.0 mW, tt | 27.0 mW, tt |
 | Replica loop phase margin (schematic copy in both) | >= 50 deg | 63.1 deg, ff_cold | 63.1 deg, ff_cold |
@@ -63,7 +63,7 @@ at ss_cold, and doc/failures.rst (note 18) gives the analysis and three
 attempts. The IIP3 row of the specification is judged on the model, which
 gives -20.00 dBm at ss_cold; the transistor figure is held to the same limit
 by a row of the project's own. The model's S21 is within 0.81 dB of the
-extracted chain at every corner, and its IIP3 within 0.54 dB of the
+extracted chain at every corner, and its IIP3 within 0.55 dB of the
 transistors' at both slow corners. IIP3, the VBP margin and the OTA tail's
 saturation stand in [signoff/pending](signoff/pending) with their reasons.
 
