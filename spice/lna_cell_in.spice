@@ -43,12 +43,14 @@ XRG     G     VBN   VSS         rppd w=0.5u l=9.6u
 * instance of 20 fingers the RF model put 26 ohm of gate resistance on the
 * input. XRL, about 120 ohm, carries the other 5 mA with a noise current of
 * 4kT/R. D1 does not track the replica: it moves with the rppd corner, VDD
-* and temperature, from 0.43 V at ss_hot to 0.80 V at ff_cold.
+* and temperature, from 0.43 V at ss_hot to 0.80 V at ff_cold. XRL is 7 um
+* wide because it carries about 6.2 mA at ff, 1.32 V and 85 C, and the kit
+* allows an rppd 1.2 mA per um; its length keeps the 4 um resistor's value.
 XMP1    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XMP2    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XMP3    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XMP4    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
-XRL     VDD   D     VSS         rppd w=4u l=1.58u
+XRL     VDD   D     VSS         rppd w=7u l=2.765u
 * VBP filter, 20 k with 2 pF, 4 MHz
 XRP     PG    VBP   VSS         rppd w=0.5u l=39.1u
 XCP     PG    G                 cap_cmim w=36.5u l=36.5u
