@@ -801,6 +801,12 @@ def straps(core, signal, bias):
     vddo_from = min(pad["x1"] for pad in vddo) - 2.0
     vdd_to = vddo_from - 6.0
 
+    # The ports sit at the middle of the chain's stacks, so no cell is
+    # more than half a strap from its supply.
+    def middle(net):
+        places = [(pad["x1"] + pad["x2"]) / 2 for pad in signal["pads"] if pad["net"] == net]
+        return grid((min(places) + max(places)) / 2)
+
     def pieces(net, rows, box, port_x):
         """Strap cut between stacks; each piece carries what lies beyond it."""
         places = []
@@ -810,14 +816,14 @@ def straps(core, signal, bias):
             places += [(x, device) for tie_net, x in row["ties"] if tie_net == net
                        for device in sorted(row["loads"].get(net, set()))]
         places.sort()
-        edges = sorted({box[0], box[2]} | {x for x, _ in places})
+        edges = sorted({box[0], box[2], port_x} | {x for x, _ in places})
         for low, high in zip(edges, edges[1:]):
             if high - low < 1e-3:
                 continue
             if port_x <= low:
-                devices = [device for x, device in places if x >= high]
+                devices = sorted({device for x, device in places if x >= high})
             else:
-                devices = [device for x, device in places if x <= low]
+                devices = sorted({device for x, device in places if x <= low})
             if devices:
                 core.record(net, "TopMetal2", (low, box[1], high, box[3]), devices,
                             f"{net} strap from x = {low:.1f} to {high:.1f}", flow="x")
@@ -828,8 +834,8 @@ def straps(core, signal, bias):
     bias_vdd = (left, BIAS_Y - VDD_STRAP[1], bias["width"] + 2.0, BIAS_Y - VDD_STRAP[0])
     for box in (vss, vdd, vddo_box, bias_vdd):
         core.rect("TopMetal2", *box)
-    pieces("VSS", [signal, bias], vss, left)
-    pieces("VDD", [signal], vdd, left)
+    pieces("VSS", [signal, bias], vss, middle("VSS"))
+    pieces("VDD", [signal], vdd, middle("VDD"))
     pieces("VDDO", [signal], vddo_box, vddo_box[2])
     pieces("VDD", [bias], bias_vdd, left)
 
@@ -845,8 +851,8 @@ def straps(core, signal, bias):
         core.array("TopVia2", *box)
         core.record("VDD", "TopVia2", box, feeds, "VDD crossing, TopVia2")
 
-    core.label("TopMetal2", left + 2.0, (VSS_STRAP[0] + VSS_STRAP[1]) / 2, "VSS")
-    core.label("TopMetal2", left + 2.0, (VDD_STRAP[0] + VDD_STRAP[1]) / 2, "VDD")
+    core.label("TopMetal2", middle("VSS"), (VSS_STRAP[0] + VSS_STRAP[1]) / 2, "VSS")
+    core.label("TopMetal2", middle("VDD"), (VDD_STRAP[0] + VDD_STRAP[1]) / 2, "VDD")
     core.label("TopMetal2", vddo_box[2] - 2.0, (VDD_STRAP[0] + VDD_STRAP[1]) / 2, "VDDO")
 
 
