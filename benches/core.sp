@@ -1,4 +1,4 @@
-* core: the drawn core alone between 50 ohm ports, gain at 2.4 GHz
+* core: the drawn core alone between 50 ohm ports, gain at 2.4 and 5 GHz
 
 * ==============================================================================
 * core.sp  gain of lna_core without its input match
@@ -32,12 +32,15 @@ XDUT    rfg   rfout en    ibias vdd   vddo  0     lna_core
 
 .control
 pre_set num_threads=1
-ac lin 1 2.4e9 2.4e9
+* ac lin 2 returns one point in ngspice, so three are run (2.4, 3.7, 5 GHz).
+ac lin 3 2.4e9 5e9
 
 * Into a matched load the available power is |vs|^2 / 8 Rs, so the transducer
 * gain is |2 v(rfout) / vs|^2.
 let gain = db(2 * v(rfout))
-let core_s21_2g4_db = gain
+let core_s21_2g4_db = gain[0]
+let core_s21_5g_db  = gain[2]
 echo "core_s21_2g4_db = $&core_s21_2g4_db"
+echo "core_s21_5g_db = $&core_s21_5g_db"
 .endc
 .end
