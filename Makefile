@@ -2,10 +2,11 @@
 # Makefile  simulation, tests and sign-off of the LNA
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIGS := signoff/lna_core.toml signoff/lna.toml
-CORNERS := tt ss_cold ss_hot ff_cold
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS  := signoff/lna_core.toml signoff/lna.toml
+CORNERS  := tt ss_cold ss_hot ff_cold
+CURRENTS := build/signoff/currents.sim.currents/spec/currents/ff_hot_high/currents.txt
 
 .PHONY: sim test pytest layout rules signoff loop temps crossings twotone touchstone plots picture probe clean
 
@@ -34,9 +35,12 @@ pytest:
 layout:
 	$(PYTHON) layout/lna_core.py
 
-# the project's own LU.b and wide-metal space measurement
+# the project's own LU.b and wide-metal space measurement, then the current
+# density of every recorded supply wire and via at ff, 1.32 V and 85 C
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/lna_core.gds --cell lna_core
+	$(SIGNOFF) sim benches/currents.toml currents --corner ff_hot_high --schematic
+	$(PYTHON) layout/density.py build/layout/lna_core.gds build/layout/lna_core.wires.json $(CURRENTS)
 
 signoff: loop layout
 	@for config in $(CONFIGS); do \
