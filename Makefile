@@ -6,8 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/lna_core.toml signoff/lna.toml
 CORNERS := tt ss_cold ss_hot ff_cold
+JOBS    ?= 8
 
-.PHONY: sim test pytest layout rules signoff loop temps crossings twotone touchstone plots picture probe clean
+.PHONY: sim test pytest layout rules signoff loop temps crossings twotone rc touchstone plots picture probe clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole chain at the typical corner
@@ -72,6 +73,12 @@ twotone:
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/lna.toml twotone --corner $$corner | head -n 1; \
 	done
+
+# S21, noise figure and tone gain on the C-only and RC extractions of the
+# core, JOBS runs at once, recorded in doc/rc.md
+rc: layout
+	$(PYTHON) benches/make_rc.py
+	$(PYTHON) doc/rc.py --jobs $(JOBS) --signoff $(SIGNOFF) $(CORNERS)
 
 # S-parameters of the extracted core at every corner, build/touchstone/*.s2p
 touchstone: layout

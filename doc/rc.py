@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# rc.py  chain figures on the C-only and RC extractions
+# ==============================================================================
+"""Usage: python3 doc/rc.py [--jobs N] [--signoff PROGRAM] [CORNER ...]
+
+Runs the sparam, noise and tone benches on build/rc/lna_c.toml and
+build/rc/lna_rc.toml (written by benches/make_rc.py) at each corner, reads the
+figures that signoff sim prints and writes doc/rc.md.
+"""
+
+import argparse
+import contextlib
+import os
+import re
+import shlex
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+EXTRACTIONS = {"c": "build/rc/lna_c.toml", "rc": "build/rc/lna_rc.toml"}
+RUNS        = ROOT / "build" / "rc" / "runs"
+OUTPUT      = ROOT / "doc" / "rc.md"
+BUDGET_DB   = 0.5
+JOBS        = 8
+POLL_S      = 1.0
+
+# longest first, so that the short runs fill the gaps at the end
+BENCHES = ("noise", "tone", "sparam")
+
+# column: bench, printed figure, heading
+FIGURES = {
+    "s21_2g4":   ("sparam", "s21_2g4_db", "S21 at 2.4 GHz"),
+    "s21_5g":    ("sparam", "s21_5g_db",  "S21 at 5 GHz"),
+    "s21_min":   ("sparam", "s21_min_db", "Lowest S21, 1 to 5 GHz"),
+    "nf_2g4":    ("noise",  "nf_2g4_db",  "Noise figure at 2.4 GHz"),
+    "tone_gain": ("tone",   "gain_db",    "Tone gain at 2.4 GHz"),
+}
+DIFFERENCES = {"s21_2g4": "2.4 GHz", "s21_5g": "5 GHz"}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class RcError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def printed_figures(text, bench, corner):
+    """Figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints."""
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise RcError(f"{bench} at {corner}: {len(lines)} lines start with '{prefix.strip()}', not 1")
+
+    figures = {}
+    for word in lines[0].split(", "):
+        match = re.fullmatch(rf"(\w+)=({NUMBER})", word.strip())
+        if not match:
+            raise RcError(f"{bench} at {corner}: '{word}' is no figure")
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+def columns_of(printed, corner):
+    """The table's columns from {bench: figures} of one extraction at one corner."""
+    values = {}
+    for column, (bench, name, _) in FIGURES.items():
+        if name not in printed.get(bench, {}):
+            raise RcError(f"{bench} at {corner} printed no {name}")
+        values[column] = printed[bench][name]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def difference(results, corner, column):
+    """RC less C-only, rounded as printed, so that the mark follows the table."""
+    return round(results[("rc", corner)][column] - results[("c", corner)][column], 2)
+
+
+def over_budget(value):
+    return abs(value) > BUDGET_DB
+
+
+def table_lines(results, corners):
+    """RESULTS maps (extraction, corner) to the columns of columns_of."""
+    heading = ["Corner"]
+    for _, _, title in FIGURES.values():
+        heading += [f"{title}, C-only", f"{title}, RC"]
+    heading += [f"S21 RC - C-only at {where}" for where in DIFFERENCES.values()]
+
+    lines = ["| " + " | ".join(heading) + " |", "|---" * len(heading) + "|"]
+    for corner in corners:
+        c_only, rc = results[("c", corner)], results[("rc", corner)]
+        cells = [corner]
+        for column in FIGURES:
+            cells += [f"{c_only[column]:.2f}", f"{rc[column]:.2f}"]
+        for column in DIFFERENCES:
+            value = difference(results, corner, column)
+            cells.append(f"{value:+.2f}" + ", over" * over_budget(value))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def corners_met(results, corners):
+    return [corner for corner in corners
+            if not any(over_budget(difference(results, corner, column)) for column in DIFFERENCES)]
+
+
+def document(results, corners, every_corner, command, origin, wall_s, jobs):
+    left_out = [corner for corner in every_corner if corner not in corners]
+    met = corners_met(results, corners)
+    runs = len(corners) * len(EXTRACTIONS) * len(BENCHES)
+    lines = [
+        "# Chain figures on the RC extraction",
+        "",
+        f"Generated by `{command}` {origin}.",
+        "",
+        "lna_top was simulated with lna_core from its extracted layout and",
+        "lna_match from its schematic. The C-only column is the capacitance-only",
+        "extraction (`parasitics = \"c\"`) on which the chain's rows in",
+        "signoff/lna.toml are judged, and the RC column adds the wiring resistance",
+        "(`parasitics = \"rc\"`). Each figure is the print of",
+        "`signoff sim build/rc/lna_c.toml BENCH --corner CORNER` or of the same",
+        "command on build/rc/lna_rc.toml. benches/make_rc.py writes both files from",
+        "benches/chain.toml and the corners of signoff/lna.limits.toml, and they",
+        "differ only in the parasitics of lna_core.",
+        "",
+        "## 1. Figures by corner",
+        "",
+        f"The budget holds S21 of the RC extraction within {BUDGET_DB} dB of the",
+        "C-only extraction at 2.4 and 5 GHz at every corner. The table gives the",
+        "figures of the extracted layout in dB, and marks a difference over the",
+        "budget as over.",
+        "",
+        *table_lines(results, corners),
+        "",
+        f"The budget is met at {len(met)} of the {len(corners)} corner{'s' * (len(corners) > 1)} run.",
+        f"The {runs} runs took {wall_s / 60:.1f} minutes of wall time, {jobs} at a time.",
+    ]
+    if left_out:
+        plural = len(left_out) > 1
+        lines.append(f"The corner{'s' * plural} {words(left_out)} {'were' if plural else 'was'} not run.")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Tree and command
+# ------------------------------------------------------------------------------
+
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise RcError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def origin():
+    """The commit, and whether the tree held changes beside doc/rc.md itself."""
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    output = str(OUTPUT.relative_to(ROOT))
+    changed = [line for line in git("status", "--porcelain").splitlines()
+               if line[3:] != output]
+    if changed:
+        return f"at commit {commit}, with uncommitted changes in the tree ({len(changed)} paths)"
+    return f"at commit {commit}, with no uncommitted changes in the tree"
+
+
+def command_line(corners, every_corner, jobs):
+    parts = ["make", "rc"]
+    if list(corners) != list(every_corner):
+        parts.append("CORNERS=" + shlex.quote(" ".join(corners)))
+    if jobs != JOBS:
+        parts.append(f"JOBS={jobs}")
+    return " ".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Run:
+    extraction: str
+    bench: str
+    corner: str
+
+    @property
+    def label(self):
+        return f"{self.bench} at {self.corner} on {self.extraction}"
+
+    @property
+    def folder(self):
+        return RUNS / self.extraction / self.bench / self.corner
+
+    @property
+    def log(self):
+        return self.folder.with_suffix(".log")
+
+    def command(self, program):
+        # signoff sim names its folder after the configuration and the bench
+        # alone, so two corners of one bench would share it. Every run gets
+        # its own --out.
+        return [program, "sim", EXTRACTIONS[self.extraction], self.bench,
+                "--corner", self.corner, "-j", "1", "--out", str(self.folder)]
+
+
+def stop(running):
+    for process, _, _ in running.values():
+        if process.poll() is None:
+            with contextlib.suppress(ProcessLookupError):
+                os.killpg(process.pid, signal.SIGTERM)
+    for process, handle, _ in running.values():
+        process.wait()
+        handle.close()
+
+
+def run_all(runs, jobs, program):
+    """Run side by side, JOBS at once. The first failure stops the others."""
+    waiting, running = list(runs), {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < jobs:
+                run = waiting.pop(0)
+                run.log.parent.mkdir(parents=True, exist_ok=True)
+                handle = open(run.log, "w")
+                process = subprocess.Popen(run.command(program), cwd=ROOT, stdout=handle,
+                                           stderr=subprocess.STDOUT, start_new_session=True)
+                running[run] = (process, handle, time.monotonic())
+                print(f"rc: {run.label} started", flush=True)
+            time.sleep(POLL_S)
+
+            for run in [run for run, (process, _, _) in running.items() if process.poll() is not None]:
+                process, handle, start = running.pop(run)
+                handle.close()
+                if process.returncode:
+                    raise RcError(f"{run.label} failed with exit {process.returncode}:\n"
+                                  + run.log.read_text().rstrip())
+                print(f"rc: {run.label} done in {time.monotonic() - start:.0f} s", flush=True)
+    finally:
+        stop(running)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def every_corner():
+    path = ROOT / EXTRACTIONS["rc"]
+    if not path.exists():
+        raise RcError(f"{EXTRACTIONS['rc']} is missing; run benches/make_rc.py first")
+    return [corner["name"] for corner in tomllib.loads(path.read_text()).get("corner", [])]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 doc/rc.py",
+                                     description="Chain figures on the C-only and RC extractions.")
+    parser.add_argument("corners", nargs="*", help="corners to run (default every corner)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"runs at once (default {JOBS})")
+    parser.add_argument("--signoff", default="signoff", help="sign-off command")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+
+    known = every_corner()
+    corners = arguments.corners or known
+    if unknown := [corner for corner in corners if corner not in known]:
+        raise RcError(f"no corner {', '.join(unknown)}; the corners are {', '.join(known)}")
+    corners = [corner for corner in known if corner in corners]
+
+    made_at = origin()
+    runs = [Run(extraction, bench, corner) for bench in BENCHES
+            for corner in corners for extraction in EXTRACTIONS]
+    start = time.monotonic()
+    run_all(runs, arguments.jobs, arguments.signoff)
+    wall_s = time.monotonic() - start
+
+    printed = {}
+    for run in runs:
+        figures = printed_figures(run.log.read_text(), run.bench, run.corner)
+        printed.setdefault((run.extraction, run.corner), {})[run.bench] = figures
+    results = {key: columns_of(benches, key[1]) for key, benches in printed.items()}
+
+    text = document(results, corners, known, command_line(corners, known, arguments.jobs), made_at,
+                    wall_s, arguments.jobs)
+    OUTPUT.write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RcError as error:
+        sys.exit(f"rc: error: {error}")

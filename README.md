@@ -128,7 +128,10 @@ recorded in doc/crossings.md), `make twotone` (IIP3 on the transistors at
 every corner), `make touchstone` (build/touchstone/lna_top_CORNER.s2p, the
 extracted chain's S-parameters at each corner), `make plots` (doc/sparam.png,
 doc/stability.png, doc/noise.png, doc/temperature.png and doc/iip3.png),
-`make picture` (doc/lna_core.png) and
+`make picture` (doc/lna_core.png), `make rc` (S21, noise figure and tone
+gain on the C-only and RC extractions of the core, recorded in doc/rc.md;
+CORNERS limits the corners and JOBS sets how many runs go at once, 8 by
+default) and
 `make probe` (three RF devices drawn, extracted and compared with the
 schematic, doc/probe.rst).
 
@@ -139,10 +142,10 @@ The files are laid out as below.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file |
-| benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp |
+| benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp, and benches/make_rc.py the configurations of make rc under build/rc |
 | model/ | the behavioural model lna.va (Verilog-A), its block decks and fit (blocks.py, fit.py), the model bench (bench.py) and its ngspice runner (simulate.py) |
 | rfmeas/ | S-parameter, noise figure, tone and IIP3 measurements (numpy and scikit-rf) |
-| tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, with typed cases in tests/cases and the planted faults in tests/faults |
+| tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, and of make rc's configurations and table, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
 | layout/ | lna_core.py (the drawing of lna_core), rules.py (own LU.b and wide-metal spacing checks), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
-| doc/ | datasheet, design review, design failure notes, results, crossings and plots |
+| doc/ | datasheet, design review, design failure notes, results, crossings, the RC extraction table (rc.py writes rc.md) and plots |
