@@ -424,15 +424,16 @@ class Core:
         """Metal1 to TopMetal1 under a device, landing under its strap."""
         low, high = PAD_Y
         name = f"{net} stack of {device}"
-        self.climb("Metal1", "Metal5", (x1, low, x2, high), [device], net, name)
+        devices = [device] if device else []
+        self.climb("Metal1", "Metal5", (x1, low, x2, high), devices, net, name)
         if net == "VSS":
             self.rect("Metal5", x1, DROP_Y[0], x2, high)
             land = (x1, DROP_Y[0], x2, DROP_Y[1])
         else:
             land = (x1, RISE_Y[0], x2, min(max(top + 0.5, 4.0), RISE_Y[1]))
             self.rect("Metal5", x1, low, x2, land[3])
-        self.climb("Metal5", "TopMetal1", land, [device], net, name)
-        self.climb("TopMetal1", "TopMetal2", land, [device], net, name)
+        self.climb("Metal5", "TopMetal1", land, devices, net, name)
+        self.climb("TopMetal1", "TopMetal2", land, devices, net, name)
         row["pads"].append(dict(net=net, x1=x1, x2=x2, device=device))
 
     # --------------------------------------------------------------------------
@@ -449,8 +450,11 @@ class Core:
         fingers = item["ng"]
         x0 = x + 3.4
         cell = self.pcell(item["kind"], x0, 0, w=item["w"], l=item["l"], ng=str(fingers))
-        device = f"{item['prefix']}.{item['schematic']}"
+        device = ".".join(part for part in (item["prefix"], item["schematic"]) if part)
         dummy = len({item["d"], item["g"], item["s"], item["b"]}) == 1
+        if dummy:
+            # a dummy is not in the schematic and carries no current
+            device = None
 
         stripes = sorted({box for box in self.boxes(cell, "Metal1", x0, 0)
                           if box[3] - box[1] >= 0.29 and box[2] - box[0] < 0.2})
@@ -518,8 +522,7 @@ class Core:
             terminals.append((drain_x, drain_y, item["d"], device, True))
         if pad:
             self.rect("Metal1", a_left + 0.21, -1.9, a_right - 0.21, -1.3)
-            self.pad(item["s"], a_left - 2.2, a_right + 0.6, top,
-                     None if dummy else device, row)
+            self.pad(item["s"], a_left - 2.2, a_right + 0.6, top, device, row)
         elif item["s"] == item["b"]:
             self.rect("Metal1", a_left + 0.21, -1.9, a_right - 0.21, -1.3)
             terminals.append((source_x, -1.1, item["s"], device, True))
@@ -546,7 +549,7 @@ class Core:
         unit = length / segments
         pitch = width + 1.6
         x0 = x + 1.6
-        device = f"{item['prefix']}.{item['schematic']}"
+        device = ".".join(part for part in (item["prefix"], item["schematic"]) if part)
         ends = []
         for index in range(segments):
             xs = x0 + index * pitch
@@ -847,9 +850,9 @@ def straps(core, signal, bias):
     core.rect("TopMetal1", CROSS_X[0], lower[1], CROSS_X[1], upper[3])
     core.record("VDD", "TopMetal1", (CROSS_X[0], lower[3], CROSS_X[1], upper[1]), feeds,
                 "VDD crossing from the signal row to the bias row", flow="y")
-    for box in (upper, lower):
+    for box, end in ((upper, "signal"), (lower, "bias")):
         core.array("TopVia2", *box)
-        core.record("VDD", "TopVia2", box, feeds, "VDD crossing, TopVia2")
+        core.record("VDD", "TopVia2", box, feeds, f"VDD crossing at the {end} row")
 
     core.label("TopMetal2", middle("VSS"), (VSS_STRAP[0] + VSS_STRAP[1]) / 2, "VSS")
     core.label("TopMetal2", middle("VDD"), (VDD_STRAP[0] + VDD_STRAP[1]) / 2, "VDD")
