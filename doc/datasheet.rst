@@ -526,24 +526,92 @@ row and CI does not run it).
 
 lna_core is drawn by layout/lna_core.py, a script on klayout.db that places
 the kit's PCells one at a time and wires them; ``make layout`` writes
-build/layout/lna_core.gds, and no GDS is committed. The core is 1161.9 um by
-250.5 um, 2.9105e5 um^2 (``signoff run signoff/lna_core.toml``, figure
-lna_core.area_um2). The signal chain runs in one row from RFG at the left to
-RFOUT at the right on Metal3 tracks, with its coupling capacitors above it.
-The bias reference, the replica with its OTA and the power-down switches lie
-in a second row under it, with the supply decoupling capacitors above them.
-The replica's fingers have the width, length and orientation of the cells'
-fingers; the reference and its mirrors are unit fingers of 4 um at 2 um; the
-OTA pair is eight unit fingers in the order ABBAABBA with a dummy at each
-end; each half of the mid-rail divider is two interleaved units in series;
-a guard ring surrounds cell 1. doc/lna_core.png shows the drawing
-(``make picture``).
+build/layout/lna_core.gds, and no GDS is committed. The core is 1178.7 um by
+265.6 um, 3.1306e5 um^2 (figure lna_core.area_um2 of ``signoff run
+signoff/lna_core.toml``). The signal chain runs in one row from RFG at the
+left to RFOUT at the right, on 3 um Metal3 tracks doubled on Metal4, with its
+coupling capacitors above it. The bias reference, the replica with its OTA
+and the power-down switches lie in a second row, drawn mirrored under the
+first, with the supply decoupling capacitors below them. The replica's
+fingers have the width, length and orientation of the cells' fingers; the
+reference and its mirrors are unit fingers of 4 um at 2 um; the OTA pair is
+eight unit fingers in the order ABBAABBA with a dummy at each end; each half
+of the mid-rail divider is two interleaved units in series; a guard ring
+surrounds cell 1. doc/lna_core.png shows the drawing (``make picture``).
 
 .. image:: lna_core.png
    :width: 100%
 
-The checks of the drawn core below were run by CI on a clean clone on
-2026-12-24.
+10.1 Supply and ground
+----------------------
+
+The supplies run on TopMetal2. Both rows face one 28 um VSS strap between
+them, so the bias diode, the replica and the OTA take their ground from the
+strap that the drivers use. Each row has a 28 um VDD strap over its channel,
+and the buffer has its own VDDO strap. Every device whose source is a supply
+drops it through a stack under the device: a Metal1 to Metal5 pad with a full
+cut array at each level, then TopVia1 and TopVia2 arrays into the strap. XRL
+takes its VDD end the same way, and the follower drains take VDDO straight
+up. The Metal3 supply tracks, which feed taps, capacitor plates and small
+devices, are tied to their straps at three places in each row, and the bias
+row's VDD strap is fed from the signal row's by a TopMetal1 strap at the left
+end. The VSS and VDD ports are labelled on their straps at the middle of the
+chain's stacks, VDDO at the right end of its strap. The straps stay at 28 um,
+under the 30 um at which the kit asks for slits.
+
+The table gives the wiring budgets with their figures, from the RC extraction
+of this drawing at tt unless named. Resistances come from ``make wiring``
+(doc/wiring.md), drops from the supply bench, densities from ``make rules``
+at ff, 1.32 V and 85 C, the corner of highest current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - Figure
+   * - VSS rise, port to any device terminal
+     - 10 mV
+     - 2.8 mV
+   * - VDD and VDDO drop, port to any device terminal
+     - 10 mV
+     - 7.7 mV and 3.9 mV
+   * - VSS rise plus the larger drop, tt, ss_hot and ff_cold
+     - 20 mV
+     - 10.6, 10.6 and 9.8 mV
+   * - Sources of cell 1's drivers to the VSS port
+     - 0.5 ohm
+     - 0.30 ohm
+   * - Sources of each other cell's drivers to the VSS port
+     - 1 ohm
+     - 0.34 to 0.57 ohm
+   * - Each chain net, its port or coupling plate to its devices
+     - 1 ohm
+     - 0.42 ohm (RFOUT) to 4.2 ohm (G2), missed
+   * - DC current density of every recorded supply wire and cut
+     - the kit's LEF densities
+     - 0.23 of its limit at most (a follower's VDDO Via2)
+   * - Core gain, RC less C-only extraction, 2.4 and 5 GHz
+     - 0.5 dB
+     - 0.43 and 1.34 dB at tt, 0.49 and 1.56 dB at ss_hot, 0.15 and
+       1.16 dB at ff_cold, missed at 5 GHz
+
+The chain nets and the core's 5 GHz gain miss their budgets. Most of the
+extra resistance sits in the contacts and poly of each finger inside the
+kit's PCells, which neither the schematic nor the C-only extraction carries,
+and every wider riser or gate cut that was tried cost more in capacitance
+than it saved (doc/failures.rst note 43). Both misses stand in
+signoff/pending. The density check reads the supply wires and cuts that the
+drawing script records in build/layout/lna_core.wires.json (straps, stacks,
+track ties and the VDD crossing), confirms each against the GDS, and sums the
+DC currents of the devices each one feeds, from a transient of the schematic
+at ff, 1.32 V and 85 C (benches/currents.sp). The device rows' own source
+bars and fingers are not in the record.
+
+10.2 Checks
+-----------
+
+The checks of the drawn core are listed below. Each is run by CI.
 
 .. list-table::
    :header-rows: 1
@@ -557,22 +625,37 @@ The checks of the drawn core below were run by CI on a clean clone on
    * - LVS against spice/lna_core.spice and its blocks
      - match
      - the same run, lvs
-   * - Gain of the extracted core alone at 2.4 GHz (row core_gain, core bench)
-     - 22.51 dB tt, 21.60 dB ss_hot, 21.22 dB ff_cold
+   * - Gain of the core alone at 2.4 GHz on the RC extraction (row core_gain)
+     - 21.28 dB tt, 20.41 dB ss_hot, 20.09 dB ff_cold
+     - the same run, spec
+   * - Gain of the core alone at 5 GHz on the RC extraction (row core_gain_5g, at least 11.19 dB)
+     - 11.73 dB tt, 10.13 dB ss_hot, 10.66 dB ff_cold, missed at ss_hot and ff_cold
+     - the same run, spec
+   * - Supply drops (rows supply_drop, vss_rise, vdd_drop, vddo_drop)
+     - as in section 10.1
      - the same run, spec
    * - Planted layout fault load_filter_on_vbn (one cell's load filter resistor drawn to VBN)
      - caught by LVS
      - the same run, faults
+   * - Planted layout fault bias_source_far (the bias diode's source on a 2 um Metal1 strap to the far end of its row)
+     - caught by the row vss_rise (20.8 mV at tt)
+     - the same run, faults
    * - LU.b and wide-metal spacing, the project's own measurement
      - no violation of either
      - ``make rules`` (layout/rules.py)
+   * - DC current density of the supply wiring, the project's own measurement
+     - no violation
+     - ``make rules`` (layout/density.py)
    * - Planted circuit fault ota_inputs_swapped, patched into the schematic and the drawing script, the layout rebuilt
      - caught by the row replica_mid
      - ``signoff run signoff/lna.toml``, faults
 
-The kit deck's wide-space checks were not compared with the project's own on
-a case where a wide line lies beside another wide line; this stands in
-signoff/pending (drc_wide_space_shielding). doc/failures.rst (notes 24 to 30)
+The chain's rows in signoff/lna.toml are judged on the C-only extraction.
+``make rc`` runs the sparam, noise and tone benches on both extractions at
+the four corners and records them in doc/rc.md. The kit deck's wide-space
+checks were not compared with the project's own on a case where a wide line
+lies beside another wide line; this stands in signoff/pending
+(drc_wide_space_shielding). doc/failures.rst (notes 24 to 30 and 39 to 43)
 records the layout's failures on the way, each with its cause and fix.
 
 11. Behavioural model

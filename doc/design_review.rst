@@ -359,3 +359,92 @@ a new one.
      - extracted: spread 5.37 dB; output intercept +1.6 dBm at ss_cold
        (both short of their targets, notes 17 and 18); drains within
        0.034 % of VDD of REP; cell 1 window 0.168 V at ss_hot
+
+5. Review of the drawn core
+===========================
+
+The drawn core's netlists, drawing script and plots were read, the stages
+bench was run on the schematic at four corners, an operating point was taken
+from a transient, and the same GDS was simulated with the wiring's resistance
+extracted. A reviewer with no part in the revision then read the revised
+plan, the kit notes and the netlists. The table gives findings R21 to R29.
+Results are from the RC extraction of the drawn core (``signoff sim
+signoff/lna_core.toml BENCH --corner X``, ``make rules``, ``make wiring`` and
+``make rc`` on the drawing of this revision) unless the row names another
+run. Rows whose work is not built yet say so, and their items stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - R21
+     - serious
+     - Supplies on 2 um Metal3 tracks up to 1093 um long, 0.3 um risers with
+       one to three cuts, 0.5 um chain tracks, and the bias diode's ground far
+       from the drivers': with the resistance extracted the core gave
+       10.63 dB at 2.4 GHz at tt against 22.51 dB C-only, VSS rose 161 mV.
+     - TopMetal2 straps, a via stack under every supply source, the bias row
+       mirrored so both rows share one VSS strap, 3 um chain tracks doubled
+       on Metal4, capacitor plates on 5 um straps (failures notes 39 to 41).
+     - lna_core.toml on ``rc``: core_gain, core_gain_5g, supply_drop,
+       vss_rise, vdd_drop, vddo_drop; planted fault bias_source_far;
+       ``make rc``; ``make wiring``
+     - core 21.28 dB at 2.4 GHz and 11.73 dB at 5 GHz at tt; VSS rise
+       2.8 mV, VDD drop 7.7 mV, VDDO drop 3.9 mV at tt, supply_drop 9.8 to
+       10.6 mV at three corners; the fault caught (20.8 mV of VSS rise);
+       RC within 0.43 dB of C-only at 2.4 GHz but 1.34 dB at 5 GHz, listed
+       (note 43)
+   * - R22
+     - serious
+     - XRL, 4 um wide, carried 4.98 mA at tt, over the 4.8 mA of the kit's
+       rppd PCell.
+     - XRL 7 um wide at the same resistance; every rppd that carries DC held
+       at 80 % of 1.2 mA per um.
+     - rppd_current row (bias bench), every corner and the ff_hot_high
+       crossing; currents bench of ``make rules``
+     - XRL 6.36 mA at ff, 1.32 V and 85 C, 0.76 of its limit
+   * - R23
+     - serious
+     - IIP3 -20.00 dBm at ss_cold on the model, -19.45 dBm on the extracted
+       transistors.
+     - The locked iip3 row carries the three recorded attempts as out of
+       reach and stays printed unmet. The low-gain setting is not built.
+     - iip3 and iip3_transistors rows, printed
+     - open: the low-gain setting is later work, listed in signoff/pending
+   * - R24
+     - moderate
+     - VBP 61 mV over the OTA's floor at ss_hot, the OTA tail 31 to 127 mV
+       out of saturation.
+     - Trial A9 into the schematic and the drawing.
+     - vbp_margin and ota_saturation rows
+     - open: A9 is not drawn yet, both rows listed
+   * - R25
+     - moderate
+     - S11 within 0.4 to 0.6 dB of its limit; CI over 30 minutes.
+     - An own S11 margin row; CI trimmed.
+     - an S11 margin row; the CI time in the README
+     - open, not built yet
+   * - R26 to R28
+     - serious
+     - The low-gain setting's switch, its input match and its targets.
+     - Series switch between two MIMs, switched MIM at G, the match fitted to
+       both settings, own rows of the setting.
+     - the low-gain rows
+     - open: the setting is not built yet
+   * - R29
+     - serious
+     - Via stacks sized by current density alone: cell 1's 8 mA through 20
+       cuts a level is 3.3 ohm.
+     - Full cut arrays under every device, sized by resistance, with the
+       kit's DC densities checked as a floor.
+     - ``make wiring``; density check of ``make rules`` at ff, 1.32 V and
+       85 C
+     - cell 1's drivers 0.30 ohm to the VSS port, cells 2 to 4 0.34 to
+       0.57 ohm; densest item 0.23 of its limit (VDDO Via2 of a follower)

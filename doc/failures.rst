@@ -713,3 +713,114 @@ now the longest part: signoff starts it after the 100 mismatch samples, and
 at the slow corners the transistors' two tones of 110 ns set its length of
 about 19 minutes beside the other runs. CI still runs over its aim of 30
 minutes.
+
+39. Wiring resistance of the first drawing
+==========================================
+
+The first drawing carried its supplies on 2 um Metal3 tracks up to 1093 um
+long, dropped every terminal on a 0.3 um Metal2 riser through one to three
+cuts, and ran the chain nets on 0.5 um tracks. Its C-only extraction hides all
+of that. With ``parasitics = "rc"`` the core alone gave 10.63 dB at 2.4 GHz
+and 0.60 dB at 5 GHz at tt, against 22.51 dB C-only, and the supply bench
+found VSS 161 mV above its port and VDD 110 mV under it at a device
+(``signoff sim signoff/lna_core.toml core`` and ``supply`` at tt). The bias
+diode's ground was far from the drivers', so VBN rose with it.
+
+The supplies now run on TopMetal2. The bias row is drawn mirrored, so both
+rows face one 28 um VSS strap between them, and each row has its VDD strap
+(VDDO over the buffer) over its channel. Every device whose source is a
+supply drops it through a stack under the device: a 3.2 um Metal1 to Metal5
+pad with a full cut array at each level, then TopVia1 and TopVia2 arrays to
+the strap. XRL takes its VDD end the same way. The follower drains take VDDO
+straight up. The Metal3 supply tracks, which still feed taps, capacitor
+plates and small devices, are tied to their straps at three places a row.
+The bias row's VDD is fed from the signal row's strap by a TopMetal1 strap
+at the left end. The chain tracks are 3 um wide and doubled on Metal4, and
+every capacitor plate drops on a 5 um strap with cut arrays. The core alone
+now gives 21.28 dB at 2.4 GHz and 11.73 dB at 5 GHz at tt on the RC
+extraction, with VSS 2.8 mV above its port and VDD 7.7 mV under it. The
+wider tracks and stacks cost 0.8 dB of C-only gain at 2.4 GHz (21.71 against
+22.51 dB).
+
+40. Cut arrays off the space rule
+=================================
+
+The first cut arrays failed TV1.b: rows of TopVia1 0.415 um apart against
+0.42 um. Each cut centre had been snapped to the 5 nm grid on its own, so
+rounding took 5 nm out of some spaces. The script now snaps the first cut and
+places the others whole grid steps apart. The same run found Via3 stitches
+of the Metal4 chain tracks 0.2 um from the four cuts of a capacitor stack
+(V3.b); the stitches now keep clear of every stack. Both from the drc item of
+``signoff run signoff/lna_core.toml --only drc,lvs``.
+
+41. VDDO tied to VDD
+====================
+
+LVS found two rppd ends on VDD that belong to VDDO. The signal row's VDDO
+track had been tied up into TopMetal2 at the free place nearest its
+resistor, which lay under the VDD strap, not the VDDO strap. The VDDO tie is
+now placed under the VDDO strap, at or beyond the first follower drain.
+
+42. XRL over the rppd current limit
+===================================
+
+XRL, 4 um wide, carried 4.98 mA at tt (bias bench on the schematic copy)
+and 6.21 mA at ff, 1.32 V and 85 C (``signoff sim benches/crossings.toml
+bias --corner ff_hot_high``), 1.04 and 1.29 times the 1.2 mA per um of the
+kit's rppd PCell. It is now 7 um wide and 2.765 um long, the same
+resistance, in the schematic and in the drawing. The currents bench of
+``make rules`` gives it 6.36 mA at ff_hot_high, 0.76 of its limit.
+
+43. Core gain at 5 GHz on the RC extraction
+===========================================
+
+After note 39 the RC extraction still costs the core 0.43 dB at 2.4 GHz and
+1.34 dB at 5 GHz at tt, 0.49 and 1.56 dB at ss_hot, and 0.15 and 1.16 dB at
+ff_cold, against 0.5 dB (``signoff sim`` of the core bench with
+``parasitics`` "rc" and "c" on the same drawing). Four attempts were made on
+the drawing, each judged by both extractions at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - C-only, 2.4 and 5 GHz
+     - RC, 2.4 and 5 GHz
+     - Outcome
+   * - Ports at the left end of the straps (first version of note 39)
+     - 21.71, 13.07 dB
+     - 21.12, 11.33 dB
+     - replaced
+   * - VSS and VDD ports at the middle of the chain's stacks
+     - 21.71, 13.07 dB
+     - 21.28, 11.73 dB
+     - kept
+   * - Metal2 to Metal5 of every stack carried to its landing, three times
+       the Via2 to Via4 cuts
+     - 21.70, 12.99 dB
+     - 21.30, 11.66 dB
+     - no gain, reverted
+   * - A cut row along each chain gate bar under a Metal2 bar, and drain cuts
+       along whole fingers into a Metal2 plate
+     - 21.37, 12.31 dB
+     - 20.98, 11.02 dB
+     - the plates' capacitance costs more than their resistance saves,
+       reverted; the gate rows alone gave 21.61, 12.87 and 20.99, 11.03 dB
+   * - Two cuts on each chain gate and 1.5 um drain risers
+     - 21.31, 12.26 dB
+     - 20.97, 11.00 dB
+     - reverted
+
+Shorting groups of resistors in the RC netlist of the kept drawing and
+rerunning the core bench at tt shows where the rest goes. Every resistor
+shorted gives 21.58 and 13.05 dB, the C-only figure. The resistors of VSS
+alone give 0.47 dB of the 1.32 dB at 5 GHz, and of these the ones in the
+device rows (contacts, source fingers and bars) give 0.47 dB and the stacks
+and strap under them 0.11 dB. Each chain net gives 0.03 to 0.14 dB. Those
+per-finger contacts, at 17 ohm a cut in the kit's extraction deck, sit inside
+the kit's PCells, and the schematic and the C-only extraction carry none of
+them. Every change that lowered the wiring's resistance further added
+capacitance on the drains and gates that cost more at 5 GHz. The row
+core_gain_5g, whose limit is 0.5 dB under the C-only 5 GHz gain of the worst
+corner (11.69 dB at ss_hot), is met at tt and missed at ss_hot (10.13 dB) and
+ff_cold (10.66 dB); it stands in signoff/pending with these figures.

@@ -71,16 +71,21 @@ saturation stand in [signoff/pending](signoff/pending) with their reasons.
 
 lna_core is drawn by layout/lna_core.py, a script on klayout.db with the
 kit's PCells, which writes build/layout/lna_core.gds (`make layout`; no GDS is
-committed). The core is 1161.9 um by 250.5 um, 2.9105e5 um^2: the signal
+committed). The core is 1178.7 um by 265.6 um, 3.1306e5 um^2: the signal
 chain runs in one row from RFG at the left to RFOUT at the right, with its
-coupling capacitors above it, and the bias, replica, OTA and power-down blocks
-lie in a second row under it, with the supply decoupling capacitors above
-them. `signoff run signoff/lna_core.toml`
-in CI finds zero DRC errors in the kit deck and an LVS match, and holds the
-gain of the extracted core alone at three corners; `make rules` measures the
-kit's LU.b and wide-metal spacing rules with the project's own script
-(layout/rules.py) and finds no violation. doc/lna_core.png shows the drawing
-(`make picture`).
+coupling capacitors above it, and the bias, replica, OTA and power-down
+blocks lie in a second row drawn mirrored under it, with the supply
+decoupling capacitors below them. The supplies run on TopMetal2: one VSS strap
+between the two rows, which the bias diode shares with the drivers, and a VDD
+strap over each row, with VDDO over the buffer. Every supply source drops into
+its strap through a via stack under the device. `signoff run
+signoff/lna_core.toml` in CI judges the core on its RC extraction: zero DRC
+errors in the kit deck, an LVS match, the core's gain at 2.4 and 5 GHz, and
+the largest supply drops at three corners. `make rules` measures the kit's
+LU.b and wide-metal spacing rules (layout/rules.py) and the DC current density
+of the supply wiring at ff, 1.32 V and 85 C (layout/density.py).
+doc/datasheet.rst section 10 gives the wiring budgets and figures, and
+doc/lna_core.png shows the drawing (`make picture`).
 
 ## Ports
 
@@ -117,8 +122,10 @@ Two commands do all of the set-up and the checking:
 - `make sim` runs the chain at tt (S-parameters, noise, the 2.4 GHz tone, the
   stage gains, power and the operating point) and prints the figures.
 - `make test` is what CI runs: the pytest tests of the measurement package and
-  of the rule script, the drawing of the core (`make layout`), the project's
-  own LU.b and wide-metal spacing checks on it (`make rules`), then
+  of the layout scripts, the drawing of the core (`make layout`), the
+  project's own LU.b, wide-metal spacing and current density checks on it
+  (`make rules`, which simulates the device currents at ff, 1.32 V and 85 C
+  first), then
   `signoff run` on signoff/lna_core.toml and signoff/lna.toml, then the
   pending list.
 
@@ -131,7 +138,8 @@ doc/stability.png, doc/noise.png, doc/temperature.png and doc/iip3.png),
 `make picture` (doc/lna_core.png), `make rc` (S21, noise figure and tone
 gain on the C-only and RC extractions of the core, recorded in doc/rc.md;
 CORNERS limits the corners and JOBS sets how many runs go at once, 8 by
-default) and
+default), `make wiring` (the resistance of the core's supply and chain wiring
+from its RC extraction at tt, recorded in doc/wiring.md) and
 `make probe` (three RF devices drawn, extracted and compared with the
 schematic, doc/probe.rst).
 
@@ -147,5 +155,5 @@ The files are laid out as below.
 | rfmeas/ | S-parameter, noise figure, tone and IIP3 measurements (numpy and scikit-rf) |
 | tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, and of make rc's configurations and table, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
-| layout/ | lna_core.py (the drawing of lna_core), rules.py (own LU.b and wide-metal spacing checks), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
+| layout/ | lna_core.py (the drawing of lna_core and its record of supply wires), rules.py (own LU.b and wide-metal spacing checks), density.py (own DC current density check), wiring.py (wiring resistances), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
 | doc/ | datasheet, design review, design failure notes, results, crossings, the RC extraction table (rc.py writes rc.md) and plots |
