@@ -527,9 +527,10 @@ row and CI does not run it).
 lna_core is drawn by layout/lna_core.py, a script on klayout.db that places
 the kit's PCells one at a time and wires them; ``make layout`` writes
 build/layout/lna_core.gds, and no GDS is committed. The core is 1178.7 um by
-265.6 um, 3.1306e5 um^2 (figure lna_core.area_um2 of ``signoff run
+266.6 um, 3.1424e5 um^2 (figure lna_core.area_um2 of ``signoff run
 signoff/lna_core.toml``). The signal chain runs in one row from RFG at the
-left to RFOUT at the right, on 3 um Metal3 tracks doubled on Metal4, with its
+left to RFOUT at the right, on 1.5 um Metal3 tracks with 1.5 um after each
+(the buffer's SRC, SG and RFOUT on 3 um Metal3 doubled on Metal4), with its
 coupling capacitors above it. The bias reference, the replica with its OTA
 and the power-down switches lie in a second row, drawn mirrored under the
 first, with the supply decoupling capacitors below them. The replica's

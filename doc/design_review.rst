@@ -391,8 +391,9 @@ signoff/pending.
        from the drivers': with the resistance extracted the core gave
        10.63 dB at 2.4 GHz at tt against 22.51 dB C-only, VSS rose 161 mV.
      - TopMetal2 straps, a via stack under every supply source, the bias row
-       mirrored so both rows share one VSS strap, 3 um chain tracks doubled
-       on Metal4, capacitor plates on 5 um straps (failures notes 39 to 41).
+       mirrored so both rows share one VSS strap, capacitor plates on 5 um
+       straps (failures notes 39 to 41); 1.5 um chain tracks 1.5 um apart,
+       3 um doubled on Metal4 for the buffer's nets (note 44).
      - lna_core.toml on ``rc``: core_gain, core_gain_5g, supply_drop,
        vss_rise, vdd_drop, vddo_drop; planted fault bias_source_far;
        ``make rc``; ``make wiring``

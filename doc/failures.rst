@@ -824,3 +824,69 @@ capacitance on the drains and gates that cost more at 5 GHz. The row
 core_gain_5g, whose limit is 0.5 dB under the C-only 5 GHz gain of the worst
 corner (11.69 dB at ss_hot), is met at tt and missed at ss_hot (10.13 dB) and
 ff_cold (10.66 dB); it stands in signoff/pending with these figures.
+
+44. Wide chain tracks cost the chain its lowest S21
+===================================================
+
+``make rc`` on the drawing of note 39 (commit a159222) gave a lowest S21 of
+11.27 dB at ss_cold on the C-only extraction, under the 12 dB of the
+specification, where the first drawing had given 15.05 dB; the S21 at 5 GHz
+of the core alone, C-only, fell from 16.53 to 13.07 dB at tt. The 3 um chain
+tracks doubled on Metal4, 0.5 um apart, and the 0.7 um risers with Via2
+arrays put 30 to 70 % more capacitance on every chain net (RFG 143 against
+103 fF, D1 192 against 134 fF, G4 156 against 90 fF, summed from the C-only
+netlists of the two drawings), and the tracks' sidewalls doubled the coupling
+between neighbouring chain nets, RFG to D1 26 against 14 fF, which is Miller
+feedback across cell 1. Note 43 judged each change at tt on both extractions
+of the core, but not the chain's lowest S21 at ss_cold.
+
+Trials, each the core bench at tt with ``parasitics`` "c" and "rc" on the
+same drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain tracks
+     - C-only, 2.4 and 5 GHz
+     - RC, 2.4 and 5 GHz
+   * - 3 um, doubled on Metal4, 0.5 um apart, 0.7 um risers (note 39)
+     - 21.71, 13.07 dB
+     - 21.28, 11.73 dB
+   * - 1 um on Metal3 alone, 0.7 um risers
+     - 22.10, 15.32 dB
+     - 19.68, 11.66 dB
+   * - the same, with SRC, SG and RFOUT at 3 um doubled
+     - 22.27, 15.02 dB
+     - 20.89, 12.34 dB
+   * - the same, with 0.3 um risers
+     - 22.48, 15.51 dB
+     - 21.05, 12.74 dB
+   * - 1.5 um, 1.5 um apart, 0.3 um risers
+     - 22.73, 15.99 dB
+     - 21.63, 13.80 dB
+   * - 1.5 um, 3 um apart
+     - 22.91, 15.98 dB
+     - 21.88, 13.67 dB
+   * - 1.5 um, 1.5 um apart, doubled on Metal4
+     - 22.39, 15.06 dB
+     - 21.63, 13.33 dB
+   * - 1.5 um, 1.5 um apart, with a 1 um Metal2 landing and six Via2 cuts
+       under each chain riser and two Via1 cuts on each chain gate
+     - 22.71, 15.94 dB
+     - 21.61, 13.87 dB
+
+The chain tracks are now 1.5 um on Metal3 alone with 1.5 um after each, the
+risers 0.3 um, and only the buffer's SRC, SG and RFOUT, which drive the 50 ohm
+load, stay 3 um doubled on Metal4. The landings were not kept: 0.07 dB at 5 GHz
+on the RC extraction for 0.06 dB of C-only gain. On the chain, the C-only
+lowest S21 at ss_cold is 14.37 dB and the highest S11 -8.42 dB (``signoff sim
+build/rc/lna_c.toml sparam --corner ss_cold``, from ``make rc``); doc/rc.md has
+every corner. The wiring's resistance still costs the core 1.10 dB at 2.4 GHz
+and 2.19 dB at 5 GHz at tt. Shorting groups of resistors in its RC netlist and
+rerunning the core bench at tt, as in note 43, gives 15.95 dB at 5 GHz with
+every resistor shorted, 15.74 dB with those inside each chain net, 14.28 dB
+with those of VSS, and 13.94 to 14.19 dB with those of one chain net
+(G4 14.19, D3 14.18, SRC 14.12, D1 14.05 dB): the rest of the loss is spread
+over every chain net, most of it in resistors of 5 ohm or more, whose
+shorting alone gives 15.46 dB; the extraction's reduced network does not say
+which layer or cut each of them stands for.

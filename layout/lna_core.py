@@ -73,9 +73,12 @@ GAP        = 1.4      # between device footprints
 TRACK_W    = 0.5
 TRACK_SP   = 0.5
 SUPPLY_W   = 2.0
-RF_W       = 3.0      # chain tracks, doubled on Metal4
+RF_W       = 1.5      # chain tracks on Metal3 alone: see RF_SP
+RF_SP      = 1.5      # after a chain track: its coupling to the next chain net is Miller feedback
+WIDE_W     = 3.0      # buffer tracks (SRC, SG, RFOUT), doubled on Metal4: they drive 50 ohm
+WIDE_NETS  = {"SRC", "SG", "RFOUT"}
 VERTICAL_W = 0.3
-RF_VERTICAL_W = 0.7
+RF_VERTICAL_W = 0.3   # drain and gate risers: a wider riser added more capacitance than it saved resistance
 SUPPLIES   = {"VSS", "VDD", "VDDO"}
 RF_NETS    = {"RFG", "G2", "G3", "G4", "GB", "D1", "D2", "D3", "D4", "SRC", "SG", "RFOUT"}
 
@@ -609,12 +612,14 @@ class Core:
         for names in tracks:
             if names[0] in SUPPLIES:
                 width = SUPPLY_W
+            elif any(net in WIDE_NETS for net in names):
+                width = WIDE_W
             elif any(net in RF_NETS for net in names):
                 width = RF_W
             else:
                 width = TRACK_W
             offsets.append((y, y + width))
-            y += width + TRACK_SP
+            y += width + (RF_SP if any(net in RF_NETS for net in names) else TRACK_SP)
         row["offsets"] = offsets
         cap_y = y + CAP_GAP
 
@@ -759,7 +764,7 @@ class Core:
             used.setdefault(index, []).append((net, low_x, high_x))
             low, high = row["offsets"][index]
             self.rect("Metal3", low_x - 0.5, low, high_x + 0.5, high)
-            if net in RF_NETS:
+            if net in WIDE_NETS:
                 # Metal4 beside Metal3 halves the track's resistance
                 self.rect("Metal4", low_x - 0.5, low, high_x + 0.5, high)
                 x = low_x

@@ -71,7 +71,7 @@ saturation stand in [signoff/pending](signoff/pending) with their reasons.
 
 lna_core is drawn by layout/lna_core.py, a script on klayout.db with the
 kit's PCells, which writes build/layout/lna_core.gds (`make layout`; no GDS is
-committed). The core is 1178.7 um by 265.6 um, 3.1306e5 um^2: the signal
+committed). The core is 1178.7 um by 266.6 um, 3.1424e5 um^2: the signal
 chain runs in one row from RFG at the left to RFOUT at the right, with its
 coupling capacitors above it, and the bias, replica, OTA and power-down
 blocks lie in a second row drawn mirrored under it, with the supply
