@@ -890,3 +890,59 @@ with those of VSS, and 13.94 to 14.19 dB with those of one chain net
 over every chain net, most of it in resistors of 5 ohm or more, whose
 shorting alone gives 15.46 dB; the extraction's reduced network does not say
 which layer or cut each of them stands for.
+
+45. The bias bench at ss_cold did not finish
+============================================
+
+In the clean-clone CI run of 3158656, ``signoff run signoff/lna.toml`` gave no
+value for the five rows of the bias bench at ss_cold: ngspice had not
+finished after 30 minutes, and the run ended in SIGNOFF FAIL. The same bench
+took 1 to 3 minutes at the other three corners, and the enable bench, the
+same start-up on the extracted core alone, finished at ss_cold. Its deck,
+run alone from the run folder, still ran after 25 minutes.
+
+Cause: the bench's schematic copy of the core (XSCH) started from EN low. At
+the enable edge VBP was kicked to 1.15 V, above the 1.08 V supply, so every
+PMOS load was off, and the replica's output and every cell drain fell to
+near 0 V from 110 ns on (the copy alone, saved to 130 ns). In that deep
+triode the internal NQS nodes of the RF model's drivers swing by 1.7 V in a
+few ns, and the gear step shrank to 0.2 ps; the copy alone ran 100 ns in
+13 s and did not reach 150 ns in 4 minutes. XRL's move to 7 um (note 42)
+was the one change to the copy since the CI run of 5a28e35, whose bias
+bench finished at ss_cold.
+
+Trials, each the bench's deck of that run at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Outcome
+   * - Step limit 0.5, 0.2 and 0.1 ns instead of 1 ns (the copy alone, to 300 ns)
+     - none reached 300 ns in 5 minutes
+   * - gear of order 1 (the copy alone, to 300 ns, and the whole deck)
+     - neither finished in 5 minutes
+   * - trapezoidal integration (the whole deck)
+     - finished in 919 s; drain_rep 0.0414 %, d1_window 0.2685 V,
+       vbp_margin 0.0888 V, ota_saturation -0.0760 V, rppd_current 0.4613;
+       the same figures as gear to five digits at tt, ss_hot and ff_cold
+   * - the copy's EN high from t = 0, gear (the whole deck)
+     - finished in 112 s; drain_rep 0.0414 %, d1_window 0.2686 V,
+       vbp_margin 0.0888 V, ota_saturation -0.0761 V, rppd_current 0.4614;
+       at tt within 0.15 mV of the start-up run
+
+The copy's EN is now high from the operating point on. The copy's state at
+2 us is the same as after the start-up to within 0.15 mV; the bench checks
+that every copy node has settled and that the copy's replica sits at
+mid-rail, so a wrong operating point would fail it. The start-up itself
+stays judged by the enable bench on the extracted core. The VBP kick above
+VDD at the enable edge is a finding of the start-up that no row holds; it
+was seen on the copy at ss_cold and not measured at other corners.
+
+The logs of that CI run also hold ngspice's warning of a singular matrix at
+the operating point, at an internal node of one extracted finger (X107 and
+X571, NMOS source nodes; X122 and X544, PMOS noise nodes), in the bias and
+enable benches at ss_cold, in two of the hundred mismatch samples and in the
+power, sparam and tone benches at tt. In each of those runs ngspice went on
+to gmin stepping, which completed, and the bench printed its figures; which
+property of those fingers sets it off was not looked into.
