@@ -180,11 +180,11 @@ as an ideal current in parallel with 1 Mohm. Both supplies are fed through
 ==================
 
 The values below are the final values of the enable bench and the figures of
-the bias bench at each corner, from ``signoff run signoff/lna.toml`` of
-2026-12-24 on a clean clone, on the extracted core. The bias bench reads the
-saturation margins of cell 1 and of the OTA from a schematic copy of lna_core
-on its own identical supply, because the extracted devices have no schematic
-names; a C-only extraction moves no DC voltage.
+the bias bench at each corner, from ``signoff run signoff/lna.toml`` in the CI
+run of c8dbade on a clean clone (2026-12-25), on the extracted core. The bias
+bench reads the saturation margins of cell 1 and of the OTA from a schematic
+copy of lna_core on its own identical supply, because the extracted devices
+have no schematic names; a C-only extraction moves no DC voltage.
 
 .. list-table::
    :header-rows: 1
@@ -210,20 +210,20 @@ names; a C-only extraction moves no DC voltage.
      - -0.20
      - 0.07
    * - D1 - REP (mV)
-     - -3
-     - 44
-     - -107
-     - 140
+     - 21
+     - 65
+     - -87
+     - 166
    * - Cells 2 to 4 drains from REP (% of VDD)
-     - 0.030
-     - 0.033
-     - 0.026
-     - 0.034
+     - 0.035
+     - 0.041
+     - 0.043
+     - 0.035
    * - Cell 1 driver and load above saturation (V), schematic copy
-     - 0.33
-     - 0.29
-     - 0.17
-     - 0.30
+     - 0.31
+     - 0.27
+     - 0.19
+     - 0.27
    * - VBP margin to the OTA range (V)
      - 0.26
      - 0.089
@@ -234,6 +234,11 @@ names; a C-only extraction moves no DC voltage.
      - -0.076
      - -0.127
      - 0.081
+   * - Largest rppd current over the kit's Imax (XRL), schematic copy
+     - 0.61
+     - 0.46
+     - 0.60
+     - 0.57
 
 VBP stays inside the OTA's output range (0.25 V to VDD - 0.15 V) at every
 corner, but at the slow corners its margin to the floor is short of the 0.1 V
@@ -244,19 +249,19 @@ of IIP3 at ss_cold and 0.64 dB of the lowest S21, and is not yet drawn into
 the core (doc/failures.rst, note 37).
 The loop still holds REP within 0.21 % of VDD of VDD/2. Cell 1's drain moves
 away from the replica because part of its load is a resistor, and its driver
-and load keep at least 0.17 V above their saturation voltages.
+and load keep at least 0.19 V above their saturation voltages.
 
 5. Performance
 ==============
 
 The table gives the worst of the four corners (tt; ss at 1.08 V and -40 C; ss
 at 1.08 V and 85 C; ff at 1.32 V and -40 C) on the extracted core, from
-``signoff run signoff/lna.toml`` of 2026-12-24 on a clean clone, and on the
-schematic, from ``signoff sim signoff/lna.toml`` with every bench and
-``--schematic`` on the same day. The tables by corner of both runs are
-doc/results.md, written by doc/results.py from their values.csv. The model's
-rows are in section 11, and the curves over frequency and temperature in
-section 6.
+``signoff run signoff/lna.toml`` in the CI run of c8dbade on a clean clone
+(2026-12-25), and on the schematic, from ``signoff sim signoff/lna.toml`` with
+every bench and ``--schematic`` on 2026-12-24 (XRL then 4 um wide). The tables
+by corner of both runs are doc/results.md, written by doc/results.py from
+their values.csv. The model's rows are in section 11, and the curves over
+frequency and temperature in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -268,12 +273,12 @@ section 6.
      - Bench
    * - S21, 1 to 5 GHz
      - >= 12 dB
-     - 15.05 dB, ss_cold
+     - 14.37 dB, ss_cold
      - 16.35 dB, ss_hot
      - sparam
    * - Noise figure, 2.4 GHz
      - <= 5.5 dB
-     - 4.67 dB, ss_hot
+     - 4.69 dB, ss_hot
      - 5.05 dB, ss_hot
      - noise
    * - S11, 1 to 5 GHz
@@ -283,32 +288,32 @@ section 6.
      - sparam
    * - K, 0.1 to 20 GHz
      - > 1
-     - 17.6, tt
+     - 17.8, tt
      - 14.6, tt
      - sparam
    * - B1, 0.1 to 20 GHz
      - > 0
-     - 0.326, ff_cold
+     - 0.325, ff_cold
      - 0.325, ff_cold
      - sparam
    * - Yield of S21 >= 12 dB at 2.4 GHz, ss_cold
      - >= 95 of 100
-     - 100 of 100, lowest 20.81 dB
+     - 100 of 100, lowest 20.95 dB
      - 100 of 100, lowest 20.19 dB
      - mismatch
    * - IIP3, 2.4 GHz, model (section 11)
      - >= -15 dBm
-     - model fitted on the extracted core: -20.00 dBm, ss_cold (missed)
+     - model fitted on the extracted core: -20.12 dBm, ss_cold (missed)
      -
      - model
    * - IIP3, 2.4 GHz, transistors
      - >= -15 dBm
-     - -19.45 dBm, ss_cold (missed)
+     - -19.60 dBm, ss_cold (missed)
      - -18.16 dBm, ss_cold (missed)
      - twotone
    * - Supply power
      - <= 28 mW
-     - 27.0 mW, tt
+     - 27.1 mW, tt
      - 27.0 mW, tt
      - power
    * - Disabled power, IBIAS flowing
@@ -318,48 +323,51 @@ section 6.
      - power
    * - Tone gain, 2.4 GHz
      - >= 12 dB
-     - 21.40 dB, ff_cold
+     - 21.49 dB, ff_cold
      - 20.75 dB, ss_hot
      - tone
    * - Enable settling
      - <= 1000 ns
-     - 715 ns, ss_cold
+     - 712 ns, ss_cold
      - 714 ns, ss_cold
      - enable
    * - The same after a 200 ns dropout of EN
      - <= 1000 ns
-     - 567 ns, ss_cold
+     - 564 ns, ss_cold
      - 567 ns, ss_cold
      - enable, dropout=1
 
-The stretch noise figure of 4.5 dB at tt is met at 3.83 dB extracted and
-4.19 dB on the schematic. IIP3 on the transistors is -19.45 dBm at ss_cold and
--17.69 dBm at ss_hot on the extracted core (-18.16 and -16.26 dBm on the
+The stretch noise figure of 4.5 dB at tt is met at 3.87 dB extracted and
+4.19 dB on the schematic. IIP3 on the transistors is -19.60 dBm at ss_cold and
+-18.05 dBm at ss_hot on the extracted core (-18.16 and -16.26 dBm on the
 schematic). It misses the specification's -15 dBm, and the stretch IIP3 of
 -10 dBm at tt is missed too; doc/failures.rst (note 18) gives the
 stage-by-stage analysis and three attempts. The disabled power is taken 0.4
 to 0.6 us after EN falls.
 
-The drawn core changes the figures as follows. At 2.4 GHz it gives 0.4 to
-0.8 dB more S21 than the schematic (22.68 against 21.89 dB at tt, 21.68
-against 21.03 dB at ss_cold, sparam bench) and 0.3 to 0.4 dB less noise
-figure: the extraction simulates every RF finger as its own device, with
-more gate capacitance and less gate resistance than one multi-finger
-instance (``signoff help drawn``). Its wiring capacitance lowers the top of
-the band: S21 at 5 GHz is 17.52 against 19.59 dB at tt and 15.05 against
-17.96 dB at ss_cold, where the lowest S21 of the band sits. The gain from
-the source to cell 4's output is 1.1 dB higher at tt (section 7), and the
-last cells set the intercept, so IIP3 is 1.3 to 1.4 dB lower. Every row that the
-schematic met is still met; the S21 row keeps 3.05 dB of margin at ss_cold.
+The drawn core changes the figures as follows. At 2.4 GHz it gives 0.8 to
+1.0 dB more S21 than the schematic (22.92 against 21.89 dB at tt, 21.87
+against 21.03 dB at ss_cold) and 0.3 to 0.4 dB less noise figure: the
+extraction simulates every RF finger as its own device, with more gate
+capacitance and less gate resistance than one multi-finger instance
+(``signoff help drawn``). Its wiring capacitance lowers the top of the band:
+S21 at 5 GHz is 16.99 against 19.59 dB at tt and 14.37 against 17.96 dB at
+ss_cold, where the lowest S21 of the band sits. The gain from the source to
+cell 4's output is 1.4 dB higher at tt (section 7), and the last cells set
+the intercept, so IIP3 is 1.4 to 1.8 dB lower. Every row that the schematic
+met is still met; the S21 row keeps 2.37 dB of margin at ss_cold. These
+rows are judged on the C-only extraction; section 10.1 and doc/rc.md give the
+chain on the RC extraction, where S21 at 5 GHz falls a further 2.7 to 3.1 dB.
 
 The crossings that the four corners leave out were run once with each
-block's shortest bench, on the schematic with the estimated wire loads that
-it had before the core was drawn (``make crossings``, doc/crossings.md), and
-were not rerun since: ff at 85 C with
-1.08 and 1.32 V, ss at 85 C with 1.32 V, ff at -40 C with the passives at
-their high corner and ss at 85 C with them at their low corner. Every row
-held, the closest being S11 at -7.38 dB (ff, 85 C, 1.32 V) and the noise
-figure at 5.17 dB (ss, 85 C, low passives).
+block's shortest bench, on lna_top with the drawn core from its C-only
+extraction (``make crossings`` on a clean clone at 483f619, doc/crossings.md,
+SIGNOFF PASS): ff at 85 C with 1.08 and 1.32 V, ss at 85 C with 1.32 V, ff at
+-40 C with the passives at their high corner and ss at 85 C with them at
+their low corner. Every row held, the closest being S11 at -7.19 dB and the
+noise figure at 4.79 dB (both ss, 85 C, low passives), B1 at 0.278 (ff, 85 C,
+1.32 V) and the largest rppd current at 0.757 of the kit's limit (ff, 85 C,
+1.32 V; XRL).
 
 6. Frequency and temperature
 ============================
@@ -367,11 +375,15 @@ figure at 5.17 dB (ss, 85 C, low passives).
 The plots below are drawn by ``make plots`` (doc/plots.py) from ``signoff
 sim`` runs of the extracted core, and the IIP3 plot from the model fitted at
 each corner; each plot's title names its run. The S-parameter, noise and
-temperature runs were made on the tree of commit 71c51b2 with the plotting
-and model files not yet committed ("dirty" in their titles), and the circuit
-and layout have not changed since. S21 peaks near 2.8 GHz and is
-lowest at the 5 GHz band edge at every corner, and S11 stays under -7 dB from
-1 to 5 GHz.
+temperature runs were made on the tree of commit 71c51b2 with the plotting and
+model files not yet committed ("dirty" in their titles). They show the first
+drawing of the core: its supply wiring and chain tracks have been redrawn
+since (doc/failures.rst notes 39 to 44) and XRL widened (note 42), and the
+plots were not redrawn; every figure quoted in this section is read from those
+runs of the first drawing. On them S21 peaks near 2.8 GHz and is lowest at the
+5 GHz band edge at every corner, and S11 stays under -7 dB from 1 to 5 GHz;
+the present drawing's figures at the band edges are those of section 5 and
+doc/rc.md.
 
 .. image:: sparam.png
    :width: 100%
@@ -411,8 +423,9 @@ pole, and its IIP3 at 2.4 GHz is that of the plot within 0.01 dB.
 
 Each stage is loaded by the next one. The figures are from the stages bench
 at tt on the extracted core (``signoff sim signoff/lna.toml stages --corner
-tt``, 2026-12-24) and on the schematic (the same bench in the
-``--schematic`` run of section 5); the match gain is taken against VS/2.
+tt`` at c8dbade, 2026-12-25, the C-only extraction of the present drawing)
+and on the schematic (the same bench in the ``--schematic`` run of section 5,
+2026-12-24); the match gain is taken against VS/2.
 
 .. list-table::
    :header-rows: 1
@@ -423,43 +436,43 @@ tt``, 2026-12-24) and on the schematic (the same bench in the
      - Schematic, 2.4 GHz (dB)
      - Schematic, 5 GHz (dB)
    * - lna_match
-     - 3.35
-     - 0.56
+     - 3.37
+     - 0.67
      - 3.25
      - 0.43
    * - lna_cell_in
-     - 13.81
-     - 12.72
+     - 13.61
+     - 12.23
      - 13.74
      - 13.29
    * - coupling 1
-     - -0.31
-     - -0.28
+     - -0.33
+     - -0.29
      - -0.25
      - -0.23
    * - cell 2, two instances
-     - 4.45
-     - 2.50
+     - 4.61
+     - 2.37
      - 4.21
      - 3.60
    * - coupling 2
-     - -0.43
-     - -0.41
+     - -0.44
+     - -0.42
      - -0.33
      - -0.33
    * - cell 3, three instances, into cell 4 and the buffer sink
-     - 1.31
-     - 1.17
+     - 1.51
+     - 1.11
      - 0.88
      - 1.59
    * - coupling 3
-     - -0.61
-     - -0.62
+     - -0.64
+     - -0.65
      - -0.45
      - -0.46
    * - cell 4, three instances
-     - 2.08
-     - 3.45
+     - 2.31
+     - 3.67
      - 1.51
      - 2.94
    * - coupling 4
@@ -468,20 +481,20 @@ tt``, 2026-12-24) and on the schematic (the same bench in the
      - -0.12
      - -0.13
    * - lna_buffer into 50 ohm
-     - -0.81
-     - -1.41
+     - -0.92
+     - -1.55
      - -0.54
      - -1.10
    * - whole chain (S21)
-     - 22.68
-     - 17.52
+     - 22.92
+     - 16.99
      - 21.89
      - 19.59
 
-The extracted cells 2 to 4 gain 0.2 to 0.6 dB more at 2.4 GHz than their
-schematics; at 5 GHz cells 2 and 3 gain 1.1 and 0.4 dB less and cell 4
-0.5 dB more, and the couplings lose 0.03 to
-0.16 dB more to the wiring capacitance of the gate nets.
+The extracted cells 2 to 4 gain 0.4 to 0.8 dB more at 2.4 GHz than their
+schematics; at 5 GHz cell 1 gains 1.1 dB less, cell 2 1.2 dB less, cell 3
+0.5 dB less and cell 4 0.7 dB more, and the couplings lose 0.03 to 0.19 dB
+more to the wiring capacitance of the gate nets.
 
 Over temperature at tt, on the schematic with the estimated wire loads that
 it had before the core was drawn (``make temps``, sparam bench at -40, 27 and
@@ -561,9 +574,13 @@ chain's stacks, VDDO at the right end of its strap. The straps stay at 28 um,
 under the 30 um at which the kit asks for slits.
 
 The table gives the wiring budgets with their figures, from the RC extraction
-of this drawing at tt unless named. Resistances come from ``make wiring``
-(doc/wiring.md), drops from the supply bench, densities from ``make rules``
-at ff, 1.32 V and 85 C, the corner of highest current.
+of this drawing. Resistances come from ``make wiring`` on a clean clone at
+483f619 (doc/wiring.md, tt), drops from the supply rows of ``signoff run
+signoff/lna_core.toml`` in the clean-clone CI run of c8dbade (2026-12-25),
+densities from ``make rules`` in the same CI run at ff, 1.32 V and 85 C, the
+corner of highest current, and the chain's gain from ``make rc`` on a clean
+clone at b9b01ec (doc/rc.md, four corners). The drawing has not changed
+since b9b01ec. Every figure is of the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -571,15 +588,15 @@ at ff, 1.32 V and 85 C, the corner of highest current.
    * - Item
      - Budget
      - Figure
-   * - VSS rise, port to any device terminal
+   * - VSS rise, port to any device terminal, tt
      - 10 mV
-     - 2.8 mV
-   * - VDD and VDDO drop, port to any device terminal
+     - 2.82 mV
+   * - VDD and VDDO drop, port to any device terminal, tt
      - 10 mV
-     - 7.7 mV and 3.9 mV
+     - 7.64 mV and 3.88 mV
    * - VSS rise plus the larger drop, tt, ss_hot and ff_cold
      - 20 mV
-     - 10.6, 10.6 and 9.8 mV
+     - 10.46, 10.48 and 9.68 mV
    * - Sources of cell 1's drivers to the VSS port
      - 0.5 ohm
      - 0.30 ohm
@@ -588,26 +605,38 @@ at ff, 1.32 V and 85 C, the corner of highest current.
      - 0.34 to 0.57 ohm
    * - Each chain net, its port or coupling plate to its devices
      - 1 ohm
-     - 0.42 ohm (RFOUT) to 4.2 ohm (G2), missed
+     - 0.42 ohm (RFOUT) to 7.3 ohm (G2); RFG 3.4 ohm; missed on every net
+       but RFOUT
    * - DC current density of every recorded supply wire and cut
      - the kit's LEF densities
-     - 0.23 of its limit at most (a follower's VDDO Via2)
-   * - Core gain, RC less C-only extraction, 2.4 and 5 GHz
+     - 0.231 of its limit at most (Via2 of a follower's VDDO stack)
+   * - Chain S21, RC less C-only extraction, 2.4 GHz
      - 0.5 dB
-     - 0.43 and 1.34 dB at tt, 0.49 and 1.56 dB at ss_hot, 0.15 and
-       1.16 dB at ff_cold, missed at 5 GHz
+     - -0.82 (ss_cold) to -1.41 dB (ss_hot), -1.28 dB at tt, missed
+   * - Chain S21, RC less C-only extraction, 5 GHz
+     - 0.5 dB
+     - -2.68 (ff_cold) to -3.12 dB (ss_hot), -2.93 dB at tt, missed
 
-The chain nets and the core's 5 GHz gain miss their budgets. Most of the
-extra resistance sits in the contacts and poly of each finger inside the
-kit's PCells, which neither the schematic nor the C-only extraction carries,
-and every wider riser or gate cut that was tried cost more in capacitance
-than it saved (doc/failures.rst note 43). Both misses stand in
-signoff/pending. The density check reads the supply wires and cuts that the
-drawing script records in build/layout/lna_core.wires.json (straps, stacks,
-track ties and the VDD crossing), confirms each against the GDS, and sums the
-DC currents of the devices each one feeds, from a transient of the schematic
-at ff, 1.32 V and 85 C (benches/currents.sp). The device rows' own source
-bars and fingers are not in the record.
+The chain nets and the chain's gain on the RC extraction miss their budgets.
+On the chain with the RC extraction, S21 at 5 GHz, the lowest of the band, is
+14.05 dB at tt, 11.44 dB at ss_cold, 12.65 dB at ss_hot and 12.98 dB at ff_cold
+(doc/rc.md), so the specification's 12 dB would be missed at ss_cold on this
+extraction; the chain's rows are judged on the C-only extraction (kit notes,
+section 3, item 10), where the lowest is 14.37 dB at ss_cold. The noise
+figure at 2.4 GHz rises from 3.87 to 4.48 dB at tt and from 4.69 to 5.39 dB at
+ss_hot. Part of the extra resistance sits in the contacts and poly of each
+finger inside the kit's PCells, which neither the schematic nor the C-only
+extraction carries; the rest is spread over every chain net, most of it in
+resistors of 5 ohm or more. Every wider track, riser or gate cut that was
+tried cost more in capacitance at 5 GHz than it saved (doc/failures.rst notes
+43 and 44; note 44 has the trials of track width and spacing). The misses
+stand in signoff/pending (rc_chain_budget, rf_net_resistance, core_gain_5g).
+The density check reads the supply wires and cuts that the drawing script
+records in build/layout/lna_core.wires.json (straps, stacks, track ties and
+the VDD crossing), confirms each against the GDS, and sums the DC currents of
+the devices each one feeds, from a transient of the schematic at ff, 1.32 V
+and 85 C (benches/currents.sp). The device rows' own source bars and fingers
+are not in the record.
 
 10.2 Checks
 -----------
@@ -627,10 +656,10 @@ The checks of the drawn core are listed below. Each is run by CI.
      - match
      - the same run, lvs
    * - Gain of the core alone at 2.4 GHz on the RC extraction (row core_gain)
-     - 21.28 dB tt, 20.41 dB ss_hot, 20.09 dB ff_cold
+     - 21.62 dB tt, 20.67 dB ss_hot, 20.55 dB ff_cold
      - the same run, spec
-   * - Gain of the core alone at 5 GHz on the RC extraction (row core_gain_5g, at least 11.19 dB)
-     - 11.73 dB tt, 10.13 dB ss_hot, 10.66 dB ff_cold, missed at ss_hot and ff_cold
+   * - Gain of the core alone at 5 GHz on the RC extraction (row core_gain_5g, at least 14.13 dB, 0.5 dB under the C-only 14.63 dB at ff_cold)
+     - 13.81 dB tt, 12.16 dB ss_hot, 12.70 dB ff_cold, missed at every corner (signoff/pending)
      - the same run, spec
    * - Supply drops (rows supply_drop, vss_rise, vdd_drop, vddo_drop)
      - as in section 10.1
@@ -639,7 +668,7 @@ The checks of the drawn core are listed below. Each is run by CI.
      - caught by LVS
      - the same run, faults
    * - Planted layout fault bias_source_far (the bias diode's source on a 2 um Metal1 strap to the far end of its row)
-     - caught by the row vss_rise (20.8 mV at tt)
+     - caught by the row vss_rise (20.79 mV at tt)
      - the same run, faults
    * - LU.b and wide-metal spacing, the project's own measurement
      - no violation of either
@@ -651,12 +680,15 @@ The checks of the drawn core are listed below. Each is run by CI.
      - caught by the row replica_mid
      - ``signoff run signoff/lna.toml``, faults
 
-The chain's rows in signoff/lna.toml are judged on the C-only extraction.
+The CI run of 3158656, on the same drawing, gave the core's gains within
+0.013 dB of those above (13.80, 12.15 and 12.69 dB at 5 GHz); what sets that
+difference between two extractions of one GDS was not looked into. The
+chain's rows in signoff/lna.toml are judged on the C-only extraction.
 ``make rc`` runs the sparam, noise and tone benches on both extractions at
 the four corners and records them in doc/rc.md. The kit deck's wide-space
 checks were not compared with the project's own on a case where a wide line
 lies beside another wide line; this stands in signoff/pending
-(drc_wide_space_shielding). doc/failures.rst (notes 24 to 30 and 39 to 43)
+(drc_wide_space_shielding). doc/failures.rst (notes 24 to 30 and 39 to 44)
 records the layout's failures on the way, each with its cause and fix.
 
 11. Behavioural model
@@ -694,10 +726,10 @@ d/dt does, so the model's IIP3 over the band (section 6) is a sketch, fitted
 at one frequency.
 
 The fitted stage parameters at tt and ss_cold are listed below (model bench
-in the clean-clone CI run of 5a28e35, ``signoff run signoff/lna.toml``, on
-2026-12-24; model.json in each corner's run folder). The CI run of 605047c
-fitted the same parameters to every digit. A negative fz is a
-right-half-plane zero and fp = 0 means no pole below 10 THz.
+in the clean-clone CI run of c8dbade, ``signoff run signoff/lna.toml``, on
+2026-12-25, on the C-only extraction of the present drawing; model.json in
+each corner's run folder). A negative fz is a right-half-plane zero and
+fp = 0 means no pole below 10 THz.
 
 .. list-table::
    :header-rows: 1
@@ -712,92 +744,92 @@ right-half-plane zero and fp = 0 means no pole below 10 THz.
    * - tt
      - match
      - 1.006
-     - 3.15
-     - -21
-     - 19.1
+     - 1.76
+     - -23.1
+     - 20.6
      - -5.7
    * - tt
      - cell 1
-     - -4.941
-     - 46.9
-     - -58.2
-     - 7.6
-     - -22.1
+     - -4.852
+     - 47.7
+     - -69.3
+     - 7.0
+     - -22.2
    * - tt
      - cell 2
-     - -1.730
-     - -3.59
-     - -0.431
-     - 6.5
-     - -27.8
+     - -1.782
+     - -3.77
+     - 0.055
+     - 5.9
+     - -27.3
    * - tt
      - cell 3
-     - -1.099
-     - -2.2
-     - -1.43
-     - 15.6
-     - -15.0
+     - -1.122
+     - -2.42
+     - -1.38
+     - 13.0
+     - -15.2
    * - tt
      - cell 4
-     - -1.324
-     - -2.23
-     - -2.14
+     - -1.352
+     - -2.44
+     - -2.21
      - none
-     - -13.4
+     - -12.0
    * - tt
      - buffer
-     - 1.331
-     - -0.415
-     - 0.385
+     - 1.319
+     - -0.346
+     - 0.395
      - none
-     - 11.9
+     - 11.7
    * - ss_cold
      - match
-     - 1.010
-     - -2.57
-     - -27.4
-     - 22.1
-     - -5.9
+     - 1.008
+     - -5.54
+     - -28.2
+     - 25.1
+     - -5.8
    * - ss_cold
      - cell 1
-     - -5.151
-     - 47.7
-     - -86.4
-     - 5.8
-     - -26.2
+     - -5.059
+     - 41.4
+     - -97.5
+     - 5.4
+     - -26.7
    * - ss_cold
      - cell 2
-     - -1.715
-     - -4.45
-     - -0.219
-     - 5.5
-     - -27.7
+     - -1.766
+     - -4.5
+     - 0.404
+     - 5.1
+     - -26.9
    * - ss_cold
      - cell 3
-     - -1.100
-     - -3.41
-     - -1.87
-     - 11.2
-     - -15.9
+     - -1.125
+     - -3.72
+     - -1.7
+     - 9.7
+     - -16.2
    * - ss_cold
      - cell 4
-     - -1.297
-     - -3.6
-     - -3.29
-     - none
-     - -10.9
+     - -1.330
+     - -3.94
+     - -3.27
+     - 136.2
+     - -10.7
    * - ss_cold
      - buffer
-     - 1.339
-     - -0.643
-     - 0.575
+     - 1.327
+     - -0.535
+     - 0.569
      - none
-     - 14.6
+     - 14.2
 
-The ports at tt are rin = 111 ohm with cin = 0.34 pF, rout = 25.4 ohm with
-cout = 0.70 pF, and en = 0.57 nV/sqrt(Hz). The agreement with the extracted
+The ports at tt are rin = 112 ohm with cin = 0.35 pF, rout = 25.5 ohm with
+cout = 0.73 pF, and en = 0.57 nV/sqrt(Hz). The agreement with the extracted
 transistors is given below, from the same run. The model's noise figure holds
-the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
+the match and cell 1 alone, so it reads 1.1 to 1.4 dB under the chain's.
 
 .. list-table::
    :header-rows: 1
@@ -809,37 +841,37 @@ the match and cell 1 alone, so it reads 1.0 to 1.3 dB under the chain's.
      - IIP3, extracted transistors (dBm)
      - NF, model (dB)
    * - tt
-     - 23.46
-     - 22.68
-     - -18.68
+     - 23.67
+     - 22.92
+     - -18.86
      - not run
      - 2.77
    * - ss_cold
-     - 22.46
-     - 21.68
-     - -20.00
-     - -19.45
+     - 22.62
+     - 21.87
+     - -20.12
+     - -19.60
      - 2.40
    * - ss_hot
-     - 22.39
-     - 21.62
-     - -17.83
-     - -17.69
-     - 3.33
+     - 22.72
+     - 21.97
+     - -18.14
+     - -18.05
+     - 3.32
    * - ff_cold
-     - 22.25
-     - 21.45
+     - 22.32
+     - 21.54
      - -19.07
      - not run
      - 2.26
 
-The model's S21 at 2.4 GHz is within 0.78 to 0.81 dB of the extracted
-chain, inside the specification's 1 dB (row model_s21). Its IIP3 is 0.55 dB
-below the transistors' at ss_cold and 0.15 dB below at ss_hot, inside the
+The model's S21 at 2.4 GHz is within 0.75 to 0.78 dB of the extracted
+chain, inside the specification's 1 dB (row model_s21). Its IIP3 is 0.51 dB
+below the transistors' at ss_cold and 0.10 dB below at ss_hot, inside the
 project's own 1 dB (row model_iip3). The first fit, from the magnitudes of
 tones driven by an ideal source at each stage, read 1.20 dB high at ss_cold
 (doc/failures.rst, notes 34 and 36). The specification's IIP3 row, judged on
-the model at both slow corners, is missed at -20.00 dBm, as it is on the
+the model at both slow corners, is missed at -20.12 dBm, as it is on the
 transistors. A planted circuit fault (coupling_digit_dropped, cell 2's
 coupling capacitor drawn and netlisted at a tenth of its side) must drop the
 model's gain at tt under 12 dB and is caught by the row model_gain.
@@ -847,16 +879,23 @@ model's gain at tt under 12 dB and is caught by the row model_gain.
 12. Verification status
 =======================
 
-The checks that were run on a clean clone on 2026-12-24 are the pytest tests
-of rfmeas, layout/rules.py, the model runner and the model fit, ``make
-rules``, ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, the
-core's row and the layout fault) and ``signoff run signoff/lna.toml`` on the
-extracted core (every bench with a row at the four corners, the model bench,
-the 100-sample mismatch run at ss_cold, and the planted faults
-ota_inputs_swapped and coupling_digit_dropped). The figures of sections 5 and
-11 come from the runs named there. The schematic figures come from
-``signoff sim ... --schematic`` of the same day, outside CI. ``make
-crossings``, ``make temps`` and ``make probe`` were run before the core was
-drawn and not since. IIP3 on the model and on the transistors, the VBP margin
-and the OTA tail's saturation are met by no run and stand in
-signoff/pending. The IP holds no logic.
+The checks that were run in the CI run of c8dbade on a clean clone with an
+empty HOME (2026-12-25) are the pytest tests of rfmeas, layout/rules.py,
+layout/density.py, the model runner and the model fit, ``make rules`` (LU.b,
+wide-metal spacing and the DC current density at ff, 1.32 V and 85 C),
+``signoff run signoff/lna_core.toml`` on the RC extraction (DRC, LVS,
+extraction, the core's gain and supply rows at three corners, and the layout
+faults load_filter_on_vbn and bias_source_far) and ``signoff run
+signoff/lna.toml`` on the C-only extraction (every bench with a row at the
+four corners, the model bench, the 100-sample mismatch run at ss_cold, and
+the planted faults ota_inputs_swapped and coupling_digit_dropped). The
+figures of sections 5, 10 and 11 come from the runs named there. ``make rc``
+(doc/rc.md), ``make wiring`` (doc/wiring.md) and ``make crossings``
+(doc/crossings.md) were run on clean clones of this drawing, outside CI, at
+the commits their files name. The schematic figures come from ``signoff sim
+... --schematic`` of 2026-12-24, outside CI, on the schematic as it was then,
+with XRL 4 um wide. ``make temps`` and ``make probe`` were run before the core
+was drawn and not since. IIP3 on the model and on the transistors, the VBP
+margin, the OTA tail's saturation, the core's gain at 5 GHz on the RC
+extraction and the wiring budgets of the chain nets and of the chain's RC
+gain are met by no run and stand in signoff/pending. The IP holds no logic.

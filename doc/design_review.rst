@@ -7,9 +7,9 @@ and the specification added three cases. Each finding below is given with its
 failing case, its severity, the fix and the test or run that covers it. The
 result column gives the figure of the named run at the corner where it is
 worst, from the schematic unless it says extracted (lna_top with the drawn
-lna_core extracted, in ``signoff run signoff/lna.toml`` of 2026-12-24 on a
-clean clone). Runs are ``signoff sim signoff/lna.toml BENCH`` or
-``signoff run signoff/lna.toml``.
+lna_core extracted, in ``signoff run signoff/lna.toml`` in the CI run of
+c8dbade on a clean clone, 2026-12-25). Runs are ``signoff sim
+signoff/lna.toml BENCH`` or ``signoff run signoff/lna.toml``.
 
 1. Findings on the plan
 =======================
@@ -35,7 +35,7 @@ The table lists the ten findings of the first review.
        The noise factor of one driver is measured, and every device's share
        is printed.
      - noise bench, every corner; devnoise bench (rppd against 4kTR, gamma)
-     - NF 4.67 dB at ss_hot, 3.83 dB at tt, extracted; rppd noise 1.000 of
+     - NF 4.69 dB at ss_hot, 3.87 dB at tt, extracted; rppd noise 1.000 of
        4kTR; gamma 0.80 to 0.86
    * - R2
      - serious
@@ -76,8 +76,8 @@ The table lists the ten findings of the first review.
      - sparam at tt at -40, 27 and 85 C; gain_spread_db goal; twotone
        bench (iip3_transistors row)
      - S21 at 2.4 GHz 18.1, 18.3 and 17.3 dB at -40, 27 and 85 C on the
-       first cut; spread 5.37 dB extracted (goal gain_spread_db); IIP3
-       -19.45 dBm at ss_cold extracted, not met (note 18)
+       first cut; spread 6.11 dB extracted (goal gain_spread_db); IIP3
+       -19.60 dBm at ss_cold extracted, not met (note 18)
    * - R6
      - moderate
      - A follower sized for -3 dB presents 0.3 to 0.8 pF to cell 4.
@@ -107,7 +107,7 @@ The table lists the ten findings of the first review.
      - Each stage is fitted from its own block deck (model/blocks.py); no
        fit sees the chain's S21, which is only the reference of s21_err_db.
      - model bench (model_s21 row)
-     - model S21 within 0.78 to 0.81 dB of the extracted chain at 2.4 GHz
+     - model S21 within 0.75 to 0.78 dB of the extracted chain at 2.4 GHz
        at every corner
    * - R10
      - moderate
@@ -142,7 +142,7 @@ The three cases below were found by reading the plan and the specification.
        an output intercept 5.5 dB lower than the diode-tied load. IIP3 is
        measured on the transistors now.
      - twotone bench at both slow corners (own row iip3_transistors)
-     - -14.77 dBm at ss_cold on the first cut; -19.45 dBm extracted on the
+     - -14.77 dBm at ss_cold on the first cut; -19.60 dBm extracted on the
        chain re-centred for the RF model, not met (note 18)
    * - C2
      - serious
@@ -153,10 +153,10 @@ The three cases below were found by reading the plan and the specification.
        C-only extraction of lna_core; the off-core match stays schematic.
        The model bench is not built yet.
      - every bench of signoff/lna.toml on the extracted core
-     - closed for the transistor rows: ``signoff run signoff/lna.toml`` of
-       2026-12-24 on a clean clone meets S21 (15.05 dB), NF (4.67 dB), S11
-       (-7.60 dB), K (17.6) and B1 (0.326) at their worst corners on the
-       extracted core; the model rows are not run
+     - closed for the transistor rows: ``signoff run signoff/lna.toml`` in
+       the CI run of c8dbade meets S21 (14.37 dB), NF (4.69 dB), S11
+       (-7.60 dB), K (17.8) and B1 (0.325) at their worst corners on the
+       extracted core; the model rows run in the same run
    * - C3
      - moderate
      - A 6 dB spread between the cold gain at 2.4 GHz and the hot gain leaves
@@ -284,7 +284,7 @@ a new one.
        rfdevices bench prints each RF shape's gate resistance and
        capacitance.
      - sparam and noise rows, every corner; rfdevices bench at tt
-     - S21 15.05 dB at ss_cold, NF 4.67 dB at ss_hot (3.83 dB at tt),
+     - S21 14.37 dB at ss_cold, NF 4.69 dB at ss_hot (3.87 dB at tt),
        extracted
    * - R13
      - moderate
@@ -293,7 +293,7 @@ a new one.
      - Targets of -14 dBm on the transistors and 27 mW. Power is held; IIP3
        is not met (note 18).
      - iip3_transistors and power rows
-     - 27.0 mW at tt; IIP3 -19.45 dBm at ss_cold extracted, listed in
+     - 27.1 mW at tt; IIP3 -19.60 dBm at ss_cold extracted, listed in
        signoff/pending with its analysis
    * - R14
      - moderate
@@ -345,9 +345,9 @@ a new one.
        tone at one and two times the swing that stage sees in the chain,
        driven by the block before it (doc/failures.rst notes 34 and 36).
      - model bench; model_iip3 and iip3_transistors rows
-     - model -20.00 dBm against -19.45 dBm on the extracted transistors at
-       ss_cold (0.55 dB, met), -17.83 against -17.69 dBm at ss_hot, in the
-       clean-clone CI run of 5a28e35
+     - model -20.12 dBm against -19.60 dBm on the extracted transistors at
+       ss_cold (0.51 dB, met), -18.14 against -18.05 dBm at ss_hot, in the
+       clean-clone CI run of c8dbade
    * - R20
      - serious
      - 13 dB at ss_hot with a 5 dB spread allows 18 dB at ss_cold, where a
@@ -397,11 +397,14 @@ signoff/pending.
      - lna_core.toml on ``rc``: core_gain, core_gain_5g, supply_drop,
        vss_rise, vdd_drop, vddo_drop; planted fault bias_source_far;
        ``make rc``; ``make wiring``
-     - core 21.28 dB at 2.4 GHz and 11.73 dB at 5 GHz at tt; VSS rise
-       2.8 mV, VDD drop 7.7 mV, VDDO drop 3.9 mV at tt, supply_drop 9.8 to
-       10.6 mV at three corners; the fault caught (20.8 mV of VSS rise);
-       RC within 0.43 dB of C-only at 2.4 GHz but 1.34 dB at 5 GHz, listed
-       (note 43)
+     - CI run of c8dbade (2026-12-25) on the RC extraction: core 21.62 dB
+       at 2.4 GHz and 13.81 dB at 5 GHz at tt; VSS rise 2.82 mV, VDD drop
+       7.64 mV, VDDO drop 3.88 mV at tt, supply_drop 10.46, 10.48 and
+       9.68 mV at three corners; the fault caught (20.79 mV of VSS rise).
+       ``make rc`` at b9b01ec: chain S21 on the RC extraction 0.82 to 1.41 dB
+       under C-only at 2.4 GHz and 2.68 to 3.12 dB at 5 GHz; chain nets 3.4 to
+       7.3 ohm, RFOUT 0.42 ohm (``make wiring`` at 483f619). Budgets missed,
+       listed in signoff/pending (notes 43, 44)
    * - R22
      - serious
      - XRL, 4 um wide, carried 4.98 mA at tt, over the 4.8 mA of the kit's
@@ -448,4 +451,6 @@ signoff/pending.
      - ``make wiring``; density check of ``make rules`` at ff, 1.32 V and
        85 C
      - cell 1's drivers 0.30 ohm to the VSS port, cells 2 to 4 0.34 to
-       0.57 ohm; densest item 0.23 of its limit (VDDO Via2 of a follower)
+       0.57 ohm (``make wiring`` at 483f619); densest item 0.231 of its
+       limit (VDDO Via2 of a follower, ``make rules`` in the CI run of
+       c8dbade)
