@@ -89,11 +89,13 @@ rc: layout
 
 # wiring resistances of the core's RC extraction at tt, recorded in doc/wiring.md
 # The core bench exits 1 when one of its rows is missed; its RC netlist is
-# still written, so the target goes on when the netlist is there and new.
+# still written, so the target goes on at exit status 1 when the netlist is
+# there and new. Any other non-zero status stops it.
 WIRING_NETLIST := build/signoff/lna_core.sim.core/netlists/lna_core.spice
 wiring: layout
 	@rm -f $(WIRING_NETLIST); \
 	$(SIGNOFF) sim signoff/lna_core.toml core --corner tt; status=$$?; \
+	test $$status -le 1 || { echo "make wiring: the core bench failed to run (exit status $$status)" >&2; exit 1; }; \
 	test -s $(WIRING_NETLIST) || { echo "make wiring: the core bench wrote no RC netlist (exit status $$status)" >&2; exit 1; }; \
 	$(PYTHON) layout/wiring.py $(WIRING_NETLIST) > build/wiring.md || exit 1; \
 	{ echo "# Wiring resistance"; echo; \
