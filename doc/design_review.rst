@@ -413,7 +413,10 @@ signoff/pending.
        at 80 % of 1.2 mA per um.
      - rppd_current row (bias bench), every corner and the ff_hot_high
        crossing; currents bench of ``make rules``
-     - XRL 6.36 mA at ff, 1.32 V and 85 C, 0.76 of its limit
+     - XRL 6.36 mA at ff, 1.32 V and 85 C (currents bench of ``make rules``
+       in the CI run of c8dbade), 0.757 of its limit (``make crossings`` at
+       483f619); 0.46 to 0.61 at the four corners (bias bench, the same CI
+       run)
    * - R23
      - serious
      - IIP3 -20.00 dBm at ss_cold on the model, -19.45 dBm on the extracted
