@@ -80,7 +80,7 @@ set nmos = ( $nmos xcell3a.xmn xcell3a.xmas xcell3b.xmn xcell3b.xmas xcell3c.xmn
 set nmos = ( $nmos xcell4a.xmn xcell4a.xmas xcell4b.xmn xcell4b.xmas xcell4c.xmn xcell4c.xmas )
 set nmos = ( $nmos xbuf.xmf1 xbuf.xmf2 xbuf.xmf3 xbuf.xmf4 xbuf.xms1 xbuf.xms2 xbuf.xms3 xbuf.xms4 )
 set nmos = ( $nmos xbias.xmr xbias.xmrc xbias.xmst xbias.xmm xbias.xmc xbias.xmb )
-set nmos = ( $nmos xrep.xrn xrep.xmsw xrep.xmip xrep.xmin xrep.xmt xrep.xmtb xrep.xmts1 xrep.xmts2 xrep.xmre xrep.xmen )
+set nmos = ( $nmos xrep.xrn xrep.xmsw xrep.xmip xrep.xmin xrep.xmtl xrep.xmtd xrep.xmt xrep.xmtb xrep.xmts1 xrep.xmts2 xrep.xmre xrep.xmen )
 set nmos = ( $nmos xpd.xmn1 xpd.xmn2 xpd.xmsn xpd.xmrs xpd.xmi1n xpd.xmi2n )
 
 set pmos = ( xcell1.xmp1 xcell1.xmp2 xcell1.xmp3 xcell1.xmp4 xcell1.xmgs )
@@ -88,14 +88,16 @@ set pmos = ( $pmos xcell2a.xmpa xcell2a.xmpb xcell2a.xmgs xcell2b.xmpa xcell2b.x
 set pmos = ( $pmos xcell3a.xmpa xcell3a.xmgs xcell3b.xmpa xcell3b.xmgs xcell3c.xmpa xcell3c.xmgs )
 set pmos = ( $pmos xcell4a.xmpa xcell4a.xmgs xcell4b.xmpa xcell4b.xmgs xcell4c.xmpa xcell4c.xmgs )
 set pmos = ( $pmos xbias.xmpd xbias.xmpm )
-set pmos = ( $pmos xrep.xrp xrep.xmld xrep.xmlo xrep.xced xrep.xmep xrep.xmcl xrep.xmru )
+set pmos = ( $pmos xrep.xrp xrep.xmld xrep.xmlo xrep.xmlp xrep.xmlq xrep.xced xrep.xmep xrep.xmcl xrep.xmru )
 set pmos = ( $pmos xpd.xmp1 xpd.xmp2 xpd.xmsp xpd.xcst xpd.xmi1p xpd.xmrx xpd.xmi2p )
 
-set rppd = ( xcell1.xrg xcell1.xrl xcell1.xrp )
-set rppd = ( $rppd xcell2a.xrg xcell2a.xrpa xcell2a.xrpk xcell2a.xrpb xcell2b.xrg xcell2b.xrpa xcell2b.xrpk xcell2b.xrpb )
-set rppd = ( $rppd xcell3a.xrg xcell3a.xrpa xcell3a.xrpk xcell3b.xrg xcell3b.xrpa xcell3b.xrpk xcell3c.xrg xcell3c.xrpa xcell3c.xrpk )
-set rppd = ( $rppd xcell4a.xrg xcell4a.xrpa xcell4a.xrpk xcell4b.xrg xcell4b.xrpa xcell4b.xrpk xcell4c.xrg xcell4c.xrpa xcell4c.xrpk )
-set rppd = ( $rppd xbuf.xrb xbuf.xrsg xbias.xri xrep.xrt xrep.xrb xrep.xred xpd.xrst xrdd xrdo )
+set rppd = ( xcell1.xrg xcell1.xrl xcell1.xrp xcell1.xrpg )
+set rppd = ( $rppd xcell2a.xrg xcell2a.xrs xcell2a.xrpa xcell2a.xrpk xcell2a.xrpb xcell2b.xrg xcell2b.xrs xcell2b.xrpa xcell2b.xrpk xcell2b.xrpb )
+set rppd = ( $rppd xcell3a.xrg xcell3a.xrs xcell3a.xrpa xcell3a.xrpk xcell3b.xrg xcell3b.xrs xcell3b.xrpa xcell3b.xrpk )
+set rppd = ( $rppd xcell3c.xrg xcell3c.xrs xcell3c.xrpa xcell3c.xrpk )
+set rppd = ( $rppd xcell4a.xrg xcell4a.xrs xcell4a.xrpa xcell4a.xrpk xcell4b.xrg xcell4b.xrs xcell4b.xrpa xcell4b.xrpk )
+set rppd = ( $rppd xcell4c.xrg xcell4c.xrs xcell4c.xrpa xcell4c.xrpk )
+set rppd = ( $rppd xbuf.xrb xbuf.xrsg xbias.xri xrep.xrs xrep.xrt xrep.xrb xrep.xred xpd.xrst xrdd xrdo )
 
 * ------------------------------------------------------------------------------
 * Currents file

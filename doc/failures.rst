@@ -946,3 +946,69 @@ enable benches at ss_cold, in two of the hundred mismatch samples and in the
 power, sparam and tone benches at tt. In each of those runs ngspice went on
 to gmin stepping, which completed, and the bench printed its figures; which
 property of those fingers sets it off was not looked into.
+
+46. Headroom of VBP and the OTA, as built
+=========================================
+
+Trial A9 of note 37 went into the schematic, the replica and the drawn core:
+load fingers of 7 um with a 2.7 k rppd from VDD to the drain of every cell 2
+to 4 instance and 10.8 k in the replica, a 139 k rppd that holds cell 1's
+load gate 13 % below VBP, a tail of 16 fingers at low current density fed
+from its own leg, and a 0.5 um pair. Three parts of A9 did not carry over as
+trialled. The runs below are ``signoff sim signoff/lna.toml BENCH --corner X
+--schematic`` on the tree of 9cf1590 with the change, 2026-12-25.
+
+Cell 1's divider first went from PG to SX, which is low in operation. The
+bias bench then failed at ss_cold: a cell 3 drain still moved by 2.6 mV in
+the last 100 ns. SX falls when the start-up window closes, so PG stepped by
+about 0.14 V, D1 with it, and the step went down the chain through the
+coupling capacitors, whose gate bias settles with the cell gain multiplying
+its time constant. The divider now goes to ENB, which is low while enabled
+and high while disabled, so it neither steps at the window's close nor draws
+current while disabled. Returned to VSS, as in A9, it would draw 7.5 uA
+while disabled.
+
+The OTA's margins at ss_hot, tail and pair output device in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, 25 uA a side
+     - Tail
+     - XMIN
+   * - 20u/0.5u (A9)
+     - 72
+     - 8
+   * - 20u/1u
+     - 73
+     - -3
+   * - 10u/0.5u (built)
+     - 41
+     - 29
+
+The narrower pair runs at a higher VGS, which lowers TAIL and moves margin
+from the tail to XMIN.
+
+Cell 1's divider draws 3 to 5 uA from VBP, a fifth of one side's current, so
+the loop holds REP off VDD/2. With the mirror of 8u/1u the replica_mid row
+read 0.73 % at tt and 0.997 % at ff_cold against its 1 %. A 4u/1u mirror gave
+1.37 % and a 16u/2u one 0.97 % at ff_cold. A 159 k rppd from DIO to ENB, which
+draws as much from the other side, moved every corner by about -1 % and gave
+-1.35 % at ss_hot, and was dropped. The mirror of 16u/1u is built: 0.35 % at
+tt, 0.07 % at ss_cold, -0.38 % at ss_hot and 0.75 % at ff_cold on the
+schematic, with a loop phase margin of 89 to 98 degrees.
+
+The nine cell shunts draw from the signal row's VDD track, and their current
+took the track's single-cut TopVia1 ties to 1.45 times the kit's density
+(``make rules``). The VDD and VDDO ties are now 4 um wide, four TopVia1 and
+two TopVia2 cuts each, and the highest item is 0.36 of its limit.
+
+On the extracted core before the match was refitted (the same tree,
+``signoff sim signoff/lna.toml BENCH --corner X``), vbp_margin was 109 mV at
+ss_hot and 131 mV at ss_cold, ota_saturation 30 and 45 mV, the lowest S21
+0.73 to 1.27 dB lower than in the CI run of c8dbade (13.18 dB at ss_cold),
+the noise figure at ss_hot 4.72 dB (4.69 dB), IIP3 on the transistors at
+ss_cold -19.72 dBm (-19.60 dBm), the supply power at tt 27.32 mW and enable
+settling at ss_cold 771 ns. On the RC extraction the core's gain at 5 GHz at
+tt fell from 13.81 to 12.49 dB, and the VDD drop at tt rose from 7.64 to
+8.53 mV.

@@ -96,13 +96,13 @@ CROSS_X    = (-12.0, -4.0)  # TopMetal1 from the bias row's VDD strap to the sig
 SIGNAL_TRACKS = [
     ["VSS"], ["VDD"], ["VDDO"], ["VBN"], ["VBP"], ["SX"], ["SY"],
     ["RFG", "G3", "GB"], ["G2", "G4"], ["D1", "D3"], ["D2", "D4"],
-    ["*_PG", "*_PGA", "SRC"], ["*_PK", "SG"], ["*_PGB", "RFOUT"],
+    ["*_PG", "*_PGA", "SRC"], ["*_PK", "SG"], ["*_PGB", "RFOUT"], ["ENB"],
 ]
 
 # Bias row tracks, bottom up
 BIAS_TRACKS = [
     ["VSS"], ["VDD"], ["VDDO"], ["VBN"], ["VBP"], ["SX"], ["SY"],
-    ["IBIAS", "REP"], ["NB", "REF"], ["NR", "DIO"], ["NM", "TAIL"], ["RTM"], ["RBM"],
+    ["IBIAS", "REP"], ["NB", "REF"], ["NR", "DIO"], ["NM", "TAIL"], ["RTM", "TLP"], ["RBM", "TGN"],
     ["PD", "RFT", "ST"], ["ENB"], ["ENI"], ["EN", "TB1"], ["TB2"], ["ED"],
     ["EDB"], ["NDD"], ["NDO"],
 ]
@@ -163,13 +163,14 @@ def cell_in(prefix, G, D):
         items.append(mos(f"XMP{index}", "pmos", "30u", "0.13u", 5, D, pg, "VDD", "VDD"))
     items += [res("XRL", "7u", "2.765u", "VDD", D, pad=True), ring(),
               res("XRG", "0.5u", "9.6u", G, "VBN"),
-              res("XRP", "0.5u", "39.1u", pg, "VBP")]
+              res("XRP", "0.5u", "39.1u", pg, "VBP"),
+              res("XRPG", "0.5u", "272u", pg, "ENB", segments=8)]
     return [dict(item, prefix=prefix) for item in items]
 
 
 def cell(prefix, G, D, split):
     pga, pk, pgb = f"{prefix}_PGA", f"{prefix}_PK", f"{prefix}_PGB"
-    load = ("30u", 5) if split else ("48u", 8)
+    load = ("35u", 5) if split else ("56u", 8)
     items = [cap("XCPA", 18.3, pk, D)]
     if split:
         items.append(cap("XCPB", 18.3, pgb, "VDD"))
@@ -178,8 +179,9 @@ def cell(prefix, G, D, split):
              mos("XMN", "nmos", "24u", "0.13u", 12, D, G, "VSS", "VSS"),
              mos("XMPA", "pmos", load[0], "0.13u", load[1], D, pga, "VDD", "VDD")]
     if split:
-        items.append(mos("XMPB", "pmos", "18u", "0.13u", 3, D, pgb, "VDD", "VDD"))
-    items += [res("XRG", "0.5u", "39.1u", G, "VBN"),
+        items.append(mos("XMPB", "pmos", "21u", "0.13u", 3, D, pgb, "VDD", "VDD"))
+    items += [res("XRS", "0.5u", "5.28u", "VDD", D),
+              res("XRG", "0.5u", "39.1u", G, "VBN"),
               res("XRPA", "0.5u", "78.2u", pga, "VBP"),
               res("XRPK", "2u", "5.90u" if split else "4.36u", pga, pk)]
     if split:
@@ -240,7 +242,8 @@ def bias_row():
     replica = [
         # replica cell beside the OTA, fingers as in the cells
         mos("XRN", "nmos", "6u", "0.13u", 3, "REP", "VBN", "VSS", "VSS"),
-        mos("XRP", "pmos", "12u", "0.13u", 2, "REP", "VBP", "VDD", "VDD"),
+        mos("XRP", "pmos", "14u", "0.13u", 2, "REP", "VBP", "VDD", "VDD"),
+        res("XRS", "0.5u", "21.1u", "VDD", "REP"),
         mos("XMCL", "pmos", "2u", "0.13u", 1, "VSS", "REP", "VBP", "VDD"),
         mos("XMRU", "pmos", "1u", "0.13u", 1, "REP", "ENI", "VDD", "VDD"),
         # mid-rail divider, each resistor two interleaved units in series
@@ -250,17 +253,22 @@ def bias_row():
         res("XRB2", "0.5u", "19.55u", "RBM", "RFT"),
         mos("XMSW", "nmos", "16u", "0.13u", 4, "RFT", "ENI", "VSS", "VSS"),
     ]
-    # OTA pair in unit fingers, ABBA ABBA, with a dummy at each end
+    # OTA pair in unit fingers, ABBA, with a dummy at each end
     pair = {"A": ("XMIP", "DIO", "REP"), "B": ("XMIN", "VBP", "REF")}
-    replica.append(mos("XMDL", "nmos", "5u", "2u", 1, "VSS", "VSS", "VSS", "VSS"))
-    for index, side in enumerate("ABBAABBA"):
+    replica.append(mos("XMDL", "nmos", "5u", "0.5u", 1, "VSS", "VSS", "VSS", "VSS"))
+    for index, side in enumerate("ABBA"):
         name, drain, gate = pair[side]
-        replica.append(mos(f"{name}_{index}", "nmos", "5u", "2u", 1, drain, gate, "TAIL", "VSS"))
-    replica.append(mos("XMDR", "nmos", "5u", "2u", 1, "VSS", "VSS", "VSS", "VSS"))
+        replica.append(mos(f"{name}_{index}", "nmos", "5u", "0.5u", 1, drain, gate, "TAIL", "VSS"))
+    replica.append(mos("XMDR", "nmos", "5u", "0.5u", 1, "VSS", "VSS", "VSS", "VSS"))
     replica += [
-        mos("XMLD", "pmos", "8u", "1u", 2, "DIO", "DIO", "VDD", "VDD"),
-        mos("XMLO", "pmos", "8u", "1u", 2, "VBP", "DIO", "VDD", "VDD"),
-        mos("XMT", "nmos", "2u", "0.13u", 1, "TAIL", "VBN", "VSS", "VSS"),
+        mos("XMLD", "pmos", "16u", "1u", 4, "DIO", "DIO", "VDD", "VDD"),
+        mos("XMLO", "pmos", "16u", "1u", 4, "VBP", "DIO", "VDD", "VDD"),
+        # tail from its own leg, at low current density
+        mos("XMTL", "nmos", "2u", "0.13u", 1, "TLP", "VBN", "VSS", "VSS"),
+        mos("XMLP", "pmos", "8u", "1u", 2, "TLP", "TLP", "VDD", "VDD"),
+        mos("XMLQ", "pmos", "4u", "1u", 1, "TGN", "TLP", "VDD", "VDD"),
+        mos("XMTD", "nmos", "64u", "0.5u", 16, "TGN", "TGN", "VSS", "VSS"),
+        mos("XMT", "nmos", "64u", "0.5u", 16, "TAIL", "TGN", "VSS", "VSS"),
         # start-up tail boost
         mos("XMTB", "nmos", "8u", "0.13u", 4, "TB1", "VBN", "VSS", "VSS"),
         mos("XMTS1", "nmos", "4u", "0.13u", 2, "TB2", "ENI", "TB1", "VSS"),
@@ -747,7 +755,9 @@ class Core:
             self.climb("Metal4", "TopMetal2", (x - 1.0, DROP_Y[0], x + 1.0, DROP_Y[1]),
                        devices, net, name)
         else:
-            self.climb("Metal3", "TopMetal2", (x - 1.0, low, x + 1.0, high), devices, net, name)
+            # 4 um wide for two TopVia2 and four TopVia1 cuts: the signal row's
+            # VDD track feeds the nine load shunts
+            self.climb("Metal3", "TopMetal2", (x - 2.0, low, x + 2.0, high), devices, net, name)
         row["ties"].append((net, x))
         self.span(row, net, x)
 
@@ -791,7 +801,7 @@ class Core:
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-SHARED = ["VDDO", "VBN", "VBP", "SX", "SY"]
+SHARED = ["VDDO", "VBN", "VBP", "SX", "SY", "ENB"]
 PORTS = {"RFG": ("signal", "left"), "RFOUT": ("signal", "right"),
          "EN": ("bias", "left"), "IBIAS": ("bias", "left")}
 
@@ -870,7 +880,8 @@ def draw(path, record):
     signal = core.row("lna_signal_row", signal_row(), SIGNAL_TRACKS)
     bias = core.row("lna_bias_row", bias_row(), BIAS_TRACKS)
 
-    # shared nets, each joined on Metal4 where neither row has a stack
+    # Shared nets, each joined on Metal4 where neither row has a stack. Where
+    # the two rows' reaches of a net do not overlap, the join lies between them.
     busy = []
     for row in (signal, bias):
         busy += [(pad["x1"] - 1.0, pad["x2"] + 1.0) for pad in row["pads"]]
@@ -885,7 +896,7 @@ def draw(path, record):
         while any(low_x < x + 0.8 and x - 0.8 < high_x for low_x, high_x in busy):
             x += step
             step = -step - 0.5 if step > 0 else -step + 0.5
-            if abs(step) > 2 * (high - low) + 400:
+            if abs(step) > 2 * abs(high - low) + 400:
                 raise SystemExit(f"lna_core: no room to join {net}")
         busy.append((x - 2.0, x + 2.0))
         joins[net] = x

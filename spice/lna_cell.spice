@@ -16,7 +16,7 @@ XRG     G     VBN   VSS         rppd w=0.5u l=39.1u
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* 8 unit fingers of 6 um, 4 times the replica load, all tied to the drain
+* 8 unit fingers of 7 um, 4 times the replica load, all tied to the drain
 * through CPA above 8 MHz. The cell gain is then a ratio of transconductances
 * (about 0 dB at 1 GHz), which tracks over process and temperature. XRPK
 * delays the diode's gate, so the load turns inductive above a few GHz and
@@ -24,7 +24,10 @@ XRG     G     VBN   VSS         rppd w=0.5u l=39.1u
 * of the match and of cells 1 and 2 at the band edge. 1.2 kohm peaked near
 * 3 GHz and raised the gain at 2.4 GHz, and so the IM3 of this stage, more
 * than at 5 GHz.
-XMPA    D     PGA   VDD   VDD   sg13_lv_pmos w=48u l=0.13u ng=8 rfmode=1
+XMPA    D     PGA   VDD   VDD   sg13_lv_pmos w=56u l=0.13u ng=8 rfmode=1
+* 2.7 k beside the load carries a fifth of the cell current, so the loads
+* run at a lower VSG and VBP sits higher above the OTA's output floor
+XRS     VDD   D     VSS         rppd w=0.5u l=5.28u
 * 40 k and 0.5 pF, 8 MHz
 XRPA    PGA   VBP   VSS         rppd w=0.5u l=78.2u
 * 600 ohm

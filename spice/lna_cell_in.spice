@@ -2,7 +2,7 @@
 * lna_cell_in.spice  first gain cell, sized for noise
 * ==============================================================================
 
-.subckt lna_cell_in G D VBN VBP SY VDD VSS
+.subckt lna_cell_in G D VBN VBP ENB SY VDD VSS
 
 * ------------------------------------------------------------------------------
 * Driver
@@ -53,6 +53,11 @@ XMP4    D     PG    VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
 XRL     VDD   D     VSS         rppd w=7u l=2.765u
 * VBP filter, 20 k with 2 pF, 4 MHz
 XRP     PG    VBP   VSS         rppd w=0.5u l=39.1u
+* The loads of cells 2 to 4 are shunted and so sit at a lower VSG than this
+* one needs for its 3 mA. 139 k to ENB, which is low while enabled, holds PG
+* 13 % below VBP. ENB is high while disabled, so the divider draws no current,
+* and it does not move when the start-up window closes.
+XRPG    PG    ENB   VSS         rppd w=0.5u l=272u
 XCP     PG    G                 cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------

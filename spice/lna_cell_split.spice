@@ -16,20 +16,22 @@ XRG     G     VBN   VSS         rppd w=0.5u l=39.1u
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* 8 unit fingers of 6 um in two parts, 4 times the replica load. Above 8 MHz
+* 8 unit fingers of 7 um in two parts, 4 times the replica load. Above 8 MHz
 * the gate of XMPA (5 fingers) is tied to the drain through XRPK and CPA, so
 * that part is a diode of about 6 mS, and XMPB (3 fingers) is a current
 * source. The cell gain is then a ratio of transconductances, about 4 dB at
 * 2.4 GHz and higher than that of lna_cell, so that cells 3 and 4 add little
 * noise.
 * XRPK peaks the gain at the band edge as in lna_cell.
-XMPA    D     PGA   VDD   VDD   sg13_lv_pmos w=30u l=0.13u ng=5 rfmode=1
+XMPA    D     PGA   VDD   VDD   sg13_lv_pmos w=35u l=0.13u ng=5 rfmode=1
 * 40 k and 0.5 pF, 8 MHz
 XRPA    PGA   VBP   VSS         rppd w=0.5u l=78.2u
 * 800 ohm
 XRPK    PGA   PK    VSS         rppd w=2u l=5.90u
 XCPA    PK    D                 cap_cmim w=18.3u l=18.3u
-XMPB    D     PGB   VDD   VDD   sg13_lv_pmos w=18u l=0.13u ng=3 rfmode=1
+XMPB    D     PGB   VDD   VDD   sg13_lv_pmos w=21u l=0.13u ng=3 rfmode=1
+* shunt as in lna_cell
+XRS     VDD   D     VSS         rppd w=0.5u l=5.28u
 XRPB    PGB   VBP   VSS         rppd w=0.5u l=78.2u
 XCPB    PGB   VDD               cap_cmim w=18.3u l=18.3u
 

@@ -11,7 +11,7 @@
 * the later cells low.  Cells 3 and 4 are three instances each of lna_cell,
 * whose peaking lifts the band edge.  Cell 3 drives cell 4 and the buffer's
 * sink gate, so it gets a third instance.
-XCELL1  RFG   D1    VBN   VBP   SY    VDD   VSS   lna_cell_in
+XCELL1  RFG   D1    VBN   VBP   ENB   SY    VDD   VSS   lna_cell_in
 * 4 pF, 42 times the two-instance input
 XCC1    G2    D1                cap_cmim w=51.6u l=51.6u
 XCELL2A G2    D2    VBN   VBP   SX    SY    VDD   VSS   lna_cell_split

@@ -10,9 +10,10 @@
 * Replica cell
 * ------------------------------------------------------------------------------
 * cell 2 scaled by 1/8 in unit fingers, a quarter of one lna_cell: 3 of 2 um
-* at VBN, 2 of 6 um at VBP
+* at VBN, 2 of 7 um at VBP, and four times the cell's shunt
 XRN     REP   VBN   VSS   VSS   sg13_lv_nmos w=6u l=0.13u ng=3
-XRP     REP   VBP   VDD   VDD   sg13_lv_pmos w=12u l=0.13u ng=2
+XRP     REP   VBP   VDD   VDD   sg13_lv_pmos w=14u l=0.13u ng=2
+XRS     VDD   REP   VSS         rppd w=0.5u l=21.1u
 
 * ------------------------------------------------------------------------------
 * Mid-rail reference
@@ -30,17 +31,24 @@ XCR     REF   VSS               cap_cmim w=25.8u l=25.8u
 * ------------------------------------------------------------------------------
 * REP drives the diode side, the non-inverting input, so a high REP raises VBP
 * and weakens the loads.
-* Pair at W/L = 10 and 50 uA a side: VGS 0.37 to 0.43 V with its body effect,
-* which holds TAIL low enough for VBP to reach 0.30 V at ss_cold.
-XMIP    DIO   REP   TAIL  VSS   sg13_lv_nmos w=20u l=2u ng=4
-XMIN    VBP   REF   TAIL  VSS   sg13_lv_nmos w=20u l=2u ng=4
-* Mirror VSG of 0.65 to 0.71 V is close to VDD - VBP (0.63 to 0.77 V), so REP
-* sits within 3 mV of REF at every corner. At 1 um the DIO pole stays well above
-* the crossover, where 2 um cost 7 degrees of phase margin.
-XMLD    DIO   DIO   VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2
-XMLO    VBP   DIO   VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2
-* one unit finger from VBN, 100 uA
-XMT     TAIL  VBN   VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1
+* The pair's inputs sit at VDD/2, 0.54 V at the slow corners, so TAIL has
+* little room. The tail is 16 fingers at low current density, about 0.1 V
+* of saturation voltage, and the pair is short for a low VGS, so that both
+* stay saturated with VBP near its floor (doc/failures.rst note 37).
+XMIP    DIO   REP   TAIL  VSS   sg13_lv_nmos w=10u l=0.5u ng=2
+XMIN    VBP   REF   TAIL  VSS   sg13_lv_nmos w=10u l=0.5u ng=2
+* Cell 1's gate divider draws 3 to 5 uA from VBP, and the mirror's VSG
+* sits only near VDD - VBP, so REP lies up to 0.8 % of VDD off VDD/2.
+XMLD    DIO   DIO   VDD   VDD   sg13_lv_pmos w=16u l=1u ng=4
+XMLO    VBP   DIO   VDD   VDD   sg13_lv_pmos w=16u l=1u ng=4
+
+* tail leg: one unit finger from VBN, halved in the PMOS mirror
+XMTL    TLP   VBN   VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1
+XMLP    TLP   TLP   VDD   VDD   sg13_lv_pmos w=8u l=1u ng=2
+XMLQ    TGN   TLP   VDD   VDD   sg13_lv_pmos w=4u l=1u ng=1
+XMTD    TGN   TGN   VSS   VSS   sg13_lv_nmos w=64u l=0.5u ng=16
+* 50 uA
+XMT     TAIL  TGN   VSS   VSS   sg13_lv_nmos w=64u l=0.5u ng=16
 
 * ------------------------------------------------------------------------------
 * Start-up tail boost
