@@ -15,10 +15,11 @@ CURRENTS := build/signoff/currents.sim.currents/spec/currents/ff_hot_high/curren
 # Main job: the whole chain at the typical corner
 # ------------------------------------------------------------------------------
 
+# The packages go in first, because make layout draws with klayout.db.
 sim:
-	@for bench in sparam noise tone stages power; do \
-	  $(SIGNOFF) sim signoff/lna.toml $$bench --corner tt | head -n 1 || exit 1; \
-	done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@$(MAKE) --no-print-directory layout
+	@$(PYTHON) benches/sim.py --jobs $(JOBS) --signoff $(SIGNOFF)
 
 # ------------------------------------------------------------------------------
 # What CI runs

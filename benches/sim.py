@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# sim.py  chain benches at tt side by side, with limits
+# ==============================================================================
+"""Usage: python3 benches/sim.py [--jobs N] [--signoff PROGRAM] [--runs FOLDER]
+
+Runs `signoff sim signoff/lna.toml BENCH --corner tt` for the chain's benches
+at once, each in its own folder, and prints the rows that hold at tt with the
+figures and their limits from the configuration.
+"""
+
+import argparse
+import contextlib
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+CONFIG    = "signoff/lna.toml"
+CORNER    = "tt"
+RUNS      = ROOT / "build" / "sim"
+LOG_LINES = 20
+POLL_S    = 0.5
+
+# longest first, so that fewer jobs than benches still end early
+BENCHES = ("tone", "noise", "power", "sparam", "stages")
+
+PARASITICS = {"c": "C-only", "rc": "RC"}
+NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+def load(path, root=ROOT, seen=None):
+    """A configuration with its included files, their arrays joined."""
+    seen = set() if seen is None else seen
+    path = (root / path).resolve()
+    if path in seen:
+        raise SimError(f"{path.relative_to(root)} includes itself")
+    seen.add(path)
+    if not path.exists():
+        raise SimError(f"there is no configuration {path}")
+
+    config = tomllib.loads(path.read_text())
+    includes = config.pop("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        for key, value in load(name, root, seen).items():
+            if isinstance(value, list) and isinstance(config.get(key), list):
+                config[key] = config[key] + value
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def split_figure(figure):
+    bench, _, name = figure.partition(".")
+    return bench, name
+
+
+def rows_at(config, benches, corner):
+    """(rows judged at CORNER, rows of other corners) whose figures BENCHES print."""
+    here, elsewhere = [], []
+    for row in config.get("spec", []):
+        if split_figure(row["figure"])[0] not in benches:
+            continue
+        if corner not in row.get("corners", [corner]):
+            elsewhere.append(row)
+            continue
+        # One plain run per bench gives neither samples nor a sweep, and such
+        # a row must not be judged on it.
+        if "samples" in row or "at" in row:
+            raise SimError(f"row {row['name']} needs samples or a sweep, which "
+                           f"one run at {corner} does not give")
+        here.append(row)
+    return here, elsewhere
+
+
+def extracted_cells(config):
+    """{cell: words} of every cell simulated from its layout."""
+    cells = {}
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            # signoff extracts capacitance alone unless the cell says otherwise
+            parasitics = cell.get("parasitics", "c")
+            cells[cell["name"]] = f"the {PARASITICS.get(parasitics, parasitics)} extraction of {cell['layout']}"
+    return cells
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def printed_figures(text, bench, corner):
+    """Figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints."""
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    if len(lines) != 1:
+        raise SimError(f"{len(lines)} lines start with '{prefix.strip()}', not 1")
+
+    figures = {}
+    for word in lines[0].split(","):
+        match = re.fullmatch(rf"(\w+)=({NUMBER})", word.strip())
+        if not match:
+            raise SimError(f"'{word.strip()}' is no figure")
+        figures[match[1]] = match[2]
+    return figures
+
+
+def run_note(text):
+    """(cells on their schematics, run folder) from signoff's closing note."""
+    lines = [line for line in text.splitlines() if line.startswith("Not a sign-off.")]
+    if len(lines) != 1:
+        raise SimError(f"{len(lines)} lines start with 'Not a sign-off.', not 1")
+
+    folder = re.search(r"runs in (\S+)$", lines[0])
+    if not folder:
+        raise SimError(f"no run folder in '{lines[0]}'")
+    schematic = re.search(r"Schematic of ([\w, ]+?);", lines[0])
+    cells = re.split(r",\s*|\s+and\s+", schematic[1]) if schematic else []
+    return cells, folder[1]
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:g}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}"
+    if low is not None:
+        return f"at least {number(low)}"
+    if high is not None:
+        return f"at most {number(high)}"
+    raise SimError(f"row {row['name']} has no limit")
+
+
+def met(row, value):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and value < low:
+        return False
+    if high is not None and value > high:
+        return False
+    # signoff fails a figure that meets a lone max only by being negative
+    if low is None and value < 0 <= high:
+        return False
+    return True
+
+
+def judged(rows, printed):
+    """(row, printed value, met) for each row, from {bench: figures}."""
+    results = []
+    for row in rows:
+        bench, name = split_figure(row["figure"])
+        if name not in printed.get(bench, {}):
+            raise SimError(f"{bench} printed no {name}, the figure of row {row['name']}")
+        value = printed[bench][name]
+        results.append((row, value, met(row, float(value))))
+    return results
+
+
+def status(row, passed):
+    word = "met" if passed else "missed"
+    return f"{word}, stretch" if row.get("stretch") else word
+
+
+def missed(results):
+    return [row["name"] for row, _, passed in results if not passed and not row.get("stretch")]
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def table_lines(results, corner):
+    heading = ["Row", "Figure", "Value", "Limit", "Unit", f"At {corner}"]
+    body = [[row["name"], row["figure"], value, limit_text(row), row.get("unit", ""),
+             status(row, passed)] for row, value, passed in results]
+    widths = [max(len(line[column]) for line in [heading, *body]) for column in range(len(heading))]
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [line(heading), line(["-" * width for width in widths]), *map(line, body)]
+
+
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def netlist_line(extracted, schematic, corner):
+    if overlap := sorted(set(extracted) & set(schematic)):
+        raise SimError(f"signoff ran {words(overlap)} from the schematic, not the layout")
+    parts = [f"{cell} from {source}" for cell, source in extracted.items()]
+    if schematic:
+        parts.append(f"{words(sorted(schematic))} from the schematic")
+    return f"Figures of lna_top at {corner} only, with {words(parts)}."
+
+
+def report(results, elsewhere, extracted, schematic, corner):
+    lines = [netlist_line(extracted, schematic, corner), "",
+             *table_lines(results, corner)]
+    if elsewhere:
+        lines += ["", "Rows of other corners alone, judged by signoff run: "
+                  + ", ".join(f"{row['name']} ({', '.join(row['corners'])})" for row in elsewhere)
+                  + "."]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Run:
+    bench: str
+    runs: Path
+
+    @property
+    def folder(self):
+        return self.runs / self.bench
+
+    @property
+    def output(self):
+        return self.folder.with_suffix(".out")
+
+    def command(self, program, corner):
+        return [program, "sim", CONFIG, self.bench, "--corner", corner, "-j", "1",
+                "--out", str(self.folder)]
+
+
+def tail(path, count=LOG_LINES):
+    lines = path.read_text(errors="replace").splitlines()
+    return lines[-count:]
+
+
+def failure(run, reason):
+    """REASON with the bench's output and the tails of its logs."""
+    lines = [f"{run.bench}: {reason}", f"--- output of {run.output}"]
+    lines += run.output.read_text(errors="replace").rstrip().splitlines() if run.output.exists() else []
+    logs = sorted(run.folder.rglob("*.log"), key=lambda path: path.stat().st_mtime) \
+        if run.folder.exists() else []
+    for log in logs:
+        lines += [f"--- last {LOG_LINES} lines of {log}", *tail(log)]
+    return "\n".join(lines)
+
+
+def checked(run, text, corner):
+    """Figures and run note of a finished run, or a failure with its logs."""
+    try:
+        figures = printed_figures(text, run.bench, corner)
+        schematic, folder = run_note(text)
+    except SimError as error:
+        raise SimError(failure(run, str(error))) from None
+
+    printed_folder = (ROOT / folder).resolve()
+    if run.folder.resolve() not in (printed_folder, *printed_folder.parents):
+        raise SimError(failure(run, f"ran in {folder}, outside its own folder {run.folder}"))
+    return figures, schematic
+
+
+def stop(running):
+    for process, _, _ in running.values():
+        if process.poll() is None:
+            with contextlib.suppress(ProcessLookupError):
+                os.killpg(process.pid, signal.SIGTERM)
+    for process, handle, _ in running.values():
+        process.wait()
+        handle.close()
+
+
+def run_all(runs, jobs, program, corner):
+    """{bench: (figures, schematic cells, seconds)}. The first failure stops the others."""
+    waiting, running, done = list(runs), {}, {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < jobs:
+                run = waiting.pop(0)
+                run.output.parent.mkdir(parents=True, exist_ok=True)
+                handle = open(run.output, "w")
+                process = subprocess.Popen(run.command(program, corner), cwd=ROOT, stdout=handle,
+                                           stderr=subprocess.STDOUT, start_new_session=True)
+                running[run] = (process, handle, time.monotonic())
+            time.sleep(POLL_S)
+
+            for run in [run for run, (process, _, _) in running.items() if process.poll() is not None]:
+                process, handle, start = running.pop(run)
+                handle.close()
+                if process.returncode:
+                    raise SimError(failure(run, f"signoff sim ended with exit status {process.returncode}"))
+                figures, schematic = checked(run, run.output.read_text(), corner)
+                done[run.bench] = (figures, schematic, time.monotonic() - start)
+                print(f"sim: {run.bench} done in {done[run.bench][2]:.0f} s", flush=True)
+    finally:
+        stop(running)
+    return done
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/sim.py",
+                                     description="Chain benches at tt with their limits.")
+    parser.add_argument("--jobs", type=int, default=len(BENCHES),
+                        help=f"runs at once (default {len(BENCHES)})")
+    parser.add_argument("--signoff", default="signoff", help="sign-off command")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the runs")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+
+    config = load(CONFIG)
+    rows, elsewhere = rows_at(config, BENCHES, CORNER)
+    folder = arguments.runs.resolve()
+    runs = [Run(bench, folder) for bench in BENCHES]
+
+    print(f"sim: {words(BENCHES)} at {CORNER}, {min(arguments.jobs, len(runs))} at once", flush=True)
+    start = time.monotonic()
+    done = run_all(runs, arguments.jobs, arguments.signoff, CORNER)
+    wall_s = time.monotonic() - start
+
+    printed = {bench: figures for bench, (figures, _, _) in done.items()}
+    schematic = {cell for _, cells, _ in done.values() for cell in cells}
+    results = judged(rows, printed)
+    lines = report(results, elsewhere, extracted_cells(config), schematic, CORNER)
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    print("", *lines, "", f"The runs took {wall_s:.0f} s and are in {shown}.", sep="\n")
+
+    if names := missed(results):
+        raise SimError(f"missed at {CORNER}: {', '.join(names)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SimError as error:
+        sys.exit(f"sim: error: {error}")

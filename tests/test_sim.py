@@ -1,0 +1,402 @@
+# ==============================================================================
+# test_sim.py  make sim runner, its rows and its table
+# ==============================================================================
+
+import subprocess
+import sys
+
+import pytest
+
+from benches import sim
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+LIMITS = """\
+[[spec]]
+name   = "s21"
+figure = "sparam.s21_min_db"
+min    = 12
+unit   = "dB"
+
+[[spec]]
+name    = "nf_stretch"
+figure  = "noise.nf_2g4_db"
+max     = 4.5
+unit    = "dB"
+stretch = true
+corners = ["tt"]
+
+[[spec]]
+name    = "s21_cold"
+figure  = "sparam.s21_2g4_db"
+min     = 12
+corners = ["ss_cold"]
+
+[[spec]]
+name   = "pm"
+figure = "loop.pm_deg"
+min    = 50
+"""
+
+CHAIN = """\
+[[cell]]
+name       = "lna_core"
+layout     = "build/layout/lna_core.gds"
+parasitics = "c"
+
+[[spec]]
+name   = "mid"
+figure = "enable.rep_err_pct"
+min    = -1
+max    = 1
+"""
+
+
+def write_config(tmp_path, include='["limits.toml", "chain.toml"]'):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "chain.toml").write_text(CHAIN)
+    (tmp_path / "top.toml").write_text(f'include = {include}\n\n[[spec]]\nname = "own"\n'
+                                       f'figure = "tone.gain_db"\nmin = 12\n')
+    return sim.load("top.toml", tmp_path)
+
+
+def test_included_rows_are_joined(tmp_path):
+    config = write_config(tmp_path)
+    assert [row["name"] for row in config["spec"]] == ["own", "s21", "nf_stretch", "s21_cold", "pm", "mid"]
+    assert config["cell"][0]["name"] == "lna_core"
+    assert "include" not in config
+
+
+def test_include_of_one_file(tmp_path):
+    config = write_config(tmp_path, '"limits.toml"')
+    assert [row["name"] for row in config["spec"]] == ["own", "s21", "nf_stretch", "s21_cold", "pm"]
+
+
+def test_include_loop_fails(tmp_path):
+    (tmp_path / "a.toml").write_text('include = "b.toml"\n')
+    (tmp_path / "b.toml").write_text('include = ["a.toml"]\n')
+    with pytest.raises(sim.SimError, match="a.toml includes itself"):
+        sim.load("a.toml", tmp_path)
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(sim.SimError, match="there is no configuration"):
+        write_config(tmp_path, '["limits.toml", "nokit.toml"]')
+
+
+def test_rows_at_tt(tmp_path):
+    config = write_config(tmp_path)
+    here, elsewhere = sim.rows_at(config, ("sparam", "noise", "tone"), "tt")
+    assert [row["name"] for row in here] == ["own", "s21", "nf_stretch"]
+    assert [row["name"] for row in elsewhere] == ["s21_cold"]
+
+
+def test_row_with_samples_is_refused():
+    config = {"spec": [{"name": "yield", "figure": "sparam.s21_2g4_pass", "min": 0.95, "samples": 100}]}
+    with pytest.raises(sim.SimError, match="row yield needs samples or a sweep"):
+        sim.rows_at(config, ("sparam",), "tt")
+
+
+def test_project_rows_at_tt():
+    config = sim.load(sim.CONFIG)
+    here, elsewhere = sim.rows_at(config, sim.BENCHES, sim.CORNER)
+    assert [row["name"] for row in here] == ["s21", "nf", "s11", "k", "b1", "power", "nf_stretch",
+                                             "function_tt", "function"]
+    assert {row["name"] for row in elsewhere} == {"s21_2g4_cold", "s21_min_hot"}
+    assert sim.extracted_cells(config) == {
+        "lna_core": "the C-only extraction of build/layout/lna_core.gds"}
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+NOTE = "Not a sign-off. Schematic of lna_match; runs in build/sim/sparam/spec"
+SPARAM = f"""\
+sparam tt: s21_min_db=17.517, s11_max_db=-7.7386, k_min=1e+99, b1_min=0.35831
+row s21, met on the schematic: 17.517 dB (at least 12) at tt
+{NOTE}
+"""
+
+
+def test_printed_line_is_read():
+    figures = sim.printed_figures(SPARAM, "sparam", "tt")
+    assert figures == {"s21_min_db": "17.517", "s11_max_db": "-7.7386", "k_min": "1e+99",
+                       "b1_min": "0.35831"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SPARAM, "0 lines start with 'sparam ss_hot:'"),
+    ("sparam tt: layout of lna_core: there is no file build/layout/lna_core.gds\n" + NOTE,
+     "'layout of lna_core: there is no file build/layout/lna_core.gds' is no figure"),
+    (SPARAM.replace("k_min=1e+99", "k_min=nan"), "'k_min=nan' is no figure"),
+    (SPARAM.replace("b1_min=0.35831", "b1_min=0.35.831"), "is no figure"),
+    (SPARAM.replace(", k_min", ",, k_min"), "'' is no figure"),
+    (NOTE, "0 lines start with 'sparam tt:'"),
+    (SPARAM + SPARAM, "2 lines start"),
+])
+def test_garbled_print_fails(text, message):
+    corner = "ss_hot" if "ss_hot" in message else "tt"
+    with pytest.raises(sim.SimError, match=message):
+        sim.printed_figures(text, "sparam", corner)
+
+
+def test_run_note_is_read():
+    assert sim.run_note(SPARAM) == (["lna_match"], "build/sim/sparam/spec")
+    assert sim.run_note("Not a sign-off. Schematic of lna_match and lna_core; runs in x/spec") == \
+        (["lna_match", "lna_core"], "x/spec")
+    assert sim.run_note("Not a sign-off. All from layouts; runs in x/spec") == ([], "x/spec")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("sparam tt: s21_min_db=17.5\n", "0 lines start with 'Not a sign-off.'"),
+    ("Not a sign-off. Schematic of lna_match.", "no run folder"),
+])
+def test_missing_run_note_fails(text, message):
+    with pytest.raises(sim.SimError, match=message):
+        sim.run_note(text)
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("row, text", [
+    ({"min": 12}, "at least 12"),
+    ({"max": -7}, "at most -7"),
+    ({"min": -1, "max": 1}, "-1 to 1"),
+    ({"max": 1e-9}, "at most 1e-09"),
+])
+def test_limit_text(row, text):
+    assert sim.limit_text({"name": "row", **row}) == text
+
+
+def test_row_without_limit_fails():
+    with pytest.raises(sim.SimError, match="row bare has no limit"):
+        sim.limit_text({"name": "bare"})
+
+
+@pytest.mark.parametrize("row, value, passed", [
+    ({"min": 12}, 12.0, True),
+    ({"min": 12}, 11.999, False),
+    ({"max": 5.5}, 5.5, True),
+    ({"max": 5.5}, 5.51, False),
+    ({"max": -7}, -7.6, True),
+    ({"max": -7}, -6.9, False),
+    ({"max": 28}, -1.0, False),
+    ({"max": 28}, 0.0, True),
+    ({"min": -1, "max": 1}, -1.5, False),
+    ({"min": -1, "max": 1}, -0.2, True),
+    ({"min": 1}, 1e99, True),
+])
+def test_met(row, value, passed):
+    assert sim.met(row, value) is passed
+
+
+ROWS = [{"name": "s21", "figure": "sparam.s21_min_db", "min": 12, "unit": "dB"},
+        {"name": "k", "figure": "sparam.k_min", "min": 1},
+        {"name": "nf_stretch", "figure": "noise.nf_2g4_db", "max": 3.5, "unit": "dB", "stretch": True},
+        {"name": "power", "figure": "power.pdc_mw", "max": 28, "unit": "mW"}]
+PRINTED = {"sparam": {"s21_min_db": "17.517", "k_min": "1e+99"},
+           "noise": {"nf_2g4_db": "3.8723"},
+           "power": {"pdc_mw": "28.4"}}
+
+
+def test_judged_rows():
+    results = sim.judged(ROWS, PRINTED)
+    assert [(row["name"], value, passed) for row, value, passed in results] == [
+        ("s21", "17.517", True), ("k", "1e+99", True), ("nf_stretch", "3.8723", False),
+        ("power", "28.4", False)]
+    assert sim.missed(results) == ["power"]
+
+
+def test_row_without_its_figure_fails():
+    printed = {**PRINTED, "noise": {"nf_1g_db": "3.1"}}
+    with pytest.raises(sim.SimError, match="noise printed no nf_2g4_db, the figure of row nf_stretch"):
+        sim.judged(ROWS, printed)
+
+
+def test_row_of_a_bench_that_did_not_run_fails():
+    printed = {bench: figures for bench, figures in PRINTED.items() if bench != "power"}
+    with pytest.raises(sim.SimError, match="power printed no pdc_mw"):
+        sim.judged(ROWS, printed)
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def test_known_table():
+    lines = sim.table_lines(sim.judged(ROWS, PRINTED), "tt")
+    assert lines == [
+        "Row         Figure             Value   Limit        Unit  At tt",
+        "----------  -----------------  ------  -----------  ----  ---------------",
+        "s21         sparam.s21_min_db  17.517  at least 12  dB    met",
+        "k           sparam.k_min       1e+99   at least 1         met",
+        "nf_stretch  noise.nf_2g4_db    3.8723  at most 3.5  dB    missed, stretch",
+        "power       power.pdc_mw       28.4    at most 28   mW    missed",
+    ]
+
+
+def test_report_names_the_netlists_and_the_other_corners():
+    extracted = {"lna_core": "the C-only extraction of build/layout/lna_core.gds"}
+    elsewhere = [{"name": "s21_cold", "corners": ["ss_cold"]}]
+    lines = sim.report(sim.judged(ROWS[:1], PRINTED), elsewhere, extracted, {"lna_match"}, "tt")
+    assert lines[0] == ("Figures of lna_top at tt only, with lna_core from the C-only extraction of "
+                        "build/layout/lna_core.gds and lna_match from the schematic.")
+    assert lines[-1] == "Rows of other corners alone, judged by signoff run: s21_cold (ss_cold)."
+
+
+def test_extracted_cell_on_its_schematic_fails():
+    extracted = {"lna_core": "the C-only extraction of build/layout/lna_core.gds"}
+    with pytest.raises(sim.SimError, match="signoff ran lna_core from the schematic"):
+        sim.netlist_line(extracted, {"lna_match", "lna_core"}, "tt")
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# Stands in for signoff sim. A bench named in FAIL exits 1 with a log, one in
+# SILENT prints no figure line, one in GARBLED prints no figures, one in
+# ELSEWHERE names another run folder, and one in WAIT keeps running for
+# many polls. FIGURES_<BENCH> sets the figures that a bench prints.
+FAKE_SIGNOFF = """\
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+bench, corner, out = sys.argv[3], sys.argv[5], Path(sys.argv[-1])
+log = out / "spec" / bench / corner / "run.log"
+log.parent.mkdir(parents=True, exist_ok=True)
+log.write_text("".join(f"line {number}\\n" for number in range(1, 31)))
+note = f"Not a sign-off. Schematic of lna_match; runs in {out}/spec"
+
+def listed(name):
+    return bench in os.environ.get(name, "").split()
+
+if listed("FAIL"):
+    print(f"{bench} {corner}: layout of lna_core: there is no file build/layout/lna_core.gds")
+    print(note)
+    sys.exit(1)
+if listed("WAIT"):
+    for _ in range(6000):
+        time.sleep(0.01)
+if listed("ELSEWHERE"):
+    note = note.replace(str(out), "build/signoff/lna.sim.shared")
+if listed("GARBLED"):
+    print(f"{bench} {corner}: the post of bench {bench} exited with 1: no noise.dat")
+elif not listed("SILENT"):
+    figures = os.environ.get(f"FIGURES_{bench.upper()}", "gain_db=21.5, pout_dbm=-18.5")
+    print(f"{bench} {corner}: {figures}")
+print(note)
+"""
+
+
+@pytest.fixture
+def program(tmp_path, monkeypatch):
+    script = tmp_path / "fake_signoff.py"
+    script.write_text(FAKE_SIGNOFF)
+    program = tmp_path / "signoff"
+    program.write_text(f"#!/bin/sh\nexec {sys.executable} {script} \"$@\"\n")
+    program.chmod(0o755)
+    monkeypatch.setattr(sim, "POLL_S", 0.01)
+    for name in ("FAIL", "SILENT", "GARBLED", "ELSEWHERE", "WAIT"):
+        monkeypatch.delenv(name, raising=False)
+    return str(program)
+
+
+def runs_in(tmp_path, *benches):
+    return [sim.Run(bench, tmp_path / "runs") for bench in benches]
+
+
+def test_runs_are_read_from_their_own_folders(tmp_path, program):
+    runs = runs_in(tmp_path, "tone", "power", "stages")
+    done = sim.run_all(runs, 2, program, "tt")
+    assert len({run.folder for run in runs}) == 3
+    for run in runs:
+        figures, schematic, _ = done[run.bench]
+        assert figures == {"gain_db": "21.5", "pout_dbm": "-18.5"}
+        assert schematic == ["lna_match"]
+        assert (run.folder / "spec" / run.bench / "tt" / "run.log").exists()
+
+
+@pytest.mark.parametrize("variable, message", [
+    ("FAIL", "power: signoff sim ended with exit status 1\n--- output of "),
+    ("SILENT", "power: 0 lines start with 'power tt:', not 1\n--- output of "),
+    ("GARBLED", "power: 'the post of bench power exited with 1: no noise.dat' is no figure\n"),
+    ("ELSEWHERE", "power: ran in build/signoff/lna.sim.shared/spec, outside its own folder"),
+])
+def test_failed_run_shows_its_output_and_log(tmp_path, program, monkeypatch, variable, message):
+    monkeypatch.setenv(variable, "power")
+    with pytest.raises(sim.SimError) as raised:
+        sim.run_all(runs_in(tmp_path, "tone", "power"), 2, program, "tt")
+    text = str(raised.value)
+    assert text.startswith(message)
+    assert "Not a sign-off. Schematic of lna_match" in text
+    assert f"--- last {sim.LOG_LINES} lines of " in text
+    assert text.endswith("\n".join(f"line {number}" for number in range(11, 31)))
+    assert "line 10\n" not in text
+
+
+def test_failed_run_stops_the_others(tmp_path, program, monkeypatch):
+    monkeypatch.setenv("FAIL", "noise")
+    monkeypatch.setenv("WAIT", "tone")
+    waiting, failing = runs_in(tmp_path, "tone", "noise")
+    with pytest.raises(sim.SimError, match="noise: signoff sim ended with exit status 1"):
+        sim.run_all([waiting, failing], 2, program, "tt")
+    assert "tone tt:" not in waiting.output.read_text()
+
+
+PROJECT_FIGURES = {
+    "FIGURES_SPARAM": "s21_min_db=16.986, s11_max_db=-7.6618, k_min=17.797, b1_min=0.35819",
+    "FIGURES_NOISE":  "nf_2g4_db=3.8723",
+    "FIGURES_TONE":   "gain_db=22.875",
+    "FIGURES_POWER":  "pdc_mw=27.09",
+    "FIGURES_STAGES": "chain_2g4_db=22.922",
+}
+
+
+def table_rows(lines):
+    """{row: status} of the printed table, whose columns are two spaces apart."""
+    first = lines.index(next(line for line in lines if line.startswith("Row "))) + 2
+    body = lines[first:lines.index("", first)]
+    return {line.split()[0]: [cell.strip() for cell in line.split("  ") if cell.strip()][-1]
+            for line in body}
+
+
+def test_project_table_at_tt(tmp_path, program, monkeypatch, capsys):
+    for name, figures in PROJECT_FIGURES.items():
+        monkeypatch.setenv(name, figures)
+    assert sim.main(["--signoff", program, "--runs", str(tmp_path / "runs")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert ("Figures of lna_top at tt only, with lna_core from the C-only extraction of "
+            "build/layout/lna_core.gds and lna_match from the schematic.") in lines
+    assert table_rows(lines) == {"s21": "met", "nf": "met", "s11": "met", "k": "met", "b1": "met",
+                                 "power": "met", "nf_stretch": "met, stretch",
+                                 "function_tt": "met", "function": "met"}
+
+
+def test_missed_row_fails_after_the_table(tmp_path, program, monkeypatch, capsys):
+    for name, figures in PROJECT_FIGURES.items():
+        monkeypatch.setenv(name, figures)
+    monkeypatch.setenv("FIGURES_POWER", "pdc_mw=28.4")
+    with pytest.raises(sim.SimError, match="missed at tt: power"):
+        sim.main(["--signoff", program, "--runs", str(tmp_path / "runs")])
+    rows = table_rows(capsys.readouterr().out.splitlines())
+    assert rows["power"] == "missed"
+    assert rows["s21"] == "met"
+
+
+def test_command_exits_non_zero_with_the_failing_output(tmp_path, program, monkeypatch):
+    monkeypatch.setenv("FAIL", "noise")
+    done = subprocess.run([sys.executable, str(sim.ROOT / "benches" / "sim.py"), "--signoff", program,
+                           "--runs", str(tmp_path / "runs")], capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "sim: error: noise: signoff sim ended with exit status 1\n" in done.stderr
+    assert "noise tt: layout of lna_core: there is no file build/layout/lna_core.gds" in done.stderr
+    assert "\n" + "\n".join(f"line {number}" for number in range(11, 31)) + "\n" in done.stderr
