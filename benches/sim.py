@@ -6,7 +6,7 @@
 
 Runs `signoff sim signoff/lna.toml BENCH --corner tt` for the chain's benches
 at once, each in its own folder, and prints the rows that hold at tt with the
-figures and their limits from the configuration.
+figures, limits and verdicts that signoff printed for them.
 """
 
 import argparse
@@ -141,52 +141,40 @@ def run_note(text):
 # Rows
 # ------------------------------------------------------------------------------
 
-def number(value):
-    return f"{value:g}"
-
-
-def limit_text(row):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}"
-    if low is not None:
-        return f"at least {number(low)}"
-    if high is not None:
-        return f"at most {number(high)}"
-    raise SimError(f"row {row['name']} has no limit")
-
-
-def met(row, value):
-    low, high = row.get("min"), row.get("max")
-    if low is not None and value < low:
-        return False
-    if high is not None and value > high:
-        return False
-    # signoff fails a figure that meets a lone max only by being negative
-    if low is None and value < 0 <= high:
-        return False
-    return True
+def verdicts(text):
+    """{row: (verdict, value, limit)} of signoff's lines 'row NAME, VERDICT: VALUE (LIMIT) at ...'."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = re.fullmatch(r"row (\w+), ([^:]+): (.+?) \((.+)\) at .+", line)
+        if not match:
+            raise SimError(f"'{line}' is no row verdict")
+        if match[1] in found:
+            raise SimError(f"row {match[1]} is printed twice")
+        found[match[1]] = (match[2], match[3], match[4])
+    return found
 
 
 def judged(rows, printed):
-    """(row, printed value, met) for each row, from {bench: figures}."""
+    """(row, value, limit, verdict) for each row, from signoff's lines {bench: {row: ...}}."""
     results = []
     for row in rows:
-        bench, name = split_figure(row["figure"])
-        if name not in printed.get(bench, {}):
-            raise SimError(f"{bench} printed no {name}, the figure of row {row['name']}")
-        value = printed[bench][name]
-        results.append((row, value, met(row, float(value))))
+        bench, _ = split_figure(row["figure"])
+        if row["name"] not in printed.get(bench, {}):
+            raise SimError(f"{bench} printed no verdict of row {row['name']}")
+        verdict, value, limit = printed[bench][row["name"]]
+        results.append((row, value, limit, verdict))
     return results
 
 
-def status(row, passed):
-    word = "met" if passed else "missed"
-    return f"{word}, stretch" if row.get("stretch") else word
+def status(row, verdict):
+    return f"{verdict}, stretch" if row.get("stretch") else verdict
 
 
 def missed(results):
-    return [row["name"] for row, _, passed in results if not passed and not row.get("stretch")]
+    return [row["name"] for row, _, _, verdict in results
+            if not verdict.startswith("met") and not row.get("stretch")]
 
 
 # ------------------------------------------------------------------------------
@@ -194,9 +182,9 @@ def missed(results):
 # ------------------------------------------------------------------------------
 
 def table_lines(results, corner):
-    heading = ["Row", "Figure", "Value", "Limit", "Unit", f"At {corner}"]
-    body = [[row["name"], row["figure"], value, limit_text(row), row.get("unit", ""),
-             status(row, passed)] for row, value, passed in results]
+    heading = ["Row", "Figure", "Value", "Limit", f"At {corner}, from signoff"]
+    body = [[row["name"], row["figure"], value, limit, status(row, verdict)]
+            for row, value, limit, verdict in results]
     widths = [max(len(line[column]) for line in [heading, *body]) for column in range(len(heading))]
 
     def line(cells):
@@ -270,7 +258,8 @@ def failure(run, reason):
 def checked(run, text, corner):
     """Figures and run note of a finished run, or a failure with its logs."""
     try:
-        figures = printed_figures(text, run.bench, corner)
+        printed_figures(text, run.bench, corner)
+        rows = verdicts(text)
         schematic, folder = run_note(text)
     except SimError as error:
         raise SimError(failure(run, str(error))) from None
@@ -278,7 +267,7 @@ def checked(run, text, corner):
     printed_folder = (ROOT / folder).resolve()
     if run.folder.resolve() not in (printed_folder, *printed_folder.parents):
         raise SimError(failure(run, f"ran in {folder}, outside its own folder {run.folder}"))
-    return figures, schematic
+    return rows, schematic
 
 
 def stop(running):
@@ -292,7 +281,7 @@ def stop(running):
 
 
 def run_all(runs, jobs, program, corner):
-    """{bench: (figures, schematic cells, seconds)}. The first failure stops the others."""
+    """{bench: (row verdicts, schematic cells, seconds)}. The first failure stops the others."""
     waiting, running, done = list(runs), {}, {}
     try:
         while waiting or running:
@@ -310,8 +299,8 @@ def run_all(runs, jobs, program, corner):
                 handle.close()
                 if process.returncode:
                     raise SimError(failure(run, f"signoff sim ended with exit status {process.returncode}"))
-                figures, schematic = checked(run, run.output.read_text(), corner)
-                done[run.bench] = (figures, schematic, time.monotonic() - start)
+                rows, schematic = checked(run, run.output.read_text(), corner)
+                done[run.bench] = (rows, schematic, time.monotonic() - start)
                 print(f"sim: {run.bench} done in {done[run.bench][2]:.0f} s", flush=True)
     finally:
         stop(running)
@@ -343,7 +332,7 @@ def main(argv=None):
     done = run_all(runs, arguments.jobs, arguments.signoff, CORNER)
     wall_s = time.monotonic() - start
 
-    printed = {bench: figures for bench, (figures, _, _) in done.items()}
+    printed = {bench: rows for bench, (rows, _, _) in done.items()}
     schematic = {cell for _, cells, _ in done.values() for cell in cells}
     results = judged(rows, printed)
     lines = report(results, elsewhere, extracted_cells(config), schematic, CORNER)

@@ -28,7 +28,11 @@ cap_cmim filter. Cells are coupled through cap_cmim capacitors, so each
 cell's offset stays local. The replica-bias loop sets VBP: a replica of
 cell 2 scaled by 1/8 in unit fingers compares its output with an rppd VDD/2
 reference in a five-transistor OTA, which drives VBP until the replica output
-sits at VDD/2. Every cell then runs at the replica's operating point. Every
+sits at VDD/2. Every cell then runs at the replica's operating point. The
+OTA's pair (10u/0.5u a side) runs on a 50 uA tail of sixteen fingers at low
+current density, which its own leg feeds from one VBN finger through a PMOS
+mirror, so that the tail and the pair both stay saturated with VBP near the
+OTA's output floor at ss_hot. Every
 transistor whose gate or drain carries the signal uses the kit's RF model
 (rfmode=1), in instances of five or ten fingers, and the layout draws
 each finger as one device.
@@ -36,11 +40,16 @@ each finger as one device.
 Cell 1 (lna_cell_in) carries 8 mA in sixteen driver instances. Its load is
 twenty PMOS fingers at VBP in four instances (3 mA), whose gates are also
 AC-coupled to the input, so both devices amplify, and an rppd of about
-120 ohm from VDD for the other 5 mA, whose noise current is 4kT/R. Its drain
-follows no loop and moves with the rppd corner, VDD and temperature.
+120 ohm from VDD for the other 5 mA, whose noise current is 4kT/R. The PMOS
+gates sit 13 % below VBP, on a divider of 20 k from VBP and 139 k to ENB,
+because the shunted loads of the later cells set VBP for a lower VSG than
+this load needs. Its drain follows no loop and moves with the rppd corner,
+VDD and temperature.
 
-Cells 2 to 4 are built from 1.2 mA units whose loads are eight PMOS fingers.
-In cell 2 (two instances of lna_cell_split) five fingers are tied to the drain
+Cells 2 to 4 are built from 1.2 mA units whose loads are eight PMOS fingers
+of 7 um, with a 2.7 k rppd from VDD to the drain beside them that carries a
+fifth of the unit's current. The loads then run at a lower VSG, and VBP sits
+at least 0.1 V above the OTA's output floor. In cell 2 (two instances of lna_cell_split) five fingers are tied to the drain
 above 8 MHz and three stay current sources, so its gain is 3 to 4 dB and the
 later cells add little noise. In cells 3 and 4 (three instances each of
 lna_cell) all eight are tied, so their gain is near 0 dB at 1 GHz. In every

@@ -163,65 +163,61 @@ def test_missing_run_note_fails(text, message):
 # Rows
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("row, text", [
-    ({"min": 12}, "at least 12"),
-    ({"max": -7}, "at most -7"),
-    ({"min": -1, "max": 1}, "-1 to 1"),
-    ({"max": 1e-9}, "at most 1e-09"),
+VERDICTS = """\
+sparam tt: s21_min_db=17.517, k_min=1e+99
+row s21, met on the schematic: 17.517 dB (at least 12) at tt
+row k, met on the schematic: 1e+99 (above 1) at tt
+"""
+
+
+def test_verdicts_are_read():
+    assert sim.verdicts(VERDICTS) == {
+        "s21": ("met on the schematic", "17.517 dB", "at least 12"),
+        "k": ("met on the schematic", "1e+99", "above 1")}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row s21 met: 17.5 dB (at least 12) at tt", "is no row verdict"),
+    ("row s21, met: 17.5 dB at tt", "is no row verdict"),
+    (VERDICTS + "row k, missed: 0.5 (above 1) at tt\n", "row k is printed twice"),
 ])
-def test_limit_text(row, text):
-    assert sim.limit_text({"name": "row", **row}) == text
-
-
-def test_row_without_limit_fails():
-    with pytest.raises(sim.SimError, match="row bare has no limit"):
-        sim.limit_text({"name": "bare"})
-
-
-@pytest.mark.parametrize("row, value, passed", [
-    ({"min": 12}, 12.0, True),
-    ({"min": 12}, 11.999, False),
-    ({"max": 5.5}, 5.5, True),
-    ({"max": 5.5}, 5.51, False),
-    ({"max": -7}, -7.6, True),
-    ({"max": -7}, -6.9, False),
-    ({"max": 28}, -1.0, False),
-    ({"max": 28}, 0.0, True),
-    ({"min": -1, "max": 1}, -1.5, False),
-    ({"min": -1, "max": 1}, -0.2, True),
-    ({"min": 1}, 1e99, True),
-])
-def test_met(row, value, passed):
-    assert sim.met(row, value) is passed
+def test_garbled_verdict_fails(text, message):
+    with pytest.raises(sim.SimError, match=message):
+        sim.verdicts(text)
 
 
 ROWS = [{"name": "s21", "figure": "sparam.s21_min_db", "min": 12, "unit": "dB"},
         {"name": "k", "figure": "sparam.k_min", "min": 1},
         {"name": "nf_stretch", "figure": "noise.nf_2g4_db", "max": 3.5, "unit": "dB", "stretch": True},
         {"name": "power", "figure": "power.pdc_mw", "max": 28, "unit": "mW"}]
-PRINTED = {"sparam": {"s21_min_db": "17.517", "k_min": "1e+99"},
-           "noise": {"nf_2g4_db": "3.8723"},
-           "power": {"pdc_mw": "28.4"}}
+PRINTED = {"sparam": {"s21": ("met", "17.517 dB", "at least 12"), "k": ("met", "1e+99", "above 1")},
+           "noise": {"nf_stretch": ("missed", "3.8723 dB", "at most 3.5")},
+           "power": {"power": ("missed", "28.4 mW", "at most 28")}}
 
 
 def test_judged_rows():
     results = sim.judged(ROWS, PRINTED)
-    assert [(row["name"], value, passed) for row, value, passed in results] == [
-        ("s21", "17.517", True), ("k", "1e+99", True), ("nf_stretch", "3.8723", False),
-        ("power", "28.4", False)]
+    assert [(row["name"], value, verdict) for row, value, _, verdict in results] == [
+        ("s21", "17.517 dB", "met"), ("k", "1e+99", "met"), ("nf_stretch", "3.8723 dB", "missed"),
+        ("power", "28.4 mW", "missed")]
     assert sim.missed(results) == ["power"]
 
 
-def test_row_without_its_figure_fails():
-    printed = {**PRINTED, "noise": {"nf_1g_db": "3.1"}}
-    with pytest.raises(sim.SimError, match="noise printed no nf_2g4_db, the figure of row nf_stretch"):
+def test_row_without_its_verdict_fails():
+    printed = {**PRINTED, "noise": {"nf": ("met", "3.1 dB", "at most 5.5")}}
+    with pytest.raises(sim.SimError, match="noise printed no verdict of row nf_stretch"):
         sim.judged(ROWS, printed)
 
 
 def test_row_of_a_bench_that_did_not_run_fails():
-    printed = {bench: figures for bench, figures in PRINTED.items() if bench != "power"}
-    with pytest.raises(sim.SimError, match="power printed no pdc_mw"):
+    printed = {bench: rows for bench, rows in PRINTED.items() if bench != "power"}
+    with pytest.raises(sim.SimError, match="power printed no verdict of row power"):
         sim.judged(ROWS, printed)
+
+
+def test_not_measured_row_is_missed():
+    printed = {**PRINTED, "power": {"power": ("not measured", "no value", "at most 28")}}
+    assert sim.missed(sim.judged(ROWS, printed)) == ["power"]
 
 
 # ------------------------------------------------------------------------------
@@ -231,12 +227,12 @@ def test_row_of_a_bench_that_did_not_run_fails():
 def test_known_table():
     lines = sim.table_lines(sim.judged(ROWS, PRINTED), "tt")
     assert lines == [
-        "Row         Figure             Value   Limit        Unit  At tt",
-        "----------  -----------------  ------  -----------  ----  ---------------",
-        "s21         sparam.s21_min_db  17.517  at least 12  dB    met",
-        "k           sparam.k_min       1e+99   at least 1         met",
-        "nf_stretch  noise.nf_2g4_db    3.8723  at most 3.5  dB    missed, stretch",
-        "power       power.pdc_mw       28.4    at most 28   mW    missed",
+        "Row         Figure             Value      Limit        At tt, from signoff",
+        "----------  -----------------  ---------  -----------  -------------------",
+        "s21         sparam.s21_min_db  17.517 dB  at least 12  met",
+        "k           sparam.k_min       1e+99      above 1      met",
+        "nf_stretch  noise.nf_2g4_db    3.8723 dB  at most 3.5  missed, stretch",
+        "power       power.pdc_mw       28.4 mW    at most 28   missed",
     ]
 
 
@@ -262,7 +258,8 @@ def test_extracted_cell_on_its_schematic_fails():
 # Stands in for signoff sim. A bench named in FAIL exits 1 with a log, one in
 # SILENT prints no figure line, one in GARBLED prints no figures, one in
 # ELSEWHERE names another run folder, and one in WAIT keeps running for
-# many polls. FIGURES_<BENCH> sets the figures that a bench prints.
+# many polls. FIGURES_<BENCH> sets the figures that a bench prints, and
+# ROWS_<BENCH> its row lines, separated by semicolons.
 FAKE_SIGNOFF = """\
 import os
 import subprocess
@@ -293,6 +290,9 @@ if listed("GARBLED"):
 elif not listed("SILENT"):
     figures = os.environ.get(f"FIGURES_{bench.upper()}", "gain_db=21.5, pout_dbm=-18.5")
     print(f"{bench} {corner}: {figures}")
+    for line in os.environ.get(f"ROWS_{bench.upper()}", "").split(";"):
+        if line:
+            print(line)
 print(note)
 """
 
@@ -319,8 +319,8 @@ def test_runs_are_read_from_their_own_folders(tmp_path, program):
     done = sim.run_all(runs, 2, program, "tt")
     assert len({run.folder for run in runs}) == 3
     for run in runs:
-        figures, schematic, _ = done[run.bench]
-        assert figures == {"gain_db": "21.5", "pout_dbm": "-18.5"}
+        rows, schematic, _ = done[run.bench]
+        assert rows == {}
         assert schematic == ["lna_match"]
         assert (run.folder / "spec" / run.bench / "tt" / "run.log").exists()
 
@@ -358,6 +358,15 @@ PROJECT_FIGURES = {
     "FIGURES_TONE":   "gain_db=22.875",
     "FIGURES_POWER":  "pdc_mw=27.09",
     "FIGURES_STAGES": "chain_2g4_db=22.922",
+    "ROWS_SPARAM": "row s21, met on the schematic: 16.986 dB (at least 12) at tt;"
+                   "row s11, met on the schematic: -7.6618 dB (at most -7) at tt;"
+                   "row k, met on the schematic: 17.797 (above 1) at tt;"
+                   "row b1, met on the schematic: 0.35819 (above 0) at tt",
+    "ROWS_NOISE":  "row nf, met on the schematic: 3.8723 dB (at most 5.5) at tt;"
+                   "row nf_stretch, met on the schematic: 3.8723 dB (at most 4.5) at tt",
+    "ROWS_TONE":   "row function_tt, met on the schematic: 22.875 dB (at least 12) at tt;"
+                   "row function, met on the schematic: 22.875 dB (at least 12) at tt",
+    "ROWS_POWER":  "row power, met on the schematic: 27.09 mW (at most 28) at tt",
 }
 
 
@@ -376,20 +385,22 @@ def test_project_table_at_tt(tmp_path, program, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert ("Figures of lna_top at tt only, with lna_core from the C-only extraction of "
             "build/layout/lna_core.gds and lna_match from the schematic.") in lines
-    assert table_rows(lines) == {"s21": "met", "nf": "met", "s11": "met", "k": "met", "b1": "met",
-                                 "power": "met", "nf_stretch": "met, stretch",
-                                 "function_tt": "met", "function": "met"}
+    met = "met on the schematic"
+    assert table_rows(lines) == {"s21": met, "nf": met, "s11": met, "k": met, "b1": met,
+                                 "power": met, "nf_stretch": f"{met}, stretch",
+                                 "function_tt": met, "function": met}
 
 
 def test_missed_row_fails_after_the_table(tmp_path, program, monkeypatch, capsys):
     for name, figures in PROJECT_FIGURES.items():
         monkeypatch.setenv(name, figures)
     monkeypatch.setenv("FIGURES_POWER", "pdc_mw=28.4")
+    monkeypatch.setenv("ROWS_POWER", "row power, missed: 28.4 mW (at most 28) at tt")
     with pytest.raises(sim.SimError, match="missed at tt: power"):
         sim.main(["--signoff", program, "--runs", str(tmp_path / "runs")])
     rows = table_rows(capsys.readouterr().out.splitlines())
     assert rows["power"] == "missed"
-    assert rows["s21"] == "met"
+    assert rows["s21"] == "met on the schematic"
 
 
 def test_command_exits_non_zero_with_the_failing_output(tmp_path, program, monkeypatch):
