@@ -506,9 +506,8 @@ def figure_lines(results, corners):
     for key, title, style in ROWS:
         lines.append(f"| {title} | "
                      + " | ".join(style.format(results[name][key]) for name in corners) + " |")
-    lines.append(f"| Gain spread (dB) | {spread(results):.2f} (ss_cold less ss_hot) |"
-                 + " |" * (len(corners) - 1))
-    return lines
+    return lines + ["", f"The gain spread (S21 at 2.4 GHz at ss_cold less the lowest S21 at "
+                        f"ss_hot) is {spread(results):.2f} dB."]
 
 
 def tolerance_lines(parts, corners):
@@ -560,7 +559,8 @@ def document(corners, current, fitted, parts, seconds, run_seconds):
         f"{GATE_C_MAX * 1e12:.0f} pF, and",
         "within these it raises the lowest S21 of the worst corner. The inductors",
         "carry a series resistance for Q = 10 at 2.4 GHz. The parts below are",
-        "rounded to the kit's plates and stock inductances.",
+        "rounded to plate sides of 0.1 um, inductances of 0.05 nH and rppd",
+        "lengths of 1 nm.",
         "",
         *part_lines(parts, typical),
         "",
