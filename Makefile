@@ -9,7 +9,7 @@ CORNERS  := tt ss_cold ss_hot ff_cold
 JOBS     ?= 8
 CURRENTS := build/signoff/currents.sim.currents/spec/currents/ff_hot_high/currents.txt
 
-.PHONY: sim test pytest layout rules signoff loop temps crossings twotone rc wiring touchstone plots picture probe clean
+.PHONY: sim test pytest layout rules signoff loop temps crossings twotone rc wiring inductors touchstone plots picture probe clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole chain at the typical corner
@@ -104,6 +104,11 @@ wiring: layout
 	  echo "made, each group of terminal pieces shorted. The figures are from the extracted layout."; \
 	  echo "The core bench ended with exit status $$status (1 when one of its rows is missed)."; echo; \
 	  cat build/wiring.md; } > doc/wiring.md
+
+# the match with L1 and L2 at 5 % each way and a Q of 8, at tt and ss_hot,
+# two runs at once, recorded in doc/inductors.md
+inductors: layout
+	$(PYTHON) doc/inductors.py --signoff $(SIGNOFF)
 
 # S-parameters of the extracted core at every corner, build/touchstone/*.s2p
 touchstone: layout

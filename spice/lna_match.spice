@@ -2,7 +2,10 @@
 * lna_match.spice  off-core input match, two inductors with Q of 10
 * ==============================================================================
 
-.subckt lna_match RFIN RFG VSS
+.subckt lna_match RFIN RFG VSS l1_scale=1 l2_scale=1 q_inductor=10
+
+* The parameters move the bought inductors for make inductors (factors on L1
+* and L2, and their Q at 2.4 GHz). Their defaults are the nominal design.
 
 * ------------------------------------------------------------------------------
 * Series branch to the gate
@@ -13,8 +16,8 @@ XC1     RFIN  N4                cap_cmim w=131.3u l=131.3u
 * 1.3 nH, with 1.96 ohm for Q = 10 at 2.4 GHz (15.08e9 is 2 pi 2.4 GHz). It
 * resonates with the input of cell 1, about 1 pF with its Miller part, near
 * 4.5 GHz and holds the gate voltage up at the top of the band.
-L2      N4    N5    1.3n
-RL2     N5    RFG   {15.0796447e9*1.3n/10}
+L2      N4    N5    {1.3n*l2_scale}
+RL2     N5    RFG   {15.0796447e9*1.3n*l2_scale/q_inductor}
 
 * ------------------------------------------------------------------------------
 * Shunt branch at the gate
@@ -27,8 +30,8 @@ RL2     N5    RFG   {15.0796447e9*1.3n/10}
 * 10.1 pF, with L1 a series resonance near 0.6 GHz
 XC2     RFG   N1                cap_cmim w=82u l=82u
 * 6.4 nH, with 9.65 ohm for Q = 10
-L1      N1    N2    6.4n
-RL1     N2    N3    {15.0796447e9*6.4n/10}
+L1      N1    N2    {6.4n*l1_scale}
+RL1     N2    N3    {15.0796447e9*6.4n*l1_scale/q_inductor}
 * 76.4 ohm
 XR1     N3    VSS   VSS         rppd w=10u l=2.673u
 

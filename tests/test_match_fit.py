@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_match_fit.py  cascade and noise of the match fit
+# test_match_fit.py  cascade and noise of the match fit, inductor table
 # ==============================================================================
 
 import math
@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from doc import match_fit
+from doc import inductors, match_fit
 
 K = match_fit.BOLTZMANN
 
@@ -79,6 +79,35 @@ def test_lossless_match_adds_no_noise():
     zero = match_fit.noise_figure(np.array([0 + 40j]), np.array([0 - 500j]),
                                   np.zeros((1, 3), dtype=complex), 300.0)
     assert zero[0] == pytest.approx(0, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Inductor table
+# ------------------------------------------------------------------------------
+
+def test_missed_follows_each_limit():
+    assert inductors.missed("s21", 11.9)
+    assert not inductors.missed("s21", 12.0)
+    assert inductors.missed("s11", -7.9)
+    assert not inductors.missed("s11", -8.0)
+    assert inductors.missed("nf15", 5.51)
+
+
+def test_verdict_names_the_broken_row():
+    good = {"s21": 15.0, "s11": -9.0, "nf24": 4.5, "nf15": 5.0}
+    results = {(case, corner): dict(good) for case in inductors.CASES for corner in inductors.CORNERS}
+    assert "Every case meets" in inductors.verdict(results)
+    results[("both up", "ss_hot")]["s11"] = -7.5
+    assert "s11_margin" in inductors.verdict(results)
+    assert "Every case" not in inductors.verdict(results)
+
+
+def test_printed_figures_reads_one_line():
+    run = inductors.Run("nominal", "inductors_sp", "tt")
+    text = "inductors_sp tt: s21_min_db=16.9, s11_max_db=-8.4\nrow s21 met\n"
+    assert inductors.printed_figures(text, run) == {"s21_min_db": 16.9, "s11_max_db": -8.4}
+    with pytest.raises(inductors.InductorError):
+        inductors.printed_figures("nothing\n", run)
 
 
 # ------------------------------------------------------------------------------
