@@ -67,10 +67,13 @@ NF_HOT_MAX   = 5.0 - 0.1
 SPREAD_MAX   = 8.0 - 0.3
 K_MIN        = 1.2
 B1_MIN       = 0.05
+
+# C1 and C2 charge through the start-up bypass after enable, so their sum is
+# held under the 40.8 pF of the first match, which settled in 712 ns.
 GATE_C_MAX   = 36e-12
 
 # The bought inductors at 5 % each way with a Q of 8 must still meet the own
-# rows, with a little room; the ss_hot noise target applies to the nominal.
+# rows, with a little room. The ss_hot noise target applies to the nominal.
 TOLERANCE       = 0.05
 Q_TOLERANCE     = 8.0
 S11_TOLERANCE   = -8.0 + -0.05
