@@ -30,15 +30,17 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* Three points, 1.2, 1.575 and 1.95 GHz, because ngspice 45 makes one point
-* of 'lin 2'. Sparse 1.3 replaces the configuration's KLU, because ngspice 45
-* runs no .noise with KLU.
+* Five points 375 MHz apart, so that 1.2 and 1.575 GHz lie on the sweep. It
+* starts at 75 MHz, because Sparse 1.3 orders the matrix at the first
+* frequency and keeps that order, which is far quicker at a low frequency
+* (as in the noise bench). Sparse 1.3 replaces the configuration's KLU,
+* because ngspice 45 runs no .noise with KLU.
 .options sparse
 .control
 pre_set num_threads=1
 set wr_vecnames
 set wr_singlescale
-noise v(rfout) VS lin 3 1.2e9 1.95e9 1
+noise v(rfout) VS lin 5 0.075e9 1.575e9 1
 setplot noise1
 wrdata noise.dat all
 .endc

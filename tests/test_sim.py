@@ -102,8 +102,8 @@ def test_row_with_samples_is_refused():
 def test_project_rows_at_tt():
     config = sim.load(sim.CONFIG)
     here, elsewhere = sim.rows_at(config, sim.BENCHES, sim.CORNER)
-    assert [row["name"] for row in here] == ["s21", "nf", "s11", "k", "b1", "power", "nf_stretch",
-                                             "function_tt", "function"]
+    assert [row["name"] for row in here] == ["s11_margin", "s21", "nf", "s11", "k", "b1", "power",
+                                             "nf_stretch", "function_tt", "function"]
     assert {row["name"] for row in elsewhere} == {"s21_2g4_cold", "s21_min_hot"}
     assert sim.extracted_cells(config) == {
         "lna_core": "the C-only extraction of build/layout/lna_core.gds"}
@@ -353,15 +353,16 @@ def test_failed_run_stops_the_others(tmp_path, program, monkeypatch):
 
 
 PROJECT_FIGURES = {
-    "FIGURES_SPARAM": "s21_min_db=16.986, s11_max_db=-7.6618, k_min=17.797, b1_min=0.35819",
+    "FIGURES_SPARAM": "s21_min_db=16.986, s11_max_db=-8.709, k_min=17.797, b1_min=0.35819",
     "FIGURES_NOISE":  "nf_2g4_db=3.8723",
     "FIGURES_TONE":   "gain_db=22.875",
     "FIGURES_POWER":  "pdc_mw=27.09",
     "FIGURES_STAGES": "chain_2g4_db=22.922",
     "ROWS_SPARAM": "row s21, met on the schematic: 16.986 dB (at least 12) at tt;"
-                   "row s11, met on the schematic: -7.6618 dB (at most -7) at tt;"
+                   "row s11, met on the schematic: -8.709 dB (at most -7) at tt;"
                    "row k, met on the schematic: 17.797 (above 1) at tt;"
-                   "row b1, met on the schematic: 0.35819 (above 0) at tt",
+                   "row b1, met on the schematic: 0.35819 (above 0) at tt;"
+                   "row s11_margin, met on the schematic: -8.709 dB (at most -8) at tt",
     "ROWS_NOISE":  "row nf, met on the schematic: 3.8723 dB (at most 5.5) at tt;"
                    "row nf_stretch, met on the schematic: 3.8723 dB (at most 4.5) at tt",
     "ROWS_TONE":   "row function_tt, met on the schematic: 22.875 dB (at least 12) at tt;"
@@ -388,7 +389,7 @@ def test_project_table_at_tt(tmp_path, program, monkeypatch, capsys):
     met = "met on the schematic"
     assert table_rows(lines) == {"s21": met, "nf": met, "s11": met, "k": met, "b1": met,
                                  "power": met, "nf_stretch": f"{met}, stretch",
-                                 "function_tt": met, "function": met}
+                                 "function_tt": met, "function": met, "s11_margin": met}
 
 
 def test_missed_row_fails_after_the_table(tmp_path, program, monkeypatch, capsys):
