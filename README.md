@@ -126,8 +126,17 @@ Python with the klayout module.
 
 Two commands do all of the set-up and the checking:
 
-- `make sim` runs the chain at tt (S-parameters, noise, the 2.4 GHz tone, the
-  stage gains, power and the operating point) and prints the figures.
+- `make sim` installs the Python packages of requirements.txt, draws the core
+  (`make layout`) and runs the sparam, noise, tone, stages and power benches
+  at tt side by side, one ngspice thread each, every one in its own folder
+  under build/sim. It prints a table of the rows that hold at tt with the
+  figure, limit and verdict that `signoff sim` printed for each, on lna_top
+  with the C-only extraction of the drawn core and lna_match as schematic.
+  It exits non-zero, with the bench's output and the ends of its logs, when
+  a bench fails or prints no figures, and when a row that is not a stretch
+  row is missed. On 8 cores it took 81 s at 393e431 with the core already
+  drawn, and 82 s at 9eca76b on a fresh clone with an empty HOME; the tone
+  bench's 16 ns transient takes most of it (66 to 82 s).
 - `make test` is what CI runs: the pytest tests of the measurement package and
   of the layout scripts, the drawing of the core (`make layout`), the
   project's own LU.b, wide-metal spacing and current density checks on it
@@ -136,7 +145,10 @@ Two commands do all of the set-up and the checking:
   `signoff run` on signoff/lna_core.toml and signoff/lna.toml, then the
   pending list.
 
-Other make targets record longer runs: `make temps` (S21 at tt from -40 to
+Other make targets record longer runs: `make inductors` (the match with L1
+and L2 moved by 5 % each way and a Q of 8, recorded in doc/inductors.md),
+`python3 doc/match_fit.py` (the fit of the match to the extracted core,
+recorded in doc/match_fit.md), `make temps` (S21 at tt from -40 to
 85 C), `make crossings` (the corner crossings in benches/crossings.toml,
 recorded in doc/crossings.md), `make twotone` (IIP3 on the transistors at
 every corner), `make touchstone` (build/touchstone/lna_top_CORNER.s2p, the
@@ -157,10 +169,10 @@ The files are laid out as below.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file |
-| benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp, and benches/make_rc.py the configurations of make rc under build/rc |
+| benches/ | ngspice testbenches, one a bench; chain.toml lists them for signoff/lna.toml and crossings.toml (make crossings); benches/make_loop.py writes the opened loop copy in benches/loop.sp, benches/make_rc.py the configurations of make rc under build/rc, and benches/sim.py runs make sim |
 | model/ | the behavioural model lna.va (Verilog-A), its block decks and fit (blocks.py, fit.py), the model bench (bench.py) and its ngspice runner (simulate.py) |
 | rfmeas/ | S-parameter, noise figure, tone and IIP3 measurements (numpy and scikit-rf) |
 | tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, and of make rc's configurations and table, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
 | layout/ | lna_core.py (the drawing of lna_core and its record of supply wires), rules.py (own LU.b and wide-metal spacing checks), density.py (own DC current density check), wiring.py (wiring resistances), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
-| doc/ | datasheet, design review, design failure notes, results, crossings, the RC extraction table (rc.py writes rc.md) and plots |
+| doc/ | datasheet, design review, design failure notes, results, crossings, the RC extraction table (rc.py writes rc.md), the match fit (match_fit.py writes match_fit.md), the inductor tolerance (inductors.py writes inductors.md) and plots |
