@@ -11,8 +11,8 @@
 * Series branch to the gate
 * ------------------------------------------------------------------------------
 * RFG carries the gate bias of cell 1, so no DC path may reach it.
-* 25.9 pF DC block
-XC1     RFIN  N4                cap_cmim w=131.3u l=131.3u
+* 28.2 pF DC block
+XC1     RFIN  N4                cap_cmim w=137.1u l=137.1u
 * 1.3 nH, with 1.96 ohm for Q = 10 at 2.4 GHz (15.08e9 is 2 pi 2.4 GHz). It
 * resonates with the input of cell 1, about 1 pF with its Miller part, near
 * 4.5 GHz and holds the gate voltage up at the top of the band.
@@ -27,12 +27,12 @@ RL2     N5    RFG   {15.0796447e9*1.3n*l2_scale/q_inductor}
 * conductance takes over. The five values come from doc/match_fit.py, which
 * fits them to the extracted core at the four corners with the inductors also
 * at 5 % each way and a Q of 8 (doc/match_fit.md).
-* 10.1 pF, with L1 a series resonance near 0.6 GHz
-XC2     RFG   N1                cap_cmim w=82u l=82u
-* 6.4 nH, with 9.65 ohm for Q = 10
-L1      N1    N2    {6.4n*l1_scale}
-RL1     N2    N3    {15.0796447e9*6.4n*l1_scale/q_inductor}
-* 76.4 ohm
-XR1     N3    VSS   VSS         rppd w=10u l=2.673u
+* 7.76 pF, with L1 a series resonance near 0.7 GHz
+XC2     RFG   N1                cap_cmim w=71.9u l=71.9u
+* 6.6 nH, with 9.95 ohm for Q = 10
+L1      N1    N2    {6.6n*l1_scale}
+RL1     N2    N3    {15.0796447e9*6.6n*l1_scale/q_inductor}
+* 79.5 ohm
+XR1     N3    VSS   VSS         rppd w=10u l=2.791u
 
 .ends lna_match
