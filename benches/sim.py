@@ -10,64 +10,39 @@ figures, limits and verdicts that signoff printed for them.
 """
 
 import argparse
-import contextlib
-import os
 import re
-import signal
-import subprocess
 import sys
 import time
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import runs  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
 
-CONFIG    = "signoff/lna.toml"
-CORNER    = "tt"
-RUNS      = ROOT / "build" / "sim"
-LOG_LINES = 20
-POLL_S    = 0.5
+CONFIG = "signoff/lna.toml"
+CORNER = "tt"
+RUNS   = ROOT / "build" / "sim"
+POLL_S = 0.5
 
 # longest first, so that fewer jobs than benches still end early
 BENCHES = ("tone", "noise", "power", "sparam", "stages")
 
 PARASITICS = {"c": "C-only", "rc": "RC"}
-NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class SimError(Exception):
+class SimError(runs.RunError):
     pass
 
 
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
-
-def load(path, root=ROOT, seen=None):
-    """A configuration with its included files, their arrays joined."""
-    seen = set() if seen is None else seen
-    path = (root / path).resolve()
-    if path in seen:
-        raise SimError(f"{path.relative_to(root)} includes itself")
-    seen.add(path)
-    if not path.exists():
-        raise SimError(f"there is no configuration {path}")
-
-    config = tomllib.loads(path.read_text())
-    includes = config.pop("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        for key, value in load(name, root, seen).items():
-            if isinstance(value, list) and isinstance(config.get(key), list):
-                config[key] = config[key] + value
-            else:
-                config.setdefault(key, value)
-    return config
-
 
 def split_figure(figure):
     bench, _, name = figure.partition(".")
@@ -104,24 +79,8 @@ def extracted_cells(config):
 
 
 # ------------------------------------------------------------------------------
-# Printed figures
+# Run note
 # ------------------------------------------------------------------------------
-
-def printed_figures(text, bench, corner):
-    """Figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints."""
-    prefix = f"{bench} {corner}: "
-    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise SimError(f"{len(lines)} lines start with '{prefix.strip()}', not 1")
-
-    figures = {}
-    for word in lines[0].split(","):
-        match = re.fullmatch(rf"(\w+)=({NUMBER})", word.strip())
-        if not match:
-            raise SimError(f"'{word.strip()}' is no figure")
-        figures[match[1]] = match[2]
-    return figures
-
 
 def run_note(text):
     """(cells on their schematics, run folder) from signoff's closing note."""
@@ -221,90 +180,28 @@ def report(results, elsewhere, extracted, schematic, corner):
 # Runs
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Run:
-    bench: str
-    runs: Path
-
-    @property
-    def folder(self):
-        return self.runs / self.bench
-
-    @property
-    def output(self):
-        return self.folder.with_suffix(".out")
-
-    def command(self, program, corner):
-        return [program, "sim", CONFIG, self.bench, "--corner", corner, "-j", "1",
-                "--out", str(self.folder)]
+def bench_run(bench, folder):
+    return runs.Run(bench, CONFIG, bench, CORNER, folder / bench, suffix=".out")
 
 
-def tail(path, count=LOG_LINES):
-    lines = path.read_text(errors="replace").splitlines()
-    return lines[-count:]
-
-
-def failure(run, reason):
-    """REASON with the bench's output and the tails of its logs."""
-    lines = [f"{run.bench}: {reason}", f"--- output of {run.output}"]
-    lines += run.output.read_text(errors="replace").rstrip().splitlines() if run.output.exists() else []
-    logs = sorted(run.folder.rglob("*.log"), key=lambda path: path.stat().st_mtime) \
-        if run.folder.exists() else []
-    for log in logs:
-        lines += [f"--- last {LOG_LINES} lines of {log}", *tail(log)]
-    return "\n".join(lines)
-
-
-def checked(run, text, corner):
-    """Figures and run note of a finished run, or a failure with its logs."""
-    try:
-        printed_figures(text, run.bench, corner)
-        rows = verdicts(text)
-        schematic, folder = run_note(text)
-    except SimError as error:
-        raise SimError(failure(run, str(error))) from None
+def checked(run, text):
+    """Row verdicts and schematic cells of a finished run."""
+    run.figures(text)
+    rows = verdicts(text)
+    schematic, folder = run_note(text)
 
     printed_folder = (ROOT / folder).resolve()
     if run.folder.resolve() not in (printed_folder, *printed_folder.parents):
-        raise SimError(failure(run, f"ran in {folder}, outside its own folder {run.folder}"))
+        raise SimError(f"ran in {folder}, outside its own folder {run.folder}")
     return rows, schematic
 
 
-def stop(running):
-    for process, _, _ in running.values():
-        if process.poll() is None:
-            with contextlib.suppress(ProcessLookupError):
-                os.killpg(process.pid, signal.SIGTERM)
-    for process, handle, _ in running.values():
-        process.wait()
-        handle.close()
-
-
-def run_all(runs, jobs, program, corner):
-    """{bench: (row verdicts, schematic cells, seconds)}. The first failure stops the others."""
-    waiting, running, done = list(runs), {}, {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < jobs:
-                run = waiting.pop(0)
-                run.output.parent.mkdir(parents=True, exist_ok=True)
-                handle = open(run.output, "w")
-                process = subprocess.Popen(run.command(program, corner), cwd=ROOT, stdout=handle,
-                                           stderr=subprocess.STDOUT, start_new_session=True)
-                running[run] = (process, handle, time.monotonic())
-            time.sleep(POLL_S)
-
-            for run in [run for run, (process, _, _) in running.items() if process.poll() is not None]:
-                process, handle, start = running.pop(run)
-                handle.close()
-                if process.returncode:
-                    raise SimError(failure(run, f"signoff sim ended with exit status {process.returncode}"))
-                rows, schematic = checked(run, run.output.read_text(), corner)
-                done[run.bench] = (rows, schematic, time.monotonic() - start)
-                print(f"sim: {run.bench} done in {done[run.bench][2]:.0f} s", flush=True)
-    finally:
-        stop(running)
-    return done
+def run_benches(benches, folder, jobs, program):
+    """{bench: (row verdicts, schematic cells)}. The first failure stops the others."""
+    planned = [bench_run(bench, folder) for bench in benches]
+    done = runs.run_all(planned, jobs, program, read=checked, poll_s=POLL_S,
+                        finished="sim: {label} done in {seconds:.0f} s")
+    return {run.bench: done[run] for run in planned}
 
 
 # ------------------------------------------------------------------------------
@@ -322,18 +219,17 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
-    config = load(CONFIG)
+    config = runs.load(CONFIG)
     rows, elsewhere = rows_at(config, BENCHES, CORNER)
     folder = arguments.runs.resolve()
-    runs = [Run(bench, folder) for bench in BENCHES]
 
-    print(f"sim: {words(BENCHES)} at {CORNER}, {min(arguments.jobs, len(runs))} at once", flush=True)
+    print(f"sim: {words(BENCHES)} at {CORNER}, {min(arguments.jobs, len(BENCHES))} at once", flush=True)
     start = time.monotonic()
-    done = run_all(runs, arguments.jobs, arguments.signoff, CORNER)
+    done = run_benches(BENCHES, folder, arguments.jobs, arguments.signoff)
     wall_s = time.monotonic() - start
 
-    printed = {bench: rows for bench, (rows, _, _) in done.items()}
-    schematic = {cell for _, cells, _ in done.values() for cell in cells}
+    printed = {bench: rows for bench, (rows, _) in done.items()}
+    schematic = {cell for _, cells in done.values() for cell in cells}
     results = judged(rows, printed)
     lines = report(results, elsewhere, extracted_cells(config), schematic, CORNER)
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
@@ -345,7 +241,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimError as error:
-        sys.exit(f"sim: error: {error}")
+    runs.exit_after(main, "sim")

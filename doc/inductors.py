@@ -10,17 +10,16 @@ of 8, reads the figures that signoff sim prints and writes doc/inductors.md.
 """
 
 import argparse
-import contextlib
-import os
-import re
-import signal
-import subprocess
 import sys
+import textwrap
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import runs  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -45,130 +44,122 @@ CASES = {
     "L1 down, L2 up":     (1 - STEP, 1 + STEP, Q_MOVED),
 }
 
-# column: bench, printed figure, heading, limit of a row, kind of limit
+# column: bench, printed figure, heading, row of signoff/lna.toml
 COLUMNS = {
-    "s21":  ("inductors_sp", "s21_min_db",   "S21 lowest (dB)",  12.0, "min"),
-    "s11":  ("inductors_sp", "s11_max_db",   "S11 highest (dB)", -8.0, "max"),
-    "nf24": ("inductors_nf", "nf_2g4_db",    "NF 2.4 GHz (dB)",  5.5,  "max"),
-    "nf15": ("inductors_nf", "nf_1g575_db",  "NF 1.575 GHz (dB)", 5.5, "max"),
+    "s21":  ("inductors_sp", "s21_min_db",  "S21 lowest (dB)",   "s21"),
+    "s11":  ("inductors_sp", "s11_max_db",  "S11 highest (dB)",  "s11_margin"),
+    "nf24": ("inductors_nf", "nf_2g4_db",   "NF 2.4 GHz (dB)",   "nf"),
+    "nf15": ("inductors_nf", "nf_1g575_db", "NF 1.575 GHz (dB)", "nf_gnss"),
 }
-ROWS = {"s21": "s21", "s11": "s11_margin", "nf24": "nf", "nf15": "nf_gnss"}
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class InductorError(Exception):
+class InductorError(runs.RunError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+def limits(config):
+    """{column: (limit, "min" or "max")} of the row that each column is marked against."""
+    found = {}
+    for column, (_, figure, _, name) in COLUMNS.items():
+        rows = [row for row in config.get("spec", []) if row.get("name") == name]
+        if len(rows) != 1:
+            raise InductorError(f"{len(rows)} rows are named {name}, not 1")
+        row = rows[0]
+        if row.get("figure", "").partition(".")[2] != figure:
+            raise InductorError(f"row {name} judges {row.get('figure')}, not {figure}")
+        kinds = [kind for kind in ("min", "max") if kind in row]
+        if len(kinds) != 1:
+            raise InductorError(f"row {name} needs one limit, min or max")
+        found[column] = (float(row[kinds[0]]), kinds[0])
+    return found
+
+
+def bound_text(bound):
+    limit, kind = bound
+    return f"{'at least' if kind == 'min' else 'at most'} {limit:g} dB"
+
+
+def bounds_text(bounds):
+    """The rows' limits in words, as the table marks them."""
+    noise = [bound_text(bounds[column]) for column in ("nf24", "nf15")]
+    if noise[0] == noise[1]:
+        noise_text = f"the noise figures {noise[0]}"
+    else:
+        noise_text = f"the noise figures {noise[0]} at 2.4 GHz and {noise[1]} at 1.575 GHz"
+    return f"S21 {bound_text(bounds['s21'])}, S11 {bound_text(bounds['s11'])}, {noise_text}"
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Run:
-    case: str
-    bench: str
-    corner: str
-
-    @property
-    def label(self):
-        return f"{self.bench} at {self.corner}, {self.case}"
-
-    @property
-    def folder(self):
-        return RUNS / self.case.replace(",", "").replace(" ", "_") / self.bench / self.corner
-
-    @property
-    def log(self):
-        return self.folder.with_suffix(".log")
-
-    def command(self, program):
-        l1, l2, q = CASES[self.case]
-        return [program, "sim", CONFIG, self.bench, "--corner", self.corner, "-j", "1",
-                "--at", f"l1_scale={l1:g}", "--at", f"l2_scale={l2:g}",
-                "--at", f"q_inductor={q:g}", "--out", str(self.folder)]
+def planned_runs():
+    """{(case, corner, bench): run} of every case."""
+    planned = {}
+    for bench in BENCHES:
+        for case, (l1, l2, q) in CASES.items():
+            for corner in CORNERS:
+                folder = RUNS / case.replace(",", "").replace(" ", "_") / bench / corner
+                at = (("l1_scale", l1), ("l2_scale", l2), ("q_inductor", q))
+                planned[(case, corner, bench)] = runs.Run(f"{bench} at {corner}, {case}", CONFIG,
+                                                          bench, corner, folder, at)
+    return planned
 
 
-def stop(running):
-    for process, _ in running.values():
-        if process.poll() is None:
-            with contextlib.suppress(ProcessLookupError):
-                os.killpg(process.pid, signal.SIGTERM)
-    for process, handle in running.values():
-        process.wait()
-        handle.close()
-
-
-def run_all(runs, jobs, program):
-    """Run side by side, JOBS at once. The first failure stops the others."""
-    waiting, running = list(runs), {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < jobs:
-                run = waiting.pop(0)
-                run.log.parent.mkdir(parents=True, exist_ok=True)
-                handle = open(run.log, "w")
-                process = subprocess.Popen(run.command(program), cwd=ROOT, stdout=handle,
-                                           stderr=subprocess.STDOUT, start_new_session=True)
-                running[run] = (process, handle)
-                print(f"inductors: {run.label} started", flush=True)
-            time.sleep(POLL_S)
-
-            for run in [run for run, (process, _) in running.items() if process.poll() is not None]:
-                process, handle = running.pop(run)
-                handle.close()
-                if process.returncode:
-                    raise InductorError(f"{run.label} failed with exit {process.returncode}:\n"
-                                        + run.log.read_text().rstrip())
-                print(f"inductors: {run.label} done", flush=True)
-    finally:
-        stop(running)
-
-
-def printed_figures(text, run):
-    """Figures of the one line 'BENCH CORNER...: name=value, ...' of signoff sim."""
-    lines = [line.split(": ", 1)[1] for line in text.splitlines()
-             if line.startswith(f"{run.bench} {run.corner}") and ": " in line
-             and "=" in line.split(": ", 1)[1]]
-    if len(lines) != 1:
-        raise InductorError(f"{run.label}: {len(lines)} figure lines, not 1")
-    figures = {}
-    for word in lines[0].split(", "):
-        match = re.fullmatch(rf"(\w+)=({NUMBER})", word.strip())
-        if not match:
-            raise InductorError(f"{run.label}: '{word}' is no figure")
-        figures[match[1]] = float(match[2])
+def checked(run, text):
+    """The figures of a finished run, which must hold its bench's columns."""
+    figures = run.figures(text)
+    for bench, name, _, _ in COLUMNS.values():
+        if bench == run.bench and name not in figures:
+            raise InductorError(f"printed no {name}")
     return figures
+
+
+def run_figures(planned, jobs, program):
+    """{(case, corner): {column: value}}. The first failure stops the others."""
+    done = runs.run_all(planned.values(), jobs, program, read=checked, poll_s=POLL_S,
+                        started="inductors: {label} started", finished="inductors: {label} done")
+    results = {}
+    for (case, corner, bench), run in planned.items():
+        values = results.setdefault((case, corner), {})
+        for column, (column_bench, name, _, _) in COLUMNS.items():
+            if column_bench == bench:
+                values[column] = done[run][name]
+    return results
 
 
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
-def missed(column, value):
-    _, _, _, limit, kind = COLUMNS[column]
+def missed(bound, value):
+    limit, kind = bound
     return value < limit if kind == "min" else value > limit
 
 
-def table_lines(results):
-    heading = ["Case", "L1", "L2", "Q", "Corner"] + [title for _, _, title, _, _ in COLUMNS.values()]
+def table_lines(results, bounds):
+    heading = ["Case", "L1", "L2", "Q", "Corner"] + [title for _, _, title, _ in COLUMNS.values()]
     lines = ["| " + " | ".join(heading) + " |", "|---" * len(heading) + "|"]
     for case, (l1, l2, q) in CASES.items():
         for corner in CORNERS:
             cells = [case, f"{l1:.2f}", f"{l2:.2f}", f"{q}", corner]
             for column in COLUMNS:
                 value = results[(case, corner)][column]
-                cells.append(f"{value:.2f}" + ", missed" * missed(column, value))
+                cells.append(f"{value:.2f}" + ", missed" * missed(bounds[column], value))
             lines.append("| " + " | ".join(cells) + " |")
     return lines
 
 
-def verdict(results):
-    broken = sorted({ROWS[column] for (case, _), values in results.items()
-                     for column, value in values.items() if missed(column, value)})
+def verdict(results, bounds):
+    broken = sorted({COLUMNS[column][3] for values in results.values()
+                     for column, value in values.items() if missed(bounds[column], value)})
     if not broken:
-        return (f"Every case meets the rows s21, s11_margin, nf and nf_gnss at both corners, "
+        rows = [row for _, _, _, row in COLUMNS.values()]
+        return (f"Every case meets the rows {', '.join(rows[:-1])} and {rows[-1]} at both corners, "
                 f"so the match holds them with its inductors at +-{STEP * 100:.0f} % and a Q of "
                 f"{Q_MOVED}.")
     return (f"The rows {', '.join(broken)} are missed in at least one case, so the match "
@@ -179,23 +170,17 @@ def verdict(results):
 # Document
 # ------------------------------------------------------------------------------
 
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise InductorError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
 def origin():
     """The commit, and whether the tree held changes beside doc/inductors.md."""
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    output = str(OUTPUT.relative_to(ROOT))
-    changed = [line for line in git("status", "--porcelain").splitlines()
-               if line[3:] != output]
+    commit, changed = runs.tree_state(OUTPUT)
     return commit + (", with uncommitted changes" if changed else "")
 
 
-def document(results, made_at, wall_s, jobs):
+def document(results, bounds, made_at, wall_s, jobs):
+    marks = textwrap.wrap(
+        "L1 and L2 are the factors on the nominal inductances, and Q is the inductors' Q at "
+        "2.4 GHz, set as a series resistance. The table marks a figure outside its row "
+        f"({bounds_text(bounds)}) as missed.", width=72, break_on_hyphens=False)
     lines = [
         "# Inductor tolerance",
         "",
@@ -207,14 +192,11 @@ def document(results, made_at, wall_s, jobs):
         "",
         "## 1. Figures by case",
         "",
-        "L1 and L2 are the factors on the nominal inductances, and Q is the",
-        "inductors' Q at 2.4 GHz, set as a series resistance. The table marks a",
-        "figure outside its row (S21 at least 12 dB, S11 at most -8 dB, the noise",
-        "figures at most 5.5 dB) as missed.",
+        *marks,
         "",
-        *table_lines(results),
+        *table_lines(results, bounds),
         "",
-        verdict(results),
+        verdict(results, bounds),
         f"The {len(CASES) * len(CORNERS) * len(BENCHES)} runs took {wall_s / 60:.1f} minutes "
         f"of wall time, {jobs} at a time.",
     ]
@@ -234,30 +216,17 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
+    bounds = limits(runs.load(CONFIG))
     made_at = origin()
-    runs = [Run(case, bench, corner) for bench in BENCHES for case in CASES for corner in CORNERS]
     start = time.monotonic()
-    run_all(runs, arguments.jobs, arguments.signoff)
+    results = run_figures(planned_runs(), arguments.jobs, arguments.signoff)
     wall_s = time.monotonic() - start
 
-    results = {}
-    for run in runs:
-        figures = printed_figures(run.log.read_text(), run)
-        values = results.setdefault((run.case, run.corner), {})
-        for column, (bench, name, _, _, _) in COLUMNS.items():
-            if bench == run.bench:
-                if name not in figures:
-                    raise InductorError(f"{run.label} printed no {name}")
-                values[column] = figures[name]
-
-    text = document(results, made_at, wall_s, arguments.jobs)
+    text = document(results, bounds, made_at, wall_s, arguments.jobs)
     OUTPUT.write_text(text)
     print(text, end="")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except InductorError as error:
-        sys.exit(f"inductors: error: {error}")
+    runs.exit_after(main, "inductors")

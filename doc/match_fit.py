@@ -13,11 +13,8 @@ Run `make layout` first.
 """
 
 import argparse
-import contextlib
 import math
-import os
 import re
-import signal
 import subprocess
 import sys
 import time
@@ -31,7 +28,8 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rfmeas import wrdata  # noqa: E402
+from benches import runs    # noqa: E402
+from rfmeas import wrdata   # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -102,47 +100,15 @@ def folder(bench, corner):
     return RUNS / bench / corner
 
 
-def command(program, bench, corner):
-    return [program, "sim", CONFIG, bench, "--corner", corner, "-j", "1",
-            "--out", str(folder(bench, corner))]
-
-
 def run_all(program, corners):
-    """Every bench at every corner, JOBS at once; the first failure stops all."""
+    """Every bench at every corner, JOBS at once. The first failure stops the others."""
     # corenoise at ss_cold takes about three times as long as at the other
     # corners, so it starts first and the rest fill in beside it
     corners = sorted(corners, key=lambda corner: corner != "ss_cold")
-    waiting = [(bench, corner) for bench in BENCHES for corner in corners]
-    running = {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < JOBS:
-                bench, corner = waiting.pop(0)
-                log = folder(bench, corner).with_suffix(".log")
-                log.parent.mkdir(parents=True, exist_ok=True)
-                handle = open(log, "w")
-                process = subprocess.Popen(command(program, bench, corner), cwd=ROOT,
-                                           stdout=handle, stderr=subprocess.STDOUT,
-                                           start_new_session=True)
-                running[(bench, corner)] = (process, handle, log)
-                print(f"match_fit: {bench} at {corner} started", flush=True)
-            time.sleep(POLL_S)
-
-            for key in [key for key, (process, _, _) in running.items()
-                        if process.poll() is not None]:
-                process, handle, log = running.pop(key)
-                handle.close()
-                if process.returncode:
-                    raise FitError(f"{key[0]} at {key[1]} failed with exit "
-                                   f"{process.returncode}:\n{log.read_text().rstrip()}")
-                print(f"match_fit: {key[0]} at {key[1]} done", flush=True)
-    finally:
-        for process, handle, _ in running.values():
-            if process.poll() is None:
-                with contextlib.suppress(ProcessLookupError):
-                    os.killpg(process.pid, signal.SIGTERM)
-            process.wait()
-            handle.close()
+    planned = [runs.Run(f"{bench} at {corner}", CONFIG, bench, corner, folder(bench, corner))
+               for bench in BENCHES for corner in corners]
+    runs.run_all(planned, JOBS, program, poll_s=POLL_S, started="match_fit: {label} started",
+                 finished="match_fit: {label} done")
 
 
 def data_file(bench, corner, name):
@@ -634,7 +600,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (FitError, wrdata.MeasurementError) as error:
-        sys.exit(f"match_fit: error: {error}")
+    runs.exit_after(main, "match_fit", (FitError, wrdata.MeasurementError))

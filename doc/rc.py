@@ -10,19 +10,17 @@ figures that signoff sim prints and writes doc/rc.md.
 """
 
 import argparse
-import contextlib
-import os
-import re
 import shlex
-import signal
-import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import runs  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -48,32 +46,14 @@ FIGURES = {
 }
 DIFFERENCES = {"s21_2g4": "2.4 GHz", "s21_5g": "5 GHz"}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-
-class RcError(Exception):
+class RcError(runs.RunError):
     pass
 
 
 # ------------------------------------------------------------------------------
 # Printed figures
 # ------------------------------------------------------------------------------
-
-def printed_figures(text, bench, corner):
-    """Figures of the line 'BENCH CORNER: name=value, ...' that signoff sim prints."""
-    prefix = f"{bench} {corner}: "
-    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise RcError(f"{bench} at {corner}: {len(lines)} lines start with '{prefix.strip()}', not 1")
-
-    figures = {}
-    for word in lines[0].split(", "):
-        match = re.fullmatch(rf"(\w+)=({NUMBER})", word.strip())
-        if not match:
-            raise RcError(f"{bench} at {corner}: '{word}' is no figure")
-        figures[match[1]] = float(match[2])
-    return figures
-
 
 def columns_of(printed, corner):
     """The table's columns from {bench: figures} of one extraction at one corner."""
@@ -169,19 +149,9 @@ def document(results, corners, every_corner, command, origin, wall_s, jobs):
 # Tree and command
 # ------------------------------------------------------------------------------
 
-def git(*arguments):
-    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise RcError(f"git {' '.join(arguments)} failed: {done.stderr.strip()}")
-    return done.stdout
-
-
 def origin():
     """The commit, and whether the tree held changes beside doc/rc.md itself."""
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    output = str(OUTPUT.relative_to(ROOT))
-    changed = [line for line in git("status", "--porcelain").splitlines()
-               if line[3:] != output]
+    commit, changed = runs.tree_state(OUTPUT)
     if changed:
         return f"at commit {commit}, with uncommitted changes in the tree ({len(changed)} paths)"
     return f"at commit {commit}, with no uncommitted changes in the tree"
@@ -200,66 +170,23 @@ def command_line(corners, every_corner, jobs):
 # Runs
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Run:
-    extraction: str
-    bench: str
-    corner: str
-
-    @property
-    def label(self):
-        return f"{self.bench} at {self.corner} on {self.extraction}"
-
-    @property
-    def folder(self):
-        return RUNS / self.extraction / self.bench / self.corner
-
-    @property
-    def log(self):
-        return self.folder.with_suffix(".log")
-
-    def command(self, program):
-        # signoff sim names its folder after the configuration and the bench
-        # alone, so two corners of one bench would share it. Every run gets
-        # its own --out.
-        return [program, "sim", EXTRACTIONS[self.extraction], self.bench,
-                "--corner", self.corner, "-j", "1", "--out", str(self.folder)]
+def planned_runs(corners):
+    """{(extraction, corner, bench): run} of every bench on both extractions."""
+    return {(extraction, corner, bench):
+            runs.Run(f"{bench} at {corner} on {extraction}", EXTRACTIONS[extraction], bench, corner,
+                     RUNS / extraction / bench / corner)
+            for bench in BENCHES for corner in corners for extraction in EXTRACTIONS}
 
 
-def stop(running):
-    for process, _, _ in running.values():
-        if process.poll() is None:
-            with contextlib.suppress(ProcessLookupError):
-                os.killpg(process.pid, signal.SIGTERM)
-    for process, handle, _ in running.values():
-        process.wait()
-        handle.close()
-
-
-def run_all(runs, jobs, program):
-    """Run side by side, JOBS at once. The first failure stops the others."""
-    waiting, running = list(runs), {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < jobs:
-                run = waiting.pop(0)
-                run.log.parent.mkdir(parents=True, exist_ok=True)
-                handle = open(run.log, "w")
-                process = subprocess.Popen(run.command(program), cwd=ROOT, stdout=handle,
-                                           stderr=subprocess.STDOUT, start_new_session=True)
-                running[run] = (process, handle, time.monotonic())
-                print(f"rc: {run.label} started", flush=True)
-            time.sleep(POLL_S)
-
-            for run in [run for run, (process, _, _) in running.items() if process.poll() is not None]:
-                process, handle, start = running.pop(run)
-                handle.close()
-                if process.returncode:
-                    raise RcError(f"{run.label} failed with exit {process.returncode}:\n"
-                                  + run.log.read_text().rstrip())
-                print(f"rc: {run.label} done in {time.monotonic() - start:.0f} s", flush=True)
-    finally:
-        stop(running)
+def run_figures(planned, jobs, program):
+    """{(extraction, corner): {bench: figures}}. The first failure stops the others."""
+    done = runs.run_all(planned.values(), jobs, program, read=runs.Run.figures, poll_s=POLL_S,
+                        started="rc: {label} started",
+                        finished="rc: {label} done in {seconds:.0f} s")
+    printed = {}
+    for (extraction, corner, bench), run in planned.items():
+        printed.setdefault((extraction, corner), {})[bench] = done[run]
+    return printed
 
 
 # ------------------------------------------------------------------------------
@@ -290,16 +217,10 @@ def main(argv=None):
     corners = [corner for corner in known if corner in corners]
 
     made_at = origin()
-    runs = [Run(extraction, bench, corner) for bench in BENCHES
-            for corner in corners for extraction in EXTRACTIONS]
     start = time.monotonic()
-    run_all(runs, arguments.jobs, arguments.signoff)
+    printed = run_figures(planned_runs(corners), arguments.jobs, arguments.signoff)
     wall_s = time.monotonic() - start
 
-    printed = {}
-    for run in runs:
-        figures = printed_figures(run.log.read_text(), run.bench, run.corner)
-        printed.setdefault((run.extraction, run.corner), {})[run.bench] = figures
     results = {key: columns_of(benches, key[1]) for key, benches in printed.items()}
 
     text = document(results, corners, known, command_line(corners, known, arguments.jobs), made_at,
@@ -310,7 +231,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RcError as error:
-        sys.exit(f"rc: error: {error}")
+    runs.exit_after(main, "rc")

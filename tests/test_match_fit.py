@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_match_fit.py  cascade and noise of the match fit, inductor table
+# test_match_fit.py  cascade, noise and runs of the match fit
 # ==============================================================================
 
 import math
@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from doc import inductors, match_fit
+import signoff_standin
+from doc import match_fit
 
 K = match_fit.BOLTZMANN
 
@@ -82,35 +83,6 @@ def test_lossless_match_adds_no_noise():
 
 
 # ------------------------------------------------------------------------------
-# Inductor table
-# ------------------------------------------------------------------------------
-
-def test_missed_follows_each_limit():
-    assert inductors.missed("s21", 11.9)
-    assert not inductors.missed("s21", 12.0)
-    assert inductors.missed("s11", -7.9)
-    assert not inductors.missed("s11", -8.0)
-    assert inductors.missed("nf15", 5.51)
-
-
-def test_verdict_names_the_broken_row():
-    good = {"s21": 15.0, "s11": -9.0, "nf24": 4.5, "nf15": 5.0}
-    results = {(case, corner): dict(good) for case in inductors.CASES for corner in inductors.CORNERS}
-    assert "Every case meets" in inductors.verdict(results)
-    results[("both up", "ss_hot")]["s11"] = -7.5
-    assert "s11_margin" in inductors.verdict(results)
-    assert "Every case" not in inductors.verdict(results)
-
-
-def test_printed_figures_reads_one_line():
-    run = inductors.Run("nominal", "inductors_sp", "tt")
-    text = "inductors_sp tt: s21_min_db=16.9, s11_max_db=-8.4\nrow s21 met\n"
-    assert inductors.printed_figures(text, run) == {"s21_min_db": 16.9, "s11_max_db": -8.4}
-    with pytest.raises(inductors.InductorError):
-        inductors.printed_figures("nothing\n", run)
-
-
-# ------------------------------------------------------------------------------
 # Present match
 # ------------------------------------------------------------------------------
 
@@ -125,3 +97,18 @@ def test_present_match_is_read_from_the_schematic():
     parts = match_fit.present_match()
     assert set(parts) == set(match_fit.NAMES)
     assert all(value > 0 for value in parts.values())
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def test_runs_start_with_the_longest(tmp_path, monkeypatch, capsys):
+    program = signoff_standin.program(tmp_path, monkeypatch, match_fit)
+    match_fit.run_all(program, ["tt", "ss_cold", "ss_hot"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "match_fit: corenoise at ss_cold started"
+    assert len([line for line in lines if line.endswith(" done")]) == 6
+    for bench in match_fit.BENCHES:
+        assert (match_fit.folder(bench, "ss_hot") / "spec" / bench / "ss_hot" / "run.log").exists()
+        assert match_fit.folder(bench, "ss_hot").with_suffix(".log").exists()

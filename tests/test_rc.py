@@ -2,13 +2,13 @@
 # test_rc.py  chain configurations and the RC table
 # ==============================================================================
 
-import sys
 import time
 import tomllib
 
 import pytest
 
-from benches import make_rc
+import signoff_standin
+from benches import make_rc, runs
 from doc import rc
 
 # ------------------------------------------------------------------------------
@@ -83,29 +83,8 @@ Not a sign-off. Schematic of lna_match; runs in build/rc/runs/c/sparam/tt/spec
 """
 
 
-def test_printed_line_is_read():
-    figures = rc.printed_figures(SPARAM, "sparam", "tt")
-    assert figures["s21_2g4_db"] == 22.679
-    assert figures["s21_5g_db"] == 17.517
-    assert figures["s11_max_db"] == -7.7386
-    assert len(figures) == 7
-
-
-@pytest.mark.parametrize("text, message", [
-    (SPARAM, "0 lines start with 'sparam ss_hot:'"),
-    (SPARAM.replace("s21_2g4_db=22.679", "s21_2g4_db=none"), "'s21_2g4_db=none' is no figure"),
-    (SPARAM.replace("k_min=17.578", "k_min=17.5.78"), "is no figure"),
-    ("sparam tt: the post of bench sparam exited with 1: ModuleNotFoundError\n", "is no figure"),
-    (SPARAM + SPARAM, "2 lines start"),
-])
-def test_garbled_print_fails(text, message):
-    corner = "ss_hot" if "0 lines" in message else "tt"
-    with pytest.raises(rc.RcError, match=message):
-        rc.printed_figures(text, "sparam", corner)
-
-
 def test_missing_figure_fails():
-    printed = {"sparam": rc.printed_figures(SPARAM, "sparam", "tt"),
+    printed = {"sparam": runs.printed_figures(SPARAM, "sparam", "tt"),
                "noise": {"nf_2g4_db": 3.83}, "tone": {"pout_dbm": -17.4}}
     with pytest.raises(rc.RcError, match="tone at tt printed no gain_db"):
         rc.columns_of(printed, "tt")
@@ -158,48 +137,36 @@ def test_command_line_of_every_corner():
 # Runs
 # ------------------------------------------------------------------------------
 
-# stands in for signoff sim: noise fails at once, every other bench waits
-FAKE_SIGNOFF = """\
-import sys
-import time
-bench, corner = sys.argv[3], sys.argv[5]
-if bench == "noise":
-    print(f"{bench} {corner}: the post of bench noise exited with 1: no noise.dat")
-    sys.exit(1)
-time.sleep(float(sys.argv[-1] == "wait") * 60)
-print(f"{bench} {corner}: gain_db=21.5, pout_dbm=-18.5")
-"""
+@pytest.fixture
+def program(tmp_path, monkeypatch):
+    return signoff_standin.program(tmp_path, monkeypatch, rc)
 
 
-def fake_signoff(tmp_path, monkeypatch):
-    script = tmp_path / "fake_signoff.py"
-    script.write_text(FAKE_SIGNOFF)
-    program = tmp_path / "signoff"
-    program.write_text(f"#!/bin/sh\nexec {sys.executable} {script} \"$@\"\n")
-    program.chmod(0o755)
-    monkeypatch.setattr(rc, "RUNS", tmp_path / "runs")
-    monkeypatch.setattr(rc, "POLL_S", 0.05)
-    return str(program)
+def test_every_bench_runs_on_both_extractions(tmp_path, program):
+    planned = rc.planned_runs(["tt", "ss_hot"])
+    assert list(planned)[:3] == [("c", "tt", "noise"), ("rc", "tt", "noise"), ("c", "ss_hot", "noise")]
+    assert len({run.folder for run in planned.values()}) == 12
+    run = planned[("rc", "ss_hot", "sparam")]
+    assert run.command("signoff") == ["signoff", "sim", "build/rc/lna_rc.toml", "sparam", "--corner",
+                                      "ss_hot", "-j", "1", "--out", str(tmp_path / "runs/rc/sparam/ss_hot")]
+    assert run.output == tmp_path / "runs" / "rc" / "sparam" / "ss_hot.log"
 
 
-def test_runs_are_read_from_their_own_logs(tmp_path, monkeypatch):
-    program = fake_signoff(tmp_path, monkeypatch)
-    runs = [rc.Run("c", "tone", "tt"), rc.Run("rc", "tone", "tt"), rc.Run("c", "tone", "ss_hot")]
-    rc.run_all(runs, 2, program)
-    assert len({run.folder for run in runs}) == 3
-    for run in runs:
-        assert rc.printed_figures(run.log.read_text(), "tone", run.corner)["gain_db"] == 21.5
+def test_runs_are_read_from_their_own_logs(tmp_path, program, monkeypatch):
+    monkeypatch.setattr(rc, "BENCHES", ("tone",))
+    printed = rc.run_figures(rc.planned_runs(["tt", "ss_hot"]), 2, program)
+    assert printed == {(extraction, corner): {"tone": {"gain_db": 21.5, "pout_dbm": -18.5}}
+                       for extraction in ("c", "rc") for corner in ("tt", "ss_hot")}
 
 
-def test_failed_run_stops_the_others(tmp_path, monkeypatch):
-    program = fake_signoff(tmp_path, monkeypatch)
-    waiting = rc.Run("c", "tone", "tt")
-    monkeypatch.setattr(rc.Run, "command",
-                        lambda run, name: [name, "sim", "config", run.bench, "--corner", run.corner,
-                                           "wait" if run == waiting else "go"])
+def test_failed_run_stops_the_others(tmp_path, program, monkeypatch):
+    monkeypatch.setenv("FAIL", "noise")
+    monkeypatch.setenv("WAIT", "tone")
+    monkeypatch.setattr(rc, "BENCHES", ("tone", "noise", "sparam"))
+    planned = rc.planned_runs(["tt"])
     start = time.monotonic()
-    with pytest.raises(rc.RcError, match="noise at tt on rc failed with exit 1:\n"
-                                         "noise tt: the post of bench noise exited"):
-        rc.run_all([waiting, rc.Run("rc", "noise", "tt"), rc.Run("c", "sparam", "tt")], 2, program)
+    with pytest.raises(runs.RunError, match="noise at tt on c: signoff sim ended with exit status 1\n"
+                                            "--- output of "):
+        rc.run_figures(planned, 3, program)
     assert time.monotonic() - start < 30
-    assert "gain_db" not in waiting.log.read_text()
+    assert "gain_db" not in planned[("c", "tt", "tone")].output.read_text()

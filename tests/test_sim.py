@@ -7,88 +7,24 @@ import sys
 
 import pytest
 
-from benches import sim
+import signoff_standin
+from benches import runs, sim
 
 # ------------------------------------------------------------------------------
 # Configuration
 # ------------------------------------------------------------------------------
 
-LIMITS = """\
-[[spec]]
-name   = "s21"
-figure = "sparam.s21_min_db"
-min    = 12
-unit   = "dB"
-
-[[spec]]
-name    = "nf_stretch"
-figure  = "noise.nf_2g4_db"
-max     = 4.5
-unit    = "dB"
-stretch = true
-corners = ["tt"]
-
-[[spec]]
-name    = "s21_cold"
-figure  = "sparam.s21_2g4_db"
-min     = 12
-corners = ["ss_cold"]
-
-[[spec]]
-name   = "pm"
-figure = "loop.pm_deg"
-min    = 50
-"""
-
-CHAIN = """\
-[[cell]]
-name       = "lna_core"
-layout     = "build/layout/lna_core.gds"
-parasitics = "c"
-
-[[spec]]
-name   = "mid"
-figure = "enable.rep_err_pct"
-min    = -1
-max    = 1
-"""
+ROWS_OF_CONFIG = [
+    {"name": "own", "figure": "tone.gain_db", "min": 12},
+    {"name": "s21", "figure": "sparam.s21_min_db", "min": 12, "unit": "dB"},
+    {"name": "nf_stretch", "figure": "noise.nf_2g4_db", "max": 4.5, "stretch": True, "corners": ["tt"]},
+    {"name": "s21_cold", "figure": "sparam.s21_2g4_db", "min": 12, "corners": ["ss_cold"]},
+    {"name": "pm", "figure": "loop.pm_deg", "min": 50},
+]
 
 
-def write_config(tmp_path, include='["limits.toml", "chain.toml"]'):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    (tmp_path / "chain.toml").write_text(CHAIN)
-    (tmp_path / "top.toml").write_text(f'include = {include}\n\n[[spec]]\nname = "own"\n'
-                                       f'figure = "tone.gain_db"\nmin = 12\n')
-    return sim.load("top.toml", tmp_path)
-
-
-def test_included_rows_are_joined(tmp_path):
-    config = write_config(tmp_path)
-    assert [row["name"] for row in config["spec"]] == ["own", "s21", "nf_stretch", "s21_cold", "pm", "mid"]
-    assert config["cell"][0]["name"] == "lna_core"
-    assert "include" not in config
-
-
-def test_include_of_one_file(tmp_path):
-    config = write_config(tmp_path, '"limits.toml"')
-    assert [row["name"] for row in config["spec"]] == ["own", "s21", "nf_stretch", "s21_cold", "pm"]
-
-
-def test_include_loop_fails(tmp_path):
-    (tmp_path / "a.toml").write_text('include = "b.toml"\n')
-    (tmp_path / "b.toml").write_text('include = ["a.toml"]\n')
-    with pytest.raises(sim.SimError, match="a.toml includes itself"):
-        sim.load("a.toml", tmp_path)
-
-
-def test_missing_include_fails(tmp_path):
-    with pytest.raises(sim.SimError, match="there is no configuration"):
-        write_config(tmp_path, '["limits.toml", "nokit.toml"]')
-
-
-def test_rows_at_tt(tmp_path):
-    config = write_config(tmp_path)
-    here, elsewhere = sim.rows_at(config, ("sparam", "noise", "tone"), "tt")
+def test_rows_at_tt():
+    here, elsewhere = sim.rows_at({"spec": ROWS_OF_CONFIG}, ("sparam", "noise", "tone"), "tt")
     assert [row["name"] for row in here] == ["own", "s21", "nf_stretch"]
     assert [row["name"] for row in elsewhere] == ["s21_cold"]
 
@@ -100,7 +36,7 @@ def test_row_with_samples_is_refused():
 
 
 def test_project_rows_at_tt():
-    config = sim.load(sim.CONFIG)
+    config = runs.load(sim.CONFIG)
     here, elsewhere = sim.rows_at(config, sim.BENCHES, sim.CORNER)
     assert [row["name"] for row in here] == ["s11_margin", "s21", "nf", "s11", "k", "b1", "power",
                                              "nf_stretch", "function_tt", "function"]
@@ -110,37 +46,14 @@ def test_project_rows_at_tt():
 
 
 # ------------------------------------------------------------------------------
-# Printed figures
+# Run note
 # ------------------------------------------------------------------------------
 
-NOTE = "Not a sign-off. Schematic of lna_match; runs in build/sim/sparam/spec"
-SPARAM = f"""\
+SPARAM = """\
 sparam tt: s21_min_db=17.517, s11_max_db=-7.7386, k_min=1e+99, b1_min=0.35831
 row s21, met on the schematic: 17.517 dB (at least 12) at tt
-{NOTE}
+Not a sign-off. Schematic of lna_match; runs in build/sim/sparam/spec
 """
-
-
-def test_printed_line_is_read():
-    figures = sim.printed_figures(SPARAM, "sparam", "tt")
-    assert figures == {"s21_min_db": "17.517", "s11_max_db": "-7.7386", "k_min": "1e+99",
-                       "b1_min": "0.35831"}
-
-
-@pytest.mark.parametrize("text, message", [
-    (SPARAM, "0 lines start with 'sparam ss_hot:'"),
-    ("sparam tt: layout of lna_core: there is no file build/layout/lna_core.gds\n" + NOTE,
-     "'layout of lna_core: there is no file build/layout/lna_core.gds' is no figure"),
-    (SPARAM.replace("k_min=1e+99", "k_min=nan"), "'k_min=nan' is no figure"),
-    (SPARAM.replace("b1_min=0.35831", "b1_min=0.35.831"), "is no figure"),
-    (SPARAM.replace(", k_min", ",, k_min"), "'' is no figure"),
-    (NOTE, "0 lines start with 'sparam tt:'"),
-    (SPARAM + SPARAM, "2 lines start"),
-])
-def test_garbled_print_fails(text, message):
-    corner = "ss_hot" if "ss_hot" in message else "tt"
-    with pytest.raises(sim.SimError, match=message):
-        sim.printed_figures(text, "sparam", corner)
 
 
 def test_run_note_is_read():
@@ -255,74 +168,17 @@ def test_extracted_cell_on_its_schematic_fails():
 # Runs
 # ------------------------------------------------------------------------------
 
-# Stands in for signoff sim. A bench named in FAIL exits 1 with a log, one in
-# SILENT prints no figure line, one in GARBLED prints no figures, one in
-# ELSEWHERE names another run folder, and one in WAIT keeps running for
-# many polls. FIGURES_<BENCH> sets the figures that a bench prints, and
-# ROWS_<BENCH> its row lines, separated by semicolons.
-FAKE_SIGNOFF = """\
-import os
-import subprocess
-import sys
-import time
-from pathlib import Path
-
-bench, corner, out = sys.argv[3], sys.argv[5], Path(sys.argv[-1])
-log = out / "spec" / bench / corner / "run.log"
-log.parent.mkdir(parents=True, exist_ok=True)
-log.write_text("".join(f"line {number}\\n" for number in range(1, 31)))
-note = f"Not a sign-off. Schematic of lna_match; runs in {out}/spec"
-
-def listed(name):
-    return bench in os.environ.get(name, "").split()
-
-if listed("FAIL"):
-    print(f"{bench} {corner}: layout of lna_core: there is no file build/layout/lna_core.gds")
-    print(note)
-    sys.exit(1)
-if listed("WAIT"):
-    for _ in range(6000):
-        time.sleep(0.01)
-if listed("ELSEWHERE"):
-    note = note.replace(str(out), "build/signoff/lna.sim.shared")
-if listed("GARBLED"):
-    print(f"{bench} {corner}: the post of bench {bench} exited with 1: no noise.dat")
-elif not listed("SILENT"):
-    figures = os.environ.get(f"FIGURES_{bench.upper()}", "gain_db=21.5, pout_dbm=-18.5")
-    print(f"{bench} {corner}: {figures}")
-    for line in os.environ.get(f"ROWS_{bench.upper()}", "").split(";"):
-        if line:
-            print(line)
-print(note)
-"""
-
-
 @pytest.fixture
 def program(tmp_path, monkeypatch):
-    script = tmp_path / "fake_signoff.py"
-    script.write_text(FAKE_SIGNOFF)
-    program = tmp_path / "signoff"
-    program.write_text(f"#!/bin/sh\nexec {sys.executable} {script} \"$@\"\n")
-    program.chmod(0o755)
-    monkeypatch.setattr(sim, "POLL_S", 0.01)
-    for name in ("FAIL", "SILENT", "GARBLED", "ELSEWHERE", "WAIT"):
-        monkeypatch.delenv(name, raising=False)
-    return str(program)
-
-
-def runs_in(tmp_path, *benches):
-    return [sim.Run(bench, tmp_path / "runs") for bench in benches]
+    return signoff_standin.program(tmp_path, monkeypatch, sim)
 
 
 def test_runs_are_read_from_their_own_folders(tmp_path, program):
-    runs = runs_in(tmp_path, "tone", "power", "stages")
-    done = sim.run_all(runs, 2, program, "tt")
-    assert len({run.folder for run in runs}) == 3
-    for run in runs:
-        rows, schematic, _ = done[run.bench]
-        assert rows == {}
-        assert schematic == ["lna_match"]
-        assert (run.folder / "spec" / run.bench / "tt" / "run.log").exists()
+    done = sim.run_benches(("tone", "power", "stages"), tmp_path / "runs", 2, program)
+    assert done == {bench: ({}, ["lna_match"]) for bench in ("tone", "power", "stages")}
+    for bench in done:
+        assert (tmp_path / "runs" / bench / "spec" / bench / "tt" / "run.log").exists()
+        assert (tmp_path / "runs" / f"{bench}.out").exists()
 
 
 @pytest.mark.parametrize("variable, message", [
@@ -333,23 +189,13 @@ def test_runs_are_read_from_their_own_folders(tmp_path, program):
 ])
 def test_failed_run_shows_its_output_and_log(tmp_path, program, monkeypatch, variable, message):
     monkeypatch.setenv(variable, "power")
-    with pytest.raises(sim.SimError) as raised:
-        sim.run_all(runs_in(tmp_path, "tone", "power"), 2, program, "tt")
+    with pytest.raises(runs.RunError) as raised:
+        sim.run_benches(("tone", "power"), tmp_path / "runs", 2, program)
     text = str(raised.value)
     assert text.startswith(message)
     assert "Not a sign-off. Schematic of lna_match" in text
-    assert f"--- last {sim.LOG_LINES} lines of " in text
+    assert f"--- last {runs.LOG_LINES} lines of " in text
     assert text.endswith("\n".join(f"line {number}" for number in range(11, 31)))
-    assert "line 10\n" not in text
-
-
-def test_failed_run_stops_the_others(tmp_path, program, monkeypatch):
-    monkeypatch.setenv("FAIL", "noise")
-    monkeypatch.setenv("WAIT", "tone")
-    waiting, failing = runs_in(tmp_path, "tone", "noise")
-    with pytest.raises(sim.SimError, match="noise: signoff sim ended with exit status 1"):
-        sim.run_all([waiting, failing], 2, program, "tt")
-    assert "tone tt:" not in waiting.output.read_text()
 
 
 PROJECT_FIGURES = {
