@@ -1012,3 +1012,28 @@ ss_cold -19.72 dBm (-19.60 dBm), the supply power at tt 27.32 mW and enable
 settling at ss_cold 771 ns. On the RC extraction the core's gain at 5 GHz at
 tt fell from 13.81 to 12.49 dB, and the VDD drop at tt rose from 7.64 to
 8.53 mV.
+
+47. The bias bench at ss_cold found no operating point
+======================================================
+
+In the clean-clone CI run of 8227f31 the bias bench gave no value at
+ss_cold: ngspice found no operating point with EN low, neither by Newton's
+method nor by gmin stepping, source stepping or the transient op, and the
+run ended in SIGNOFF FAIL. The enable bench, the same extracted core from EN
+low without the schematic copy beside it, found its operating point at
+ss_cold in the same run. The bench still ran with the match of e24dcb4 and
+failed with the match of 953a1f0 and with the refitted one; the match holds
+no DC path, so the values moved only the path that Newton's method took.
+
+Trials on the run's deck at ss_cold (``ngspice -b`` in a copy of the run
+folder): an iteration limit itl1 of 500 or 2000, 100 gmin steps and 100
+source steps all failed; Sparse 1.3 in place of KLU found the operating
+point by source stepping, but the transient then stopped after its first
+point. With EN high from the operating point on, the deck ran in 69 s.
+
+Fix: the extracted core in the bias bench now starts enabled, as its
+schematic copy already did (note 45). Its figures are its settled state
+after 2 us: at ss_cold, 0.5127 % for drain_rep and 0.1307 V for vbp_margin,
+against 0.5177 % and 0.1308 V from EN low with the match of e24dcb4. The
+start-up from EN low stays judged by the enable bench on the extracted core
+at every corner.
