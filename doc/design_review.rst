@@ -397,13 +397,13 @@ signoff/pending.
      - lna_core.toml on ``rc``: core_gain, core_gain_5g, supply_drop,
        vss_rise, vdd_drop, vddo_drop; planted fault bias_source_far;
        ``make rc``; ``make wiring``
-     - CI run of c8dbade (2026-12-25) on the RC extraction: core 21.62 dB
-       at 2.4 GHz and 13.81 dB at 5 GHz at tt; VSS rise 2.82 mV, VDD drop
-       7.64 mV, VDDO drop 3.88 mV at tt, supply_drop 10.46, 10.48 and
-       9.68 mV at three corners; the fault caught (20.79 mV of VSS rise).
-       ``make rc`` at b9b01ec: chain S21 on the RC extraction 0.82 to 1.41 dB
-       under C-only at 2.4 GHz and 2.68 to 3.12 dB at 5 GHz; chain nets 3.4 to
-       7.3 ohm, RFOUT 0.42 ohm (``make wiring`` at 483f619). Budgets missed,
+     - CI run of b1a08ca (2026-12-25) on the RC extraction: core 21.66 dB
+       at 2.4 GHz and 12.50 dB at 5 GHz at tt; VSS rise 3.08 mV, VDD drop
+       8.53 mV, VDDO drop 3.89 mV at tt, supply_drop 11.61, 10.83 and
+       12.97 mV at three corners; the fault caught (20.85 mV of VSS rise).
+       ``make rc`` at fff524d: chain S21 on the RC extraction 0.63 to 1.23 dB
+       under C-only at 2.4 GHz and 2.93 to 3.14 dB at 5 GHz; chain nets 3.4 to
+       7.3 ohm, RFOUT 0.43 ohm (``make wiring`` at fff524d). Budgets missed,
        listed in signoff/pending (notes 43, 44)
    * - R22
      - serious
@@ -413,14 +413,13 @@ signoff/pending.
        at 80 % of 1.2 mA per um.
      - rppd_current row (bias bench), every corner and the ff_hot_high
        crossing; currents bench of ``make rules``
-     - XRL 6.36 mA at ff, 1.32 V and 85 C (currents bench of ``make rules``
-       in the CI run of c8dbade), 0.757 of its limit (``make crossings`` at
-       483f619); 0.46 to 0.61 at the four corners (bias bench, the same CI
-       run)
+     - 0.681 of its limit at ff, 1.32 V and 85 C (``make crossings`` at
+       fff524d); 0.45 to 0.61 at the four corners (bias bench, CI run of
+       b1a08ca)
    * - R23
      - serious
      - IIP3 -20.00 dBm at ss_cold on the model, -19.45 dBm on the extracted
-       transistors.
+       transistors (-19.81 and -19.26 dBm in the CI run of b1a08ca).
      - The locked iip3 row carries the three recorded attempts as out of
        reach and stays printed unmet. The low-gain setting is not built.
      - iip3 and iip3_transistors rows, printed
@@ -429,15 +428,24 @@ signoff/pending.
      - moderate
      - VBP 61 mV over the OTA's floor at ss_hot, the OTA tail 31 to 127 mV
        out of saturation.
-     - Trial A9 into the schematic and the drawing.
+     - Trial A9 into the schematic, the replica and the drawing, with cell
+       1's divider to ENB, a 10u/0.5u pair and a 16u/1u mirror (failures
+       note 46).
      - vbp_margin and ota_saturation rows
-     - open: A9 is not drawn yet, both rows listed
+     - closed: CI run of b1a08ca, vbp_margin 0.109 V (ss_hot) to 0.407 V,
+       ota_saturation 0.030 V (ss_hot) to 0.220 V; the lowest S21 1.5 dB
+       lower at ss_cold (12.86 dB), IIP3 on the transistors 0.3 dB higher
    * - R25
      - moderate
      - S11 within 0.4 to 0.6 dB of its limit; CI over 30 minutes.
-     - An own S11 margin row; CI trimmed.
-     - an S11 margin row; the CI time in the README
-     - open, not built yet
+     - An own S11 margin row with the match refitted to the extracted
+       core (doc/match_fit.md); CI trimmed.
+     - rows s11_margin and nf_gnss; ``make inductors``; the CI time in the
+       README
+     - closed: CI run of b1a08ca, S11 -8.59 dB at worst (ss_hot), noise
+       figure at 1.575 GHz 5.37 dB at worst, at 2.4 GHz 4.91 dB at ss_hot;
+       held with the inductors at 5 % and a Q of 8 (``make inductors`` at
+       fff524d); the CI run took 22.2 minutes
    * - R26 to R28
      - serious
      - The low-gain setting's switch, its input match and its targets.
@@ -453,7 +461,7 @@ signoff/pending.
        kit's DC densities checked as a floor.
      - ``make wiring``; density check of ``make rules`` at ff, 1.32 V and
        85 C
-     - cell 1's drivers 0.30 ohm to the VSS port, cells 2 to 4 0.34 to
-       0.57 ohm (``make wiring`` at 483f619); densest item 0.231 of its
-       limit (VDDO Via2 of a follower, ``make rules`` in the CI run of
-       c8dbade)
+     - cell 1's drivers 0.33 ohm to the VSS port, cells 2 to 4 0.34 to
+       0.58 ohm (``make wiring`` at fff524d); densest item 0.362 of its
+       limit (TopVia1 of a VDD track tie, ``make rules`` in the CI run of
+       b1a08ca)

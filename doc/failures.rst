@@ -998,7 +998,7 @@ draws as much from the other side, moved every corner by about -1 % and gave
 tt, 0.07 % at ss_cold, -0.38 % at ss_hot and 0.75 % at ff_cold on the
 schematic, with a loop phase margin of 89 to 98 degrees.
 
-The nine cell shunts draw from the signal row's VDD track, and their current
+The eight cell shunts draw from the signal row's VDD track, and their current
 took the track's single-cut TopVia1 ties to 1.45 times the kit's density
 (``make rules``). The VDD and VDDO ties are now 4 um wide, four TopVia1 and
 two TopVia2 cuts each, and the highest item is 0.36 of its limit.
@@ -1037,3 +1037,11 @@ after 2 us: at ss_cold, 0.5127 % for drain_rep and 0.1307 V for vbp_margin,
 against 0.5177 % and 0.1308 V from EN low with the match of e24dcb4. The
 start-up from EN low stays judged by the enable bench on the extracted core
 at every corner.
+
+In the CI run of b1a08ca the bias bench at ss_cold still found its operating
+point only by ngspice's transient op, after Newton's method, gmin stepping and
+source stepping had failed, and signoff noted that a node may float or be
+unsettled. The bench then runs 2 us and checks that every bias node of both
+copies moves by under 1 mV in the last 100 ns (8.3e-11 V in that run) and
+that both replicas sit at mid-rail, so the figures are of a settled state.
+Which node makes the operating point hard at ss_cold was not looked into.

@@ -756,7 +756,7 @@ class Core:
                        devices, net, name)
         else:
             # 4 um wide for two TopVia2 and four TopVia1 cuts: the signal row's
-            # VDD track feeds the nine load shunts
+            # VDD track feeds the eight load shunts
             self.climb("Metal3", "TopMetal2", (x - 2.0, low, x + 2.0, high), devices, net, name)
         row["ties"].append((net, x))
         self.span(row, net, x)

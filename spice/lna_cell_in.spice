@@ -27,8 +27,8 @@ XMN13   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XMN14   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XMN15   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XMN16   D     G     VSS   VSS   sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
-* gate bias from VBN. 5 k with the 41 pF of the match at the gate gives
-* 0.2 us, which D1 multiplies after the start-up window ends; with 10 k the
+* gate bias from VBN. 5 k with the 36 pF of the match at the gate gives
+* 0.18 us, which D1 multiplies after the start-up window ends; with 10 k the
 * drain had not settled 1 us after enable at ss_hot.
 XRG     G     VBN   VSS         rppd w=0.5u l=9.6u
 
@@ -63,7 +63,7 @@ XCP     PG    G                 cap_cmim w=36.5u l=36.5u
 * ------------------------------------------------------------------------------
 * Start-up bypass
 * ------------------------------------------------------------------------------
-* XMGS is opened by the same window as in lna_cell. It charges the 30 pF
+* XMGS is opened by the same window as in lna_cell. It charges the 28 pF
 * series capacitor of the input match in about 50 ns, so D1
 * reaches its final value early and does not drag the gate of cell 2 through
 * the first coupling capacitor. The load filter needs no bypass here.

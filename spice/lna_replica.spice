@@ -54,11 +54,9 @@ XMT     TAIL  TGN   VSS   VSS   sg13_lv_nmos w=64u l=0.5u ng=16
 * Start-up tail boost
 * ------------------------------------------------------------------------------
 * VBP has to slew down from VDD while the cells hang their filters and CPA on
-* it, and with one tail finger the replica and the drains stay collapsed for
-* 0.2 us at ss_cold. For about 0.25 us after ENI rises XMTB adds four tail
-* fingers. TAIL sits near 60 mV during the slew, so they nearly quadruple the
-* slew current rather than multiply it by five. EDB is low in operation, so
-* the loop and its phase margin see the single finger.
+* it, which the 50 uA tail alone does slowly. For about 0.25 us after ENI
+* rises XMTB adds four unit fingers from VBN to the tail. EDB is low in
+* operation, so the loop and its phase margin see the 50 uA tail alone.
 * The boost keeps its own timer and does not take the cells' window from
 * lna_pdown. With five tail fingers the OTA holds REP high, so the boost must
 * end while XMGS and XMAS still hold the gates (doc/failures.rst, note 14).
@@ -92,7 +90,7 @@ XMRU    REP   ENI   VDD   VDD   sg13_lv_pmos w=1u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * VBP decoupling
 * ------------------------------------------------------------------------------
-* 10 pF puts the crossover at 26 to 70 MHz with the 100 uA tail, 63 degrees
+* 10 pF puts the crossover at 17 to 41 MHz with the 50 uA tail, 88 degrees
 * of phase margin or more, as two 5 pF units. Bottom plates on VDD.
 XCP1    VBP   VDD               cap_cmim w=57.7u l=57.7u
 XCP2    VBP   VDD               cap_cmim w=57.7u l=57.7u

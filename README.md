@@ -24,61 +24,67 @@ tracks over process and temperature.
 
 ## Results
 
-The extracted column is `signoff run signoff/lna.toml` in the CI run of
-c8dbade on a clean clone: lna_top with the drawn lna_core's C-only extraction
-and the off-core match as schematic. The schematic column is `signoff sim
-signoff/lna.toml` with every bench and `--schematic`, run on 2026-12-24
-with XRL then 4 um wide.
-Both use the kit's RF transistor model on every signal-path device and take
-the noise figure against a silent 290 K source. The model rows come from the
+The figures below are `signoff run signoff/lna.toml` in the CI run of
+b1a08ca on a clean clone with an empty HOME (2026-12-25): lna_top with the
+drawn lna_core's C-only extraction and the off-core match as schematic. Every
+signal-path device uses the kit's RF transistor model, and the noise figure
+is taken against a silent 290 K source. The model rows come from the
 Verilog-A model (model/lna.va), fitted at each corner by the model bench in
-the same `signoff run` (doc/datasheet.rst, section 11). Each is the worst of
-the four corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at
-1.32 V and -40 C). doc/results.md has every corner of both runs.
+the same run (doc/datasheet.rst, section 11). Each is the worst of the four
+corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at 1.32 V and
+-40 C). doc/results.md has every corner, and also a schematic run of an
+earlier design (2026-12-24).
 
-| Figure | Limit | Extracted, worst corner | Schematic, worst corner |
-|---|---|---|---|
-| S21, lowest from 1 to 5 GHz | >= 12 dB | 14.37 dB, ss_cold | 16.35 dB, ss_hot |
-| Tone gain at 2.4 GHz, whole chain in a transient | >= 12 dB | 21.49 dB, ff_cold (22.88 dB at tt) | 20.75 dB, ss_hot (21.86 dB at tt) |
-| Noise figure at 2.4 GHz | <= 5.5 dB | 4.69 dB, ss_hot (3.87 dB at tt) | 5.05 dB, ss_hot (4.19 dB at tt) |
-| S11, highest from 1 to 5 GHz | <= -7 dB | -7.60 dB, ss_hot | -7.48 dB, tt |
-| K, lowest from 0.1 to 20 GHz | > 1 | 17.8, tt | 14.6, tt |
-| B1, lowest from 0.1 to 20 GHz | > 0 | 0.325, ff_cold | 0.325, ff_cold |
-| Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 20.95 dB, ss_cold | 100 of 100, lowest 20.19 dB, ss_cold |
-| IIP3 at 2.4 GHz, on the model | >= -15 dBm | model: -20.12 dBm, ss_cold, missed | |
-| Model S21 against the extracted chain at 2.4 GHz | <= 1 dB | model: 0.78 dB, ff_cold | |
-| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 0.51 dB, ss_cold | |
-| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.60 dBm, ss_cold, missed | -18.16 dBm, ss_cold, missed |
-| Supply power | <= 28 mW | 27.1 mW, tt | 27.0 mW, tt |
-| Replica loop phase margin (schematic copy in both) | >= 50 deg | 63.1 deg, ff_cold | 63.1 deg, ff_cold |
-| Enable settling to 1 % of VDD | <= 1000 ns | 712 ns, ss_cold | 714 ns, ss_cold |
-| The same after a 200 ns dropout of EN | <= 1000 ns | 564 ns, ss_cold | 567 ns, ss_cold |
+| Figure | Limit | Worst corner, extracted core |
+|---|---|---|
+| S21, lowest from 1 to 5 GHz | >= 12 dB | 12.86 dB, ss_cold (15.64 dB at tt) |
+| Tone gain at 2.4 GHz, whole chain in a transient | >= 12 dB | 20.88 dB, ss_hot (22.42 dB at tt) |
+| Noise figure at 2.4 GHz | <= 5.5 dB | 4.91 dB, ss_hot (4.02 dB at tt) |
+| S11, highest from 1 to 5 GHz | <= -7 dB | -8.59 dB, ss_hot |
+| S11 with margin (own row) | <= -8 dB | -8.59 dB, ss_hot |
+| Noise figure at 1.575 GHz, GNSS L1 (own row) | <= 5.5 dB | 5.37 dB, ss_hot (4.51 dB at tt) |
+| Noise figure at 1.2 GHz (printed, stretch) | <= 5.5 dB | 5.63 dB, ss_hot, missed (4.79 dB at tt) |
+| K, lowest from 0.1 to 20 GHz | > 1 | 21.2, tt |
+| B1, lowest from 0.1 to 20 GHz | > 0 | 0.322, ff_cold |
+| Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 21.00 dB, ss_cold |
+| IIP3 at 2.4 GHz, on the model | >= -15 dBm | model: -19.81 dBm, ss_cold, missed |
+| Model S21 against the extracted chain at 2.4 GHz | <= 1 dB | model: 0.74 dB, ss_hot |
+| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 0.55 dB, ss_cold |
+| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.26 dBm, ss_cold, missed |
+| Supply power | <= 28 mW | 27.3 mW, tt |
+| Replica loop phase margin (schematic copy) | >= 50 deg | 88.7 deg, ff_cold |
+| Enable settling to 1 % of VDD | <= 1000 ns | 746 ns, ss_cold |
+| The same after a 200 ns dropout of EN | <= 1000 ns | 565 ns, ss_cold |
+| VBP above the OTA's output floor (own row) | >= 0.1 V | 0.109 V, ss_hot |
+| OTA tail, pair and mirrors above saturation (own row, schematic copy) | >= 0 V | 0.030 V, ss_hot |
 
 Every row of the specification that has a bench is met on the extracted core
-at every corner but IIP3. The drawn core gives about 1 dB more S21 at
-2.4 GHz than the schematic (22.92 against 21.89 dB at tt, doc/datasheet.rst
-section 7) and 0.3 to 0.4 dB less noise figure, because the extracted RF
-fingers are simulated one by one with less gate resistance; its wiring
-capacitance costs 0.4 to 2.6 dB of the lowest S21, which sits at 5 GHz
-(2.6 dB at ss_cold, 14.37 against 17.00 dB), and 1.4 to 1.8 dB of IIP3 on the
-transistors. IIP3 on the transistors is 4.6 dB short of the limit at ss_cold,
-and doc/failures.rst (note 18) gives the analysis and three attempts. The
-IIP3 row of the specification is judged on the model, which gives
--20.12 dBm at ss_cold; the transistor figure is held to the same limit by a
-row of the project's own. The model's S21 is within 0.78 dB of the
-extracted chain at every corner, and its IIP3 within 0.51 dB of the
-transistors' at both slow corners. These rows are judged on the C-only extraction;
-with the wiring's resistance extracted too, the chain's S21 falls a further
-0.8 to 1.4 dB at 2.4 GHz and 2.7 to 3.1 dB at 5 GHz (doc/rc.md), a miss of the
-plan's 0.5 dB budget that stands in signoff/pending with the core's own
-5 GHz gain row. IIP3, the VBP margin and the OTA tail's saturation stand in
-[signoff/pending](signoff/pending) with their reasons.
+at every corner but IIP3, which is 4.3 dB short on the transistors at ss_cold;
+doc/failures.rst (note 18) gives the analysis and three attempts. The IIP3 row
+of the specification is judged on the model, and the transistor figure is
+held to the same limit by a row of the project's own. The loads of cells 2 to
+4 run with a shunt beside them so that VBP keeps 0.1 V above the OTA's floor
+(note 46), and the match was refitted for the S11 margin and the GNSS band.
+Against the CI run of c8dbade, before both changes, the lowest S21 fell by
+1.0 to 1.6 dB (1.51 dB at ss_cold, from 14.37 dB) and the noise figure at
+2.4 GHz rose by 0.06 to 0.22 dB, while IIP3 on the transistors rose by 0.3
+to 0.8 dB. The match holds these rows with its inductors 5 % off in either
+direction and a Q of 8 (doc/inductors.md, tt and ss_hot). These rows are
+judged on the C-only extraction; with the wiring's resistance extracted too,
+the chain's S21 falls a further 0.6 to 1.2 dB at 2.4 GHz and 2.9 to 3.1 dB at
+5 GHz (doc/rc.md), so its lowest S21 is 9.87 dB at ss_cold and its noise
+figure 5.58 dB at ss_hot on that extraction. That miss of the plan's 0.5 dB
+budget stands in [signoff/pending](signoff/pending) with the core's own 5 GHz
+gain row and IIP3.
+
+The CI run took 22.2 minutes on 8 cores (08:22:48 to 08:44:58 UTC), with
+`signoff run signoff/lna.toml` the longest part (965 s in its spec check).
 
 ## Layout
 
 lna_core is drawn by layout/lna_core.py, a script on klayout.db with the
 kit's PCells, which writes build/layout/lna_core.gds (`make layout`; no GDS is
-committed). The core is 1178.7 um by 266.6 um, 3.1424e5 um^2: the signal
+committed). The core is 1224.8 um by 267.6 um, 3.2776e5 um^2: the signal
 chain runs in one row from RFG at the left to RFOUT at the right, with its
 coupling capacitors above it, and the bias, replica, OTA and power-down
 blocks lie in a second row drawn mirrored under it, with the supply
