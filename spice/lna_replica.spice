@@ -34,7 +34,7 @@ XCR     REF   VSS               cap_cmim w=25.8u l=25.8u
 * The pair's inputs sit at VDD/2, 0.54 V at the slow corners, so TAIL has
 * little room. The tail is 16 fingers at low current density, about 0.1 V
 * of saturation voltage, and the pair is short for a low VGS, so that both
-* stay saturated with VBP near its floor (doc/failures.rst note 37).
+* stay saturated with VBP near its floor (doc/failures.rst notes 37 and 46).
 XMIP    DIO   REP   TAIL  VSS   sg13_lv_nmos w=10u l=0.5u ng=2
 XMIN    VBP   REF   TAIL  VSS   sg13_lv_nmos w=10u l=0.5u ng=2
 * Cell 1's gate divider draws 3 to 5 uA from VBP, and the mirror's VSG
@@ -58,7 +58,7 @@ XMT     TAIL  TGN   VSS   VSS   sg13_lv_nmos w=64u l=0.5u ng=16
 * rises XMTB adds four unit fingers from VBN to the tail. EDB is low in
 * operation, so the loop and its phase margin see the 50 uA tail alone.
 * The boost keeps its own timer and does not take the cells' window from
-* lna_pdown. With five tail fingers the OTA holds REP high, so the boost must
+* lna_pdown. With the boost on, the OTA holds REP high, so the boost must
 * end while XMGS and XMAS still hold the gates (doc/failures.rst, note 14).
 XMTB    TB1   VBN   VSS   VSS   sg13_lv_nmos w=8u l=0.13u ng=4
 * 4 um each, 25 mV of the low TAIL at the boost current
