@@ -79,11 +79,14 @@ gain row and IIP3.
 
 The CI run took 22.2 minutes on 8 cores (08:22:48 to 08:44:58 UTC), with
 `signoff run signoff/lna.toml` the longest part (965 s in its spec check).
-The last clean-clone CI run, of 7661b4a, which changed only documents, plots
+The clean-clone CI run of 7661b4a, which changed only documents, plots
 and comments since b1a08ca, took 26.8 minutes (09:10:43 to 09:37:32 UTC) and
 ended with rc 0 and both configurations in SIGNOFF OPEN. Its values.csv of
 signoff/lna.toml equals that of b1a08ca, and the core's RC gains differ from
 it by 0.013 dB at most, as two extractions of one GDS did before.
+The last clean-clone CI run, of dd93bef (comments of the replica and the
+planted fault's patch changed since 7661b4a), took 27.1 minutes (09:40:53
+to 10:07:59 UTC) and ended with rc 0, both configurations in SIGNOFF OPEN.
 
 ## Layout
 
