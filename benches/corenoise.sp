@@ -39,7 +39,8 @@ XCORE   rfg   rfout en    ibias vdd   vddo  0     lna_core
 * core's four noise parameters from the five runs by least squares, and the
 * fifth run is the check on them. Sparse 1.3 replaces the configuration's
 * KLU, because ngspice 45 runs no .noise with KLU.
-.options sparse
+* pivrel=1e-9 as in the noise bench, which orders the RC extraction in seconds.
+.options sparse pivrel=1e-9
 .control
 pre_set num_threads=1
 set wr_vecnames

@@ -30,12 +30,11 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
-* Five points 375 MHz apart, so that 1.2 and 1.575 GHz lie on the sweep. It
-* starts at 75 MHz, because Sparse 1.3 orders the matrix at the first
-* frequency and keeps that order, which is far quicker at a low frequency
-* (as in the noise bench). Sparse 1.3 replaces the configuration's KLU,
-* because ngspice 45 runs no .noise with KLU.
-.options sparse
+* Five points 375 MHz apart, so that 1.2 and 1.575 GHz lie on the sweep.
+* Sparse 1.3 replaces the configuration's KLU, because ngspice 45 runs no
+* .noise with KLU.
+* pivrel=1e-9 as in the noise bench, which orders the RC extraction in seconds.
+.options sparse pivrel=1e-9
 .control
 pre_set num_threads=1
 set wr_vecnames

@@ -37,7 +37,8 @@ XCORE   rfg   rfout en    ibias vdd   vddo  0     lna_core
 
 * 1.575, 1.9875 and 2.4 GHz. Sparse 1.3 replaces the configuration's KLU,
 * because ngspice 45 runs no .noise with KLU.
-.options sparse
+* pivrel=1e-9 as in the noise bench, which orders the RC extraction in seconds.
+.options sparse pivrel=1e-9
 .control
 pre_set num_threads=1
 set wr_vecnames

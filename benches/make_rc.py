@@ -57,9 +57,9 @@ def configuration(chain, limits, parasitics):
     core = cores[0]
     if not core.get("layout"):
         raise ConfigError(f"{CORE} has no layout in chain.toml, so its schematic would be simulated")
-    if core.get("parasitics", "c") != "c":
+    if core.get("parasitics", "c") != "rc":
         raise ConfigError(f"chain.toml simulates {CORE} with parasitics = "
-                          f"\"{core['parasitics']}\", not the capacitance-only extraction")
+                          f"\"{core.get('parasitics', 'c')}\", not the RC extraction")
 
     merged["cell"] = [dict(cell) for cell in merged["cell"]]
     for cell in merged["cell"]:

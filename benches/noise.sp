@@ -30,12 +30,12 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 * ------------------------------------------------------------------------------
 * Noise sweep
 * ------------------------------------------------------------------------------
-* The sweep starts at 1 MHz, because Sparse 1.3 orders the complex matrix at
-* the first frequency and keeps that order. Ordered at 2.3 GHz, the extracted
-* core took nearly all of the bench's 140 s at tt, and ordered at 1 MHz 10 s.
-* The noise figure at 2.4 GHz, the last point, agreed within 1e-7 dB at tt
-* and ss_hot.
-.options sparse
+* Sparse 1.3 replaces the configuration's KLU, because ngspice 45 runs no
+* .noise with KLU. pivrel=1e-9 lets Sparse take diagonal pivots: with its
+* default threshold it spent 8 minutes ordering the complex matrix of the RC
+* extraction, at any first frequency, and with 1e-9 it takes seconds for the
+* same noise to 9 digits.
+.options sparse pivrel=1e-9
 .control
 pre_set num_threads=1
 set wr_vecnames

@@ -33,7 +33,8 @@ XDUT    rfin  rfout en    ibias vdd   vddo  0     lna_top
 * 56 points, 100 MHz apart, so 1, 2.4 and 5 GHz are points of the sweep.
 * Sparse 1.3 replaces the configuration's KLU, because ngspice 45 runs no
 * .noise with KLU.
-.options sparse
+* pivrel=1e-9 as in the noise bench, which orders the RC extraction in seconds.
+.options sparse pivrel=1e-9
 .control
 pre_set num_threads=1
 set wr_vecnames

@@ -57,26 +57,32 @@ RPPD_WIDTH  = 10e-6
 RPPD_LENGTH = (1e-6, 3e-6)
 SPOTS       = {"nf_1g2": 1.2e9, "nf_1g575": 1.575e9, "nf_2g4": 2.4e9}
 
-# targets of the fit, each with room for the step from the fit to the benches
-S11_MAX      = -8.0 + -0.25
-NF_GNSS_MAX  = 5.5 - 0.12
-NF_MAX       = 5.5 - 0.1
-NF_HOT_MAX   = 5.0 - 0.1
-SPREAD_MAX   = 8.0 - 0.3
-K_MIN        = 1.2
-B1_MIN       = 0.05
+# Rows of the chain that the match moves, each held with room for the step
+# from the fit to the benches. Where the reference match meets a row at a
+# corner, the fit holds the row's limit there. Where it misses, the fit may
+# not lose more than MISS_LOSS on the reference's figure.
+ROOM      = 0.05
+MISS_LOSS = 0.1
+ROWS_HELD = (("s21_min_db", 12.0, +1), ("nf_2g4_db", 5.5, -1), ("nf_1g575_db", 5.5, -1))
+K_MIN     = 1.2
+B1_MIN    = 0.05
+
+# The reference is the match fitted to the capacitance-only extraction (plate
+# sides and rppd length in m, inductances in H), so that a second fit starts
+# from the same bounds as the first.
+REFERENCE = {"c1": 137.1e-6, "l2": 1.30e-9, "c2": 71.9e-6, "l1": 6.60e-9, "r1": 2.791e-6}
+
+# IIP3 falls as the gain before cell 1 rises, so S21 at 2.4 GHz at ss_cold,
+# where IIP3 is lowest, may rise by MISS_LOSS at most.
+IIP3_CORNER = "ss_cold"
 
 # C1 and C2 charge through the start-up bypass after enable, so their sum is
 # held under the 40.8 pF of the first match, which settled in 712 ns.
 GATE_C_MAX   = 36e-12
 
-# The bought inductors at 5 % each way with a Q of 8 must still meet the own
-# rows, with a little room. The ss_hot noise target applies to the nominal.
+# The bought inductors at 5 % each way with a Q of 8, printed for each fit
 TOLERANCE       = 0.05
 Q_TOLERANCE     = 8.0
-S11_TOLERANCE   = -8.0 + -0.05
-NF_TOLERANCE    = 5.5 - 0.05
-S21_TOLERANCE   = 12.0 + 0.5
 TOLERANCE_CASES = ((1 + TOLERANCE, 1 + TOLERANCE), (1 - TOLERANCE, 1 - TOLERANCE),
                    (1 + TOLERANCE, 1 - TOLERANCE), (1 - TOLERANCE, 1 + TOLERANCE))
 
@@ -382,31 +388,33 @@ def gate_capacitance(parts, typical):
     return typical.cmim_f_m2 * (parts["c1"] ** 2 + parts["c2"] ** 2)
 
 
-def cost(parts, corners):
+def bounds(reference):
+    """{(corner, figure): (bound, sense)} of the rows held, from the reference's figures."""
+    found = {}
+    for corner, row in reference.items():
+        for key, limit, sense in ROWS_HELD:
+            met = sense * (row[key] - limit) >= 0
+            found[(corner, key)] = ((limit + sense * ROOM, sense) if met else
+                                    (row[key] - sense * (MISS_LOSS - ROOM), sense))
+    found[(IIP3_CORNER, "s21_2g4_db")] = (reference[IIP3_CORNER]["s21_2g4_db"] + MISS_LOSS - ROOM, -1)
+    return found
+
+
+def cost(parts, corners, held):
+    """Penalties of the rows held, then the highest S11 of every corner."""
     result = all_figures(parts, corners)
     penalty = 0.0
+    for (corner, key), (bound, sense) in held.items():
+        penalty += max(0.0, sense * (bound - result[corner][key])) ** 2
     for row in result.values():
-        penalty += max(0.0, row["s11_max_db"] - S11_MAX) ** 2
-        penalty += max(0.0, row["nf_1g575_db"] - NF_GNSS_MAX) ** 2
-        penalty += max(0.0, row["nf_2g4_db"] - NF_MAX) ** 2
         penalty += max(0.0, K_MIN - row["k_min"]) ** 2
         penalty += max(0.0, B1_MIN - row["b1_min"]) ** 2
-    penalty += max(0.0, result["ss_hot"]["nf_2g4_db"] - NF_HOT_MAX) ** 2
-    penalty += max(0.0, spread(result) - SPREAD_MAX) ** 2
     penalty += max(0.0, (gate_capacitance(parts, corners["tt"]) - GATE_C_MAX) * 1e12) ** 2
-    s21_worst = min(row["s21_min_db"] for row in result.values())
-
-    for factors in TOLERANCE_CASES:
-        for row in all_figures(moved(parts, factors), corners, (Q_TOLERANCE,) * 2).values():
-            penalty += max(0.0, row["s11_max_db"] - S11_TOLERANCE) ** 2
-            penalty += max(0.0, row["nf_1g575_db"] - NF_TOLERANCE) ** 2
-            penalty += max(0.0, row["nf_2g4_db"] - NF_TOLERANCE) ** 2
-            penalty += max(0.0, S21_TOLERANCE - row["s21_min_db"]) ** 2
-    return 100 * penalty - s21_worst
+    return 100 * penalty + max(row["s11_max_db"] for row in result.values())
 
 
-def fit(corners):
-    """Parts that meet the targets with the highest lowest S21, as values."""
+def fit(corners, held):
+    """Parts that hold the rows HELD with the lowest S11, as values."""
     typical = corners["tt"]
     span = np.log(UPPER) - np.log(LOWER)
 
@@ -414,7 +422,7 @@ def fit(corners):
         return np.exp(np.log(LOWER) + np.clip(unit, 0, 1) * span)
 
     def objective(unit):
-        return cost(parts_of_values(values_of(unit), typical), corners)
+        return cost(parts_of_values(values_of(unit), typical), corners, held)
 
     found = optimize.differential_evolution(objective, [(0, 1)] * 5, seed=SEED,
                                             popsize=15, maxiter=200, tol=1e-8,
@@ -503,7 +511,18 @@ def timing(seconds, run_seconds):
             f"of wall time, {JOBS} at a time, and the fit {seconds:.0f} s.")
 
 
-def document(corners, current, fitted, parts, seconds, run_seconds):
+TITLES = {key: title for key, title, _ in ROWS}
+
+
+def bound_lines(held, reference):
+    lines = ["| Corner | Figure | Reference | Held at |", "|---|---|---|---|"]
+    for (corner, key), (bound, sense) in held.items():
+        lines.append(f"| {corner} | {TITLES[key]} | {reference[corner][key]:.2f} "
+                     f"| {'at least' if sense > 0 else 'at most'} {bound:.2f} |")
+    return lines
+
+
+def document(corners, reference, held, current, fitted, parts, seconds, run_seconds):
     names = list(corners)
     typical = corners["tt"]
     residual = max(corner.noise_residual for corner in corners.values())
@@ -513,25 +532,29 @@ def document(corners, current, fitted, parts, seconds, run_seconds):
         f"Generated by `python3 doc/match_fit.py{' --reuse' * (run_seconds is None)}` "
         f"at {origin()}. The figures are",
         "predictions: the two-port and noise parameters of the extracted lna_core",
-        "(C-only) seen from RFG, from the coresp and corenoise benches of",
+        "(RC extraction) seen from RFG, from the coresp and corenoise benches of",
         "signoff/lna.toml at each corner, cascaded with lna_match in Python.",
         "The benches themselves judge the design.",
         "",
         "## 1. Fitted match",
         "",
-        "The fit takes the five elements against all four corners at once. It",
-        "holds S11 at or below "
-        f"{S11_MAX:.2f} dB from 1 to 5 GHz, the noise figure at 1.575 GHz at or",
-        f"below {NF_GNSS_MAX:.2f} dB, the noise figure at 2.4 GHz at or below {NF_MAX:.2f} dB",
-        f"({NF_HOT_MAX:.2f} dB at ss_hot), K at {K_MIN} or more, B1 at {B1_MIN} or more, the",
-        f"gain spread at or below {SPREAD_MAX:.1f} dB and C1 + C2 at or below "
-        f"{GATE_C_MAX * 1e12:.0f} pF, and",
-        "within these it raises the lowest S21 of the worst corner. The inductors",
-        "carry a series resistance for Q = 10 at 2.4 GHz. The parts below are",
-        "rounded to plate sides of 0.1 um, inductances of 0.05 nH and rppd",
-        "lengths of 1 nm.",
+        "The fit takes the five elements against all four corners at once and",
+        "lowers the highest S11 of every corner from 1 to 5 GHz. It holds the",
+        "rows that the match moves against the reference match, the one fitted",
+        "to the capacitance-only extraction. Where the reference meets a row at",
+        f"a corner the fit holds the row with {ROOM} dB of room, and where the",
+        f"reference misses it the fit may lose at most {MISS_LOSS - ROOM:.2f} dB on it.",
+        f"S21 at 2.4 GHz at {IIP3_CORNER} may rise by as much, because IIP3 falls",
+        f"with it. K stays at {K_MIN} or more, B1 at {B1_MIN} or more and C1 + C2 at",
+        f"{GATE_C_MAX * 1e12:.0f} pF or less. The inductors carry a series resistance",
+        "for Q = 10 at 2.4 GHz. The parts below are rounded to plate sides of",
+        "0.1 um, inductances of 0.05 nH and rppd lengths of 1 nm.",
         "",
         *part_lines(parts, typical),
+        "",
+        "The table gives the rows held and their bounds.",
+        "",
+        *bound_lines(held, reference),
         "",
         "## 2. Predicted figures",
         "",
@@ -544,13 +567,15 @@ def document(corners, current, fitted, parts, seconds, run_seconds):
         "",
         *figure_lines(current, names),
         "",
+        "The reference match predicts the figures below.",
+        "",
+        *figure_lines(reference, names),
+        "",
         "## 3. Inductor tolerance",
         "",
-        "The fit also holds S11 at or below "
-        f"{S11_TOLERANCE:.2f} dB, both noise figures at or below {NF_TOLERANCE:.2f} dB",
-        f"and the lowest S21 at {S21_TOLERANCE:.1f} dB or more with L1 and L2 moved by "
-        f"{TOLERANCE * 100:.0f} % each",
-        f"way and a Q of {Q_TOLERANCE:g}. The table gives the worst corner of each case.",
+        f"The table gives the fitted match with L1 and L2 moved by {TOLERANCE * 100:.0f} % each",
+        f"way and a Q of {Q_TOLERANCE:g}, at the worst corner of each case. The fit does",
+        "not hold these cases.",
         "",
         *tolerance_lines(parts, corners),
         "",
@@ -586,14 +611,16 @@ def main(argv=None):
         run_seconds = time.monotonic() - start
     start = time.monotonic()
     corners = {name: load_corner(name, kelvin) for name, kelvin in kelvins.items()}
-    typical = corners["tt"]
 
     current = all_figures(present_match(), corners)
-    found, _ = fit(corners)
+    reference = all_figures(REFERENCE, corners)
+    held = bounds(reference)
+    found, _ = fit(corners, held)
     parts = rounded(found)
     fitted = all_figures(parts, corners)
 
-    text = document(corners, current, fitted, parts, time.monotonic() - start, run_seconds)
+    text = document(corners, reference, held, current, fitted, parts,
+                    time.monotonic() - start, run_seconds)
     OUTPUT.write_text(text)
     print(text, end="")
     return 0

@@ -102,20 +102,17 @@ class Blocks:
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header).resolve()
-        self.caps = blocks.wiring(netlist_text)
-        library, self.renamed = blocks.block_library(netlist_text, self.caps)
         self.library = self.folder / "blocks.spice"
-        self.library.write_text(library)
+        self.library.write_text(blocks.core_library(netlist_text))
 
     def deck(self, name, drive, analysis):
-        return blocks.deck(name, self.header, self.library, self.renamed,
-                           self.caps, drive, analysis)
+        return blocks.deck(name, self.header, self.library, drive, analysis)
 
     def ac(self, name, extra="", nodes=()):
         saved = " ".join(f"v({node})" for node in nodes)
         analysis = extra + "\n" + control(AC_SWEEP, f"wrdata ac.dat {saved}")
         deck = self.deck(name, blocks.drive_lines(name), analysis)
-        path = run(self.folder / f"{name}_ac", deck.text, "ac.dat")
+        path = run(self.folder / f"{name}_ac", deck, "ac.dat")
         return phasors(path, nodes)
 
     def tones(self, name, amplitudes, nodes):
@@ -126,7 +123,7 @@ class Blocks:
         for index, amplitude in enumerate(amplitudes, start=1):
             deck = self.deck(name, blocks.drive_lines(name, amplitude), analysis)
             folder = self.folder / f"{name}_tone{index}"
-            started.append((start(folder, deck.text), folder))
+            started.append((start(folder, deck), folder))
         try:
             paths = [finish(process, folder, "tran.dat") for process, folder in started]
         finally:
@@ -135,12 +132,14 @@ class Blocks:
 
     def start_noise(self):
         """The .noise run of the match and cell 1, started at once."""
-        # ngspice 45 refuses .noise with KLU
-        analysis = ".options sparse\n" + control(
-            "noise v(g2) VS lin 3 2.3e9 2.5e9 1", "setplot noise1",
+        # ngspice 45 refuses .noise with KLU, and Sparse 1.3 with its default
+        # pivot threshold spent minutes ordering the RC core's complex matrix
+        # (as in benches/noise.sp), so pivrel is 1e-9.
+        analysis = ".options sparse pivrel=1e-9\n" + control(
+            f"noise v(g2) VS lin 2 1e6 {F0:g} 1", "setplot noise1",
             "wrdata noise.dat inoise_spectrum")
         deck = self.deck("match", blocks.drive_lines("match"), analysis)
-        return start(self.folder / "match_noise", deck.text)
+        return start(self.folder / "match_noise", deck)
 
     def finish_noise(self, process):
         """Input-referred noise voltage of the match deck at F0 (V/sqrt(Hz))."""
@@ -164,7 +163,7 @@ def output_impedance(bench):
     analysis = ("IOUT    0     rfout dc 0 ac 1\n"
                 + control(AC_SWEEP, "wrdata zout.dat v(rfout)"))
     deck = bench.deck("cell4", blocks.drive_lines("cell4", ac=0), analysis)
-    path = run(bench.folder / "cell4_zout", deck.text, "zout.dat")
+    path = run(bench.folder / "cell4_zout", deck, "zout.dat")
     freqs, found = phasors(path, ("rfout",))
     return freqs, 1.0 / (1.0 / found["rfout"] - 1.0 / RSOURCE)
 
@@ -342,9 +341,10 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     bench = Blocks(folder, header, netlist.read_text())
 
-    # The transistors' two tones take longest, and the .noise run of the whole
-    # match deck three minutes: both run beside the fit, so that at most four
-    # ngspice runs go at once (these two and a pair of tones).
+    # The transistors' two tones and the .noise run of the match deck take
+    # longest (about nine minutes each on the RC core): both run beside the
+    # fit, so that at most four ngspice runs go at once (these two and a pair
+    # of tones).
     started = {"noise": bench.start_noise()}
     if corner in TRANSISTOR_CORNERS:
         started["twotone"] = chain_twotone(folder, header, netlist)

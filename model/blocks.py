@@ -1,20 +1,13 @@
 # ==============================================================================
 # blocks.py  block decks of the chain for the model fit
 # ==============================================================================
-"""Block decks of lna_top, each stage loaded by the stages after it.
+"""Block decks of lna_top, each on the extracted lna_core of the chain.
 
-The blocks are the schematic subcircuits that signoff writes into its
-netlist. Every RF instance (rfmode=1) is split into its drawn fingers with
-the diffusion areas of one finger, as the extraction of the drawn core has
-them, and every net gets the capacitance that the extraction gives it.
+Every deck holds the whole extracted core with its wiring, and forces one
+stage's input at the gate plate of the coupling capacitor that feeds it.
 """
 
 import re
-from dataclasses import dataclass
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
-CORE = ROOT / "spice" / "lna_core.spice"
 
 # ------------------------------------------------------------------------------
 # Chain
@@ -30,27 +23,15 @@ STAGES = [
     ("buffer", "gb",   "rfout"),
 ]
 
-# groups of lna_core instances that each deck holds, and the stages each
-# deck measures. A stage is loaded by every stage after it, because the later
-# stages feed back to it through the shared VDD, VBN and VBP (with cells 3 and
-# 4 left out, cell 1 gained 1.1 dB more at 2.4 GHz than in the whole chain).
-# The buffer's sink gate hangs on G4, so cell 4 and the buffer share a deck.
-DECKS = {
-    "match": (["match", "cell1", "cell2", "cell3", "cell4", "buffer"], ["match"]),
-    "cell1": (["cell1", "cell2", "cell3", "cell4", "buffer"], ["cell1"]),
-    "cell2": (["cell2", "cell3", "cell4", "buffer"], ["cell2"]),
-    "cell3": (["cell3", "cell4", "buffer"], ["cell3"]),
-    "cell4": (["cell4", "buffer"], ["cell4", "buffer"]),
+# gate net of each coupling capacitor and the drain net on its other plate
+COUPLING = {
+    "g2": "d1",
+    "g3": "d2",
+    "g4": "d3",
+    "gb": "d4",
 }
 
-PORTS = {"RFG": "rfg", "RFOUT": "rfout", "EN": "en", "IBIAS": "ibias",
-         "VDD": "vdd", "VDDO": "vddo", "VSS": "0"}
-SUPPLIES = {"vdd", "vddo", "vss", "0"}
-
-# diffusion of one drawn finger: 0.19 um beyond the gate on each side
-FINGER_DIFFUSION = 0.19e-6
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+CORE = "lna_core"
 
 
 class BlockError(Exception):
@@ -58,181 +39,91 @@ class BlockError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# Netlist reading
+# Extracted core
 # ------------------------------------------------------------------------------
 
-def value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumk]?)", text.lower())
-    if not match:
-        raise BlockError(f"cannot read the value {text}")
-    unit = match.group(2)
-    return float(match.group(1)) * (1e6 if unit == "meg" else 1e3 if unit == "k" else SCALE[unit])
+def net_of(piece):
+    """Net of a piece of the RC extraction: g2__label5xt4 belongs to g2."""
+    return piece.split("__")[0].lower()
 
 
-def subcircuits(text):
-    """Every .subckt of TEXT by name: (ports, body lines)."""
-    found, name = {}, None
-    for line in text.splitlines():
+def core_body(netlist_text):
+    """Lines of the one lna_core subcircuit, continuation lines joined."""
+    body, inside, found = [], False, 0
+    for line in netlist_text.splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         key = words[0].lower()
         if key == ".subckt":
-            name = words[1].lower()
-            found[name] = (words[2:], [])
+            inside = len(words) > 1 and words[1].lower() == CORE
+            if inside:
+                found += 1
         elif key == ".ends":
-            name = None
-        elif name and not line.startswith("*"):
-            if words[0].startswith("+"):
-                found[name][1][-1] += " " + line.lstrip("+ ").rstrip()
-            else:
-                found[name][1].append(line.rstrip())
-    return found
+            inside = False
+        elif inside and words[0].startswith("+"):
+            if not body:
+                raise BlockError(f"the .subckt line of {CORE} is continued, which is not read")
+            body[-1] += " " + line.lstrip("+ ").rstrip()
+        elif inside:
+            body.append(line.rstrip())
+    if found != 1:
+        raise BlockError(f"the netlist holds {found} subcircuits {CORE}, not one")
+    return body
 
 
-def wiring(netlist_text):
-    """Capacitors of the extracted lna_core: (net, net, farads), nets in deck names."""
-    cells = subcircuits(netlist_text)
-    if "lna_core" not in cells:
-        raise BlockError("the netlist holds no lna_core")
+def plate(body, drain, gate):
+    """Piece of GATE on the cap_cmim between the nets DRAIN and GATE."""
     found = []
-    for line in cells["lna_core"][1]:
-        words = line.split()
-        if not words[0].upper().startswith("C") or len(words) < 4:
+    for line in body:
+        nodes = [word for word in line.split() if "=" not in word]
+        if not nodes or not nodes[0].upper().startswith("X") or nodes[-1].lower() != "cap_cmim":
             continue
-        found.append((node(words[1]), node(words[2]), value(words[3])))
+        ends = nodes[1:-1]
+        if len(ends) != 2:
+            raise BlockError(f"unread cap_cmim line in {CORE}: {line}")
+        nets = [net_of(end) for end in ends]
+        if sorted(nets) == sorted([drain, gate]):
+            found.append(ends[nets.index(gate)])
     if not found:
-        raise BlockError("the extracted lna_core holds no capacitors; was it extracted?")
-    return found
+        raise BlockError(f"{CORE} holds no cap_cmim between {drain} and {gate}")
+    if len(found) > 1:
+        raise BlockError(f"{CORE} holds {len(found)} cap_cmim between {drain} and {gate} "
+                         f"(plates {', '.join(found)}), so the input of the stage is not one node")
+    return found[0]
 
 
-def core_instances():
-    """Instance lines of the schematic lna_core, grouped by stage."""
-    ports, body = subcircuits(CORE.read_text())["lna_core"]
-    groups = {}
-    for line in body:
-        words = line.split()
-        name = words[0].upper()
-        stage = re.match(r"X(?:CELL|CC)(\d)", name)
-        group = f"cell{stage.group(1)}" if stage else "buffer" if name == "XBUF" else "bias"
-        groups.setdefault(group, []).append(words)
-    return groups
+def plates(netlist_text):
+    """Gate plate piece of every coupling capacitor, by gate net."""
+    body = core_body(netlist_text)
+    return {gate: plate(body, drain, gate) for gate, drain in COUPLING.items()}
 
 
-def node(net):
-    return PORTS.get(net.upper(), net.lower())
+def with_ports(netlist_text, ports):
+    """NETLIST_TEXT with PORTS added to the .subckt line of lna_core.
 
-
-# ------------------------------------------------------------------------------
-# Drawn fingers
-# ------------------------------------------------------------------------------
-
-def split_fingers(line):
-    """One RF instance line as its fingers, each with one finger's diffusions."""
-    words = line.split()
-    params = dict(word.split("=", 1) for word in words if "=" in word)
-    if params.get("rfmode") != "1":
-        return [line]
-    fingers = int(params.get("ng", "1"))
-    width = value(params["w"]) / fingers
-    area = FINGER_DIFFUSION * width
-    perimeter = width + 2 * FINGER_DIFFUSION
-    head = [word for word in words if "=" not in word]
-    return [f"{head[0]}_F{index} {' '.join(head[1:])} w={width:.6g} l={params['l']} ng=1 "
-            f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} "
-            f"pre_layout=0 rfmode=1"
-            for index in range(fingers)]
-
-
-def chain_instances():
-    """Chain cell instances of lna_core: name, cell, {deck net: cell port}."""
-    found = []
-    for group in ("cell1", "cell2", "cell3", "cell4", "buffer"):
-        for words in core_instances().get(group, []):
-            positional = [word for word in words if "=" not in word]
-            cell = positional[-1].lower()
-            if cell.startswith("lna_"):
-                found.append((words[0].lower(), cell, [node(net) for net in positional[1:-1]]))
-    return found
-
-
-def inner_owner(net, instances):
-    for instance in instances:
-        if net.startswith(instance + "_"):
-            return instance
-    return None
-
-
-def block_library(netlist_text, caps):
-    """The schematic blocks as drawn, one copy of each chain cell for each instance.
-
-    Each copy carries the extracted capacitors of its inner nets, which the
-    extraction names instance_net (xcell3a_pga), to the instance's own ports
-    where the other end is one, and to VSS otherwise.
+    Inner pieces cannot be reached from the deck's top level, so the plates
+    become ports. Every other line is kept as it is.
     """
-    cells = subcircuits(netlist_text)
-    lines, renamed = [], {}
-    for name in ("lna_match", "lna_bias", "lna_replica", "lna_pdown"):
-        lines += _subckt(cells, name, name, [])
-    instances = chain_instances()
-    names = [instance for instance, _, _ in instances]
-    for instance, cell, nets in instances:
-        if cell not in cells:
-            raise BlockError(f"the netlist holds no {cell}; list it in the bench's cell")
-        ports = cells[cell][0]
-        port_of = dict(zip(nets, ports))
-        inner = []
-        for first, second, farads in caps:
-            first_inside = inner_owner(first, names) == instance
-            second_inside = inner_owner(second, names) == instance
-            local = lambda net: net[len(instance) + 1:].upper()
-            if first_inside and second_inside:
-                inner.append((local(first), local(second), farads))
-            elif first_inside:
-                inner.append((local(first), port_of.get(second, "VSS"), farads))
-            elif second_inside:
-                inner.append((local(second), port_of.get(first, "VSS"), farads))
-        copy = f"{cell}__{instance}"
-        lines += _subckt(cells, cell, copy, inner)
-        renamed[instance] = copy
-    return "\n".join(lines) + "\n", renamed
+    lines = netlist_text.splitlines(keepends=True)
+    heads = [index for index, line in enumerate(lines)
+             if re.match(rf"\s*\.subckt\s+{CORE}(\s|$)", line, re.IGNORECASE)]
+    if len(heads) != 1:
+        raise BlockError(f"the netlist holds {len(heads)} subcircuits {CORE}, not one")
+    index = heads[0]
+    if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+        raise BlockError(f"the .subckt line of {CORE} is continued, which is not read")
+
+    # ports go before the first parameter of the line
+    match = re.match(r"(\s*\.subckt(?:\s+[^\s=]+(?=\s|$))+)(.*)", lines[index], re.IGNORECASE | re.DOTALL)
+    lines[index] = match.group(1) + "".join(f" {port}" for port in ports) + match.group(2)
+    return "".join(lines)
 
 
-def _subckt(cells, name, copy, inner):
-    if name not in cells:
-        raise BlockError(f"the netlist holds no {name}; list it in the bench's cell")
-    ports, body = cells[name]
-    lines = [f".subckt {copy} {' '.join(ports)}"]
-    for line in body:
-        lines += split_fingers(line)
-    for index, (first, second, farads) in enumerate(inner):
-        lines.append(f"CXW{index} {first} {second} {farads:.6g}")
-    lines.append(f".ends {copy}")
-    return lines
-
-
-def top_wiring(caps, nets, renamed):
-    """Capacitor lines between the deck's own nets; other ends go to ground."""
-    instances = {instance: nets_of for instance, _, nets_of in chain_instances()}
-    lines = []
-    for index, (first, second, farads) in enumerate(caps):
-        ends = []
-        for net, other in ((first, second), (second, first)):
-            owner = inner_owner(net, instances)
-            if owner:
-                continue
-            if net not in nets or net in SUPPLIES:
-                continue
-            other_owner = inner_owner(other, instances)
-            if other_owner and other_owner in renamed and net in instances[other_owner]:
-                # inside the instance's copy already
-                continue
-            ends.append(net)
-        if len(ends) == 2:
-            lines.append(f"CXW{index} {ends[0]} {ends[1]} {farads:.6g}")
-        elif len(ends) == 1:
-            lines.append(f"CXW{index} {ends[0]} 0 {farads:.6g}")
-    return lines
+def core_library(netlist_text):
+    """The netlist with the coupling plates of lna_core as its last ports."""
+    found = plates(netlist_text)
+    return with_ports(netlist_text, [found[gate] for gate in COUPLING])
 
 
 # ------------------------------------------------------------------------------
@@ -251,50 +142,30 @@ VEN     ensrc 0     {vdd}
 REN     ensrc en    1k
 """
 
+# the plates are the deck's nets g2 to gb
+CHAIN = f"""\
+XMATCH  rfin  rfg   0     lna_match
+XCORE   rfg   rfout en    ibias vdd   vddo  0     {' '.join(f'{gate:5}' for gate in COUPLING)} {CORE}
+RLOAD   rfout 0     50 noisy=0
+"""
 
-@dataclass
-class Deck:
-    name: str
-    text: str
-    stages: list
 
-
-def deck(name, header, library, renamed, caps, drive, analysis):
-    """Deck NAME: the bias blocks, its stage groups, the drive and ANALYSIS."""
-    groups, measured = DECKS[name]
-    instances = core_instances()
-    lines = [f"* model block {name}", f".include {header}", f".include {library}", BIAS]
-
-    nets = set()
-    for group in ["bias"] + groups:
-        for words in instances.get(group, []):
-            positional = [word for word in words if "=" not in word]
-            params = [word for word in words if "=" in word]
-            nodes = [node(net) for net in positional[1:-1]]
-            cell = renamed.get(words[0].lower(), positional[-1])
-            lines.append(" ".join([words[0]] + nodes + [cell] + params))
-            nets.update(nodes)
-
-    if "match" in groups:
-        lines.append("XMATCH  rfin  rfg   0     lna_match")
-        nets.update({"rfin", "rfg"})
-    if "buffer" in groups:
-        lines.append("RLOAD   rfout 0     50 noisy=0")
-
-    # extracted wiring between the deck's nets
-    present = {instance for instance in renamed
-               if any(line.split()[0].lower() == instance for line in lines if line.strip())}
-    lines += top_wiring(caps, nets, present)
-
-    lines += [drive, analysis, ".end"]
-    return Deck(name, "\n".join(lines) + "\n", measured)
+def deck(name, header, library, drive, analysis):
+    """Deck NAME: the chain on the extracted core, the drive and ANALYSIS."""
+    lines = [f"* model block {name}", f".include {header}", f".include {library}",
+             BIAS, CHAIN, drive, analysis, ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def drive_lines(name, amplitude=None, ac=1):
-    """AC source of deck NAME, and a sine of AMPLITUDE for a transient."""
+    """AC source of deck NAME, and a sine of AMPLITUDE for a transient.
+
+    Every deck but the match's forces its stage's input through 100 pF, and
+    ends RFIN in the 50 ohm of the quiet source.
+    """
     sine = f" sin(0 {amplitude:.6g} 2.4e9)" if amplitude else ""
     source = f"VS      src   0     dc 0 ac {ac}{sine}"
     if name == "match":
         return source + "\nRSRC    src   rfin  50 noisy=0"
     first = STAGES[[stage for stage, _, _ in STAGES].index(name)][1]
-    return source + f"\nCDRV    src   {first}  100p"
+    return source + f"\nCDRV    src   {first:5} 100p\nRSRC    rfin  0     50 noisy=0"

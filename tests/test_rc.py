@@ -17,7 +17,7 @@ from doc import rc
 
 CHAIN = {
     "library": {"cells": ["lna_match", "lna_core"], "schematic": "spice/{cell}.spice"},
-    "cell":    [{"name": "lna_core", "layout": "build/layout/lna_core.gds", "parasitics": "c"}],
+    "cell":    [{"name": "lna_core", "layout": "build/layout/lna_core.gds", "parasitics": "rc"}],
     "spice":   {"options": "klu reltol=1e-4 rshunt=1e10"},
     "bench":   [{"name": "sparam", "deck": "benches/sparam.sp", "post": "python3 -m rfmeas.sparam"},
                 {"name": "twotone", "deck": "benches/twotone.sp", "minutes": 30}],
@@ -33,14 +33,14 @@ LIMITS = {
 
 
 def test_configuration_sets_the_core_alone():
-    config = make_rc.configuration(CHAIN, LIMITS, "rc")
+    config = make_rc.configuration(CHAIN, LIMITS, "c")
     assert config["cell"] == [{"name": "lna_core", "layout": "build/layout/lna_core.gds",
-                               "parasitics": "rc"}]
+                               "parasitics": "c"}]
     assert config["corner"] == LIMITS["corner"]
     assert "spec" not in config
     for key in ("library", "spice", "bench"):
         assert config[key] == CHAIN[key]
-    assert CHAIN["cell"][0]["parasitics"] == "c"
+    assert CHAIN["cell"][0]["parasitics"] == "rc"
 
 
 def test_written_configuration_reads_back():
@@ -63,8 +63,10 @@ def test_project_chain_differs_only_in_parasitics():
 
 @pytest.mark.parametrize("chain, message", [
     ({**CHAIN, "cell": []}, "0 \\[\\[cell\\]\\] entries"),
-    ({**CHAIN, "cell": [{"name": "lna_core", "parasitics": "c"}]}, "no layout"),
-    ({**CHAIN, "cell": [{**CHAIN["cell"][0], "parasitics": "rc"}]}, "not the capacitance-only"),
+    ({**CHAIN, "cell": [{"name": "lna_core", "parasitics": "rc"}]}, "no layout"),
+    ({**CHAIN, "cell": [{**CHAIN["cell"][0], "parasitics": "c"}]}, "not the RC extraction"),
+    ({**CHAIN, "cell": [{"name": "lna_core", "layout": "build/layout/lna_core.gds"}]},
+     "not the RC extraction"),
     ({**CHAIN, "kit": "sky130"}, "both set kit"),
     ({**CHAIN, "include": ["other.toml"]}, "includes other files"),
 ])

@@ -42,7 +42,7 @@ def test_project_rows_at_tt():
                                              "nf_stretch", "function_tt", "function"]
     assert {row["name"] for row in elsewhere} == {"s21_2g4_cold", "s21_min_hot"}
     assert sim.extracted_cells(config) == {
-        "lna_core": "the C-only extraction of build/layout/lna_core.gds"}
+        "lna_core": "the RC extraction of build/layout/lna_core.gds"}
 
 
 # ------------------------------------------------------------------------------
@@ -150,16 +150,16 @@ def test_known_table():
 
 
 def test_report_names_the_netlists_and_the_other_corners():
-    extracted = {"lna_core": "the C-only extraction of build/layout/lna_core.gds"}
+    extracted = {"lna_core": "the RC extraction of build/layout/lna_core.gds"}
     elsewhere = [{"name": "s21_cold", "corners": ["ss_cold"]}]
     lines = sim.report(sim.judged(ROWS[:1], PRINTED), elsewhere, extracted, {"lna_match"}, "tt")
-    assert lines[0] == ("Figures of lna_top at tt only, with lna_core from the C-only extraction of "
+    assert lines[0] == ("Figures of lna_top at tt only, with lna_core from the RC extraction of "
                         "build/layout/lna_core.gds and lna_match from the schematic.")
     assert lines[-1] == "Rows of other corners alone, judged by signoff run: s21_cold (ss_cold)."
 
 
 def test_extracted_cell_on_its_schematic_fails():
-    extracted = {"lna_core": "the C-only extraction of build/layout/lna_core.gds"}
+    extracted = {"lna_core": "the RC extraction of build/layout/lna_core.gds"}
     with pytest.raises(sim.SimError, match="signoff ran lna_core from the schematic"):
         sim.netlist_line(extracted, {"lna_match", "lna_core"}, "tt")
 
@@ -230,7 +230,7 @@ def test_project_table_at_tt(tmp_path, program, monkeypatch, capsys):
         monkeypatch.setenv(name, figures)
     assert sim.main(["--signoff", program, "--runs", str(tmp_path / "runs")]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert ("Figures of lna_top at tt only, with lna_core from the C-only extraction of "
+    assert ("Figures of lna_top at tt only, with lna_core from the RC extraction of "
             "build/layout/lna_core.gds and lna_match from the schematic.") in lines
     met = "met on the schematic"
     assert table_rows(lines) == {"s21": met, "nf": met, "s11": met, "k": met, "b1": met,
