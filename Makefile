@@ -74,7 +74,21 @@ crossings: layout
 	  echo "benches/crossings.toml, and the run ended with exit status $$status. signoff's"; \
 	  echo "Status column says \"on the schematic\" whenever a cell comes from spice/, as the"; \
 	  echo "off-core lna_match always does."; echo; \
-	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md && exit $$status
+	  cat build/signoff/crossings/spec/table.md; echo; \
+	  echo "S21, S11 and the noise figure at each crossing, from spec/values.csv of the same run:"; echo; \
+	  echo "| Crossing | S21, lowest (dB) | S11, highest (dB) | NF at 2.4 GHz (dB) |"; \
+	  echo "|---|---|---|---|"; \
+	  awk -F, "$$CROSSING_ROWS" build/signoff/crossings/spec/values.csv; } > doc/crossings.md || exit 1; \
+	exit $$status
+
+# one line a crossing; a crossing without all three figures stops the target
+export CROSSING_ROWS := NR > 1 && ($$1 == "s21" || $$1 == "s11" || $$1 == "nf") { \
+  value[$$1, $$2] = $$3; if (!($$2 in seen)) { seen[$$2] = 1; order[++count] = $$2 } } \
+  END { if (!count) { print "make crossings: no S21, S11 or NF values" > "/dev/stderr"; exit 1 } \
+  for (i = 1; i <= count; i++) { name = order[i]; \
+    if (!(("s21", name) in value) || !(("s11", name) in value) || !(("nf", name) in value)) { \
+      print "make crossings: a figure is missing at " name > "/dev/stderr"; exit 1 } \
+    printf "| %s | %.2f | %.2f | %.2f |\n", name, value["s21", name], value["s11", name], value["nf", name] } }
 
 # two-tone IIP3 on the transistors at every corner
 twotone:
