@@ -161,11 +161,13 @@ def stop(running):
         handle.close()
 
 
-def run_all(runs, jobs, program, read=None, poll_s=POLL_S, started=None, finished=None):
+def run_all(runs, jobs, program, read=None, poll_s=POLL_S, started=None, finished=None,
+            accept=(0,)):
     """{run: READ(run, output)}, JOBS at once. The first failure stops the others.
 
     READ raises RunError on an output it cannot take. STARTED and FINISHED
     are the lines printed as a run starts and ends, with {label} and {seconds}.
+    A run that ends with a status outside ACCEPT fails.
     """
     waiting, running, done = list(runs), {}, {}
     try:
@@ -184,13 +186,15 @@ def run_all(runs, jobs, program, read=None, poll_s=POLL_S, started=None, finishe
             for run in [run for run, (process, _, _) in running.items() if process.poll() is not None]:
                 process, handle, start = running.pop(run)
                 handle.close()
-                if process.returncode:
+                if process.returncode not in accept:
                     raise RunError(failure(run, f"signoff sim ended with exit status {process.returncode}"))
                 text = run.output.read_text()
                 try:
                     done[run] = read(run, text) if read else text
                 except RunError as error:
-                    raise RunError(failure(run, str(error))) from None
+                    status = (f"signoff sim ended with exit status {process.returncode}: "
+                              if process.returncode else "")
+                    raise RunError(failure(run, status + str(error))) from None
                 if finished:
                     print(finished.format(label=run.label, seconds=time.monotonic() - start), flush=True)
     finally:

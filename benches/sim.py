@@ -199,8 +199,11 @@ def checked(run, text):
 def run_benches(benches, folder, jobs, program):
     """{bench: (row verdicts, schematic cells)}. The first failure stops the others."""
     planned = [bench_run(bench, folder) for bench in benches]
+    # signoff sim ends with status 1 when a row is missed as well as when a
+    # run fails; the output of either is read, and one without its figures
+    # fails there, so that a missed row reaches the table.
     done = runs.run_all(planned, jobs, program, read=checked, poll_s=POLL_S,
-                        finished="sim: {label} done in {seconds:.0f} s")
+                        finished="sim: {label} done in {seconds:.0f} s", accept=(0, 1))
     return {run.bench: done[run] for run in planned}
 
 

@@ -4,8 +4,8 @@ lna_top: 1 to 5 GHz replica-biased LNA
 
 IHP SG13G2, one 1.2 V supply. The figures in this datasheet are of the
 extracted layout unless marked otherwise: lna_top with the drawn lna_core
-from its C-only extraction, every RF finger simulated on its own, and the
-off-core match as schematic. Each figure is named beside the ``signoff`` run
+from its RC extraction (wiring resistance and capacitance), every RF finger
+simulated on its own, and the off-core match as schematic. Each figure is named beside the ``signoff`` run
 that made it. The bias bench's device margins and the loop bench use a
 schematic copy of lna_core, as sections 4 and 9 say. The IIP3 row of the
 specification and the model's agreement come from the behavioural model
@@ -21,9 +21,9 @@ four common-source cells without inductors, a source-follower buffer, the
 bias reference, the replica-bias loop and the power-down switches with the
 start-up timer.
 
-The parts of lna_match are listed below. They were fitted to the extracted
-core at the four corners, with the inductors also at 5 % each way and a Q of
-8 (doc/match_fit.md, the fit at 204df36).
+The parts of lna_match are listed below. They were fitted to the RC
+extraction of the core at the four corners, with the noise figure held
+(doc/match_fit.md).
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +32,20 @@ core at the four corners, with the inductors also at 5 % each way and a Q of
      - Part
      - Value
    * - C1, series, RFIN side
-     - cap_cmim, 137.1 um square
-     - 28.2 pF
+     - cap_cmim, 128.0 um square
+     - 24.6 pF
    * - L2, series, RFG side
      - inductor, Q = 10 at 2.4 GHz
-     - 1.3 nH
+     - 1.35 nH
    * - C2, shunt at RFG
-     - cap_cmim, 71.9 um square
-     - 7.76 pF
+     - cap_cmim, 87.1 um square
+     - 11.4 pF
    * - L1, in series with C2
      - inductor, Q = 10 at 2.4 GHz
-     - 6.6 nH
+     - 6.25 nH
    * - R1, in series with L1 to VSS
-     - rppd, 10 um by 2.791 um
-     - 79.5 ohm
+     - rppd, 10 um by 2.650 um
+     - 75.8 ohm
 
 Each cell has an sg13_lv_nmos driver whose gate sits at VBN through its own
 rppd, and a PMOS load whose gate sits at VBP through its own rppd and
@@ -215,13 +215,12 @@ as an ideal current in parallel with 1 Mohm. Both supplies are fed through
 ==================
 
 The values below are the final values of the enable bench and the figures of
-the bias bench at each corner, from ``signoff run signoff/lna.toml`` in the
-clean-clone CI run of b1a08ca (2026-12-25), on the extracted core. The bias
-bench starts the extracted core enabled (doc/failures.rst, note 47) and reads
-its figures after 2 us. It reads the saturation margins of cell 1 and of the
-OTA and the rppd currents from a schematic copy of lna_core on its own
-identical supply, because the extracted devices have no schematic names. A
-C-only extraction moves no DC voltage.
+the bias bench at each corner, from ``signoff run signoff/lna.toml`` at
+7e32642 (2026-12-25), on the extracted core. The bias bench starts the
+extracted core enabled (doc/failures.rst, note 47) and reads its figures
+after 2 us. It reads the saturation margins of cell 1 and of the OTA and the
+rppd currents from a schematic copy of lna_core on its own identical supply,
+because the extracted devices have no schematic names.
 
 .. list-table::
    :header-rows: 1
@@ -237,35 +236,35 @@ C-only extraction moves no DC voltage.
      - 0.757
      - 0.645
    * - VBP (V)
-     - 0.556
+     - 0.555
      - 0.381
      - 0.359
-     - 0.755
+     - 0.754
    * - REP - VDD/2 (% of VDD)
-     - 0.35
-     - 0.07
-     - -0.38
-     - 0.74
+     - 0.37
+     - 0.09
+     - -0.37
+     - 0.77
    * - D1 - REP (mV)
-     - 51
-     - 70
-     - -89
-     - 226
+     - 37
+     - 59
+     - -100
+     - 210
    * - Cells 2 to 4 drains from REP (% of VDD)
-     - 0.49
-     - 0.51
-     - 0.35
-     - 0.72
+     - 0.47
+     - 0.53
+     - 0.30
+     - 0.75
    * - Cell 1 driver and load above saturation (V), schematic copy
      - 0.265
      - 0.256
      - 0.183
      - 0.179
    * - VBP margin to the OTA range (V)
-     - 0.306
+     - 0.305
      - 0.131
      - 0.109
-     - 0.407
+     - 0.408
    * - OTA tail above saturation (V), schematic copy
      - 0.126
      - 0.045
@@ -289,79 +288,79 @@ least 0.109 V to spare (ss_hot), and every device of the OTA and its tail
 leg stays above its saturation voltage, by 0.030 V at least (the pair's
 output side at ss_hot). The rows vbp_margin (0.1 V) and ota_saturation
 (0 V) are therefore met at every corner. Cell 1's gate divider draws 3 to
-5 uA from VBP (note 46), so the loop holds REP off VDD/2 by up to 0.74 % of
+5 uA from VBP (note 46), so the loop holds REP off VDD/2 by up to 0.77 % of
 VDD (ff_cold), inside the 1 % of the row replica_mid. Cell 1's drain moves away
 from the replica because part of its load is a resistor, and its driver and
 load keep at least 0.179 V above their saturation voltages. At ss_cold
 ngspice found the bias bench's operating point only by its transient op,
 after gmin and source stepping had failed. The bench checks that every bias
 node of both copies has settled in the last 100 ns and that both replicas
-sit at mid-rail, so its figures are of a settled state (note 47).
+sit at mid-rail, so its figures are of a settled state (notes 47 and 49).
 
 5. Performance
 ==============
 
 The table gives the worst of the four corners (tt; ss at 1.08 V and -40 C; ss
-at 1.08 V and 85 C; ff at 1.32 V and -40 C) on the extracted core, from
-``signoff run signoff/lna.toml`` in the clean-clone CI run of b1a08ca
-(2026-12-25). The model's rows are in section 11. doc/results.md keeps the
+at 1.08 V and 85 C; ff at 1.32 V and -40 C) on the RC extraction of the
+drawn core, from ``signoff run signoff/lna.toml`` at 7e32642 (2026-12-25).
+The model's rows are in section 11. doc/results.md keeps the
 ``--schematic`` run of 2026-12-24, which is of the earlier design before the
-headroom change of doc/failures.rst note 46 and the match refit.
+headroom change of doc/failures.rst note 46 and the match refits.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Extracted, worst
+     - Extracted (RC), worst
      - Bench
    * - S21, 1 to 5 GHz
      - >= 12 dB
-     - 12.86 dB, ss_cold
+     - 9.89 dB, ss_cold (missed at ss_cold, ss_hot and ff_cold)
      - sparam
    * - Noise figure, 2.4 GHz
      - <= 5.5 dB
-     - 4.91 dB, ss_hot
+     - 5.64 dB, ss_hot (missed)
      - noise
    * - Noise figure, 1.575 GHz (row nf_gnss)
      - <= 5.5 dB
-     - 5.37 dB, ss_hot
+     - 5.99 dB, ss_hot (missed)
      - gnss
    * - Noise figure, 1.2 GHz (stretch row nf_1g2, printed)
      - <= 5.5 dB
-     - 5.63 dB, ss_hot (missed)
+     - 6.26 dB, ss_hot (missed)
      - gnss
    * - S11, 1 to 5 GHz
      - <= -7 dB
-     - -8.59 dB, ss_hot
+     - -5.32 dB, tt (missed at every corner)
      - sparam
    * - S11, 1 to 5 GHz, 1 dB kept for the inductors (row s11_margin)
      - <= -8 dB
-     - -8.59 dB, ss_hot
+     - -5.32 dB, tt (missed at every corner)
      - sparam
    * - K, 0.1 to 20 GHz
      - > 1
-     - 21.2, tt
+     - 3.62, ff_cold
      - sparam
    * - B1, 0.1 to 20 GHz
      - > 0
-     - 0.322, ff_cold
+     - 0.379, ff_cold
      - sparam
    * - Yield of S21 >= 12 dB at 2.4 GHz, ss_cold
      - >= 95 of 100
-     - 100 of 100, lowest 21.00 dB
+     - 100 of 100, lowest 20.46 dB
      - mismatch
    * - IIP3, 2.4 GHz, model (section 11)
      - >= -15 dBm
-     - model fitted on the extracted core: -19.81 dBm, ss_cold (missed)
+     - model fitted on the extracted core: -18.65 dBm, ss_cold (missed)
      - model
    * - IIP3, 2.4 GHz, transistors
      - >= -15 dBm
-     - -19.26 dBm, ss_cold (missed)
+     - -18.89 dBm, ss_cold (missed)
      - model (the twotone bench's circuit)
    * - Supply power
      - <= 28 mW
-     - 27.3 mW, tt
+     - 26.7 mW, tt
      - power
    * - Disabled power, IBIAS flowing
      -
@@ -369,19 +368,19 @@ headroom change of doc/failures.rst note 46 and the match refit.
      - power
    * - Tone gain, 2.4 GHz
      - >= 12 dB
-     - 20.88 dB, ss_hot
+     - 19.63 dB, ss_hot
      - tone
    * - Enable settling
      - <= 1000 ns
-     - 746 ns, ss_cold
+     - 742 ns, ss_cold
      - enable
    * - The same after a 200 ns dropout of EN
      - <= 1000 ns
-     - 565 ns, ss_cold
+     - 600 ns, ss_cold
      - enable, dropout=1
 
 The RF figures at each corner are listed below, from the same run, on the
-extracted core. The noise figures at 1.575 and 1.2 GHz are those of the GNSS
+RC extraction. The noise figures at 1.575 and 1.2 GHz are those of the GNSS
 L1 band and of the low end of the GNSS bands.
 
 .. list-table::
@@ -393,144 +392,140 @@ L1 band and of the low end of the GNSS bands.
      - ss_hot
      - ff_cold
    * - S21, lowest 1 to 5 GHz (dB)
-     - 15.64
-     - 12.86
-     - 14.16
-     - 14.65
+     - 12.61
+     - 9.89
+     - 11.04
+     - 11.74
    * - S21 at 2.4 GHz (dB)
-     - 22.46
-     - 21.53
-     - 20.92
-     - 22.05
+     - 21.31
+     - 20.86
+     - 19.65
+     - 21.29
    * - S11, highest 1 to 5 GHz (dB)
-     - -8.60
-     - -9.04
-     - -8.59
-     - -8.65
+     - -5.32
+     - -6.69
+     - -6.62
+     - -5.47
    * - Noise figure at 2.4 GHz (dB)
-     - 4.02
-     - 3.64
-     - 4.91
-     - 3.41
+     - 4.65
+     - 4.19
+     - 5.64
+     - 3.94
    * - Noise figure at 1.575 GHz (dB)
-     - 4.51
-     - 3.97
-     - 5.37
-     - 3.91
+     - 5.04
+     - 4.43
+     - 5.99
+     - 4.35
    * - Noise figure at 1.2 GHz (dB)
-     - 4.79
-     - 4.17
-     - 5.63
-     - 4.20
+     - 5.32
+     - 4.64
+     - 6.26
+     - 4.67
    * - IIP3 on the transistors (dBm)
      - not run
-     - -19.26
-     - -17.25
+     - -18.89
+     - -16.43
      - not run
 
-The stretch noise figure of 4.5 dB at tt is met at 4.02 dB. The noise figure
-at 1.2 GHz, a stretch row that is printed and not judged, exceeds 5.5 dB at
-ss_hot alone. IIP3 on the transistors misses the specification's -15 dBm at
-both slow corners, and the stretch IIP3 of -10 dBm at tt is missed too
-(-18.52 dBm on the model). doc/failures.rst (note 18) gives the
-stage-by-stage analysis and three attempts. The disabled power is taken 0.4
-to 0.6 us after EN falls. The match fit's predictions for these parts
-(doc/match_fit.md, section 2, first table) agree with the run to within
-0.01 dB.
+The lowest S21 lies at 5 GHz at every corner and misses 12 dB at all but
+tt. The noise figures at 2.4 and 1.575 GHz miss 5.5 dB at ss_hot alone, and
+S11 misses -7 dB at every corner, worst near 3 GHz. These misses stand in
+signoff/pending under the rows s21, nf, nf_gnss, s11 and s11_margin, and
+doc/failures.rst (note 48) gives the analysis of S11 and three attempts.
+The stretch noise figure of 4.5 dB at tt is missed at 4.65 dB. IIP3 on the
+transistors misses the specification's -15 dBm at both slow corners, and the
+stretch IIP3 of -10 dBm at tt is missed too (-15.38 dBm on the model).
+doc/failures.rst (note 18) gives the stage-by-stage analysis of IIP3 and
+three attempts. The disabled power is taken 0.4 to 0.6 us after EN falls.
+The match fit's predictions (doc/match_fit.md, section 2) agree with
+``signoff sim`` runs of the same commit to within 0.01 dB. Two extractions
+of one GDS differ, because Magic's RC netlist of it is not the same from run
+to run, and the figures of two runs differ by up to about 0.07 dB (the lowest
+S21 at ss_cold read 9.83 dB in a ``signoff sim`` run and 9.89 dB here).
 
-The headroom change of note 46 and the match refit cost gain at the top of
-the band. The table compares the CI run of b1a08ca with the CI run of
-c8dbade, which had neither. Both are of the extracted core.
+The capacitance-only extraction, on which these rows were judged before,
+leaves out the wiring's resistance. The table compares it (the clean-clone
+CI run of b1a08ca, with the match fitted to it) with the RC extraction and
+the match refitted to it (this run).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Corner
-     - c8dbade
-     - b1a08ca
+     - C-only, b1a08ca
+     - RC, 7e32642
      - Change
    * - S21, lowest 1 to 5 GHz (dB)
      - tt
-     - 16.99
      - 15.64
-     - -1.35
+     - 12.61
+     - -3.03
    * - S21, lowest 1 to 5 GHz (dB)
      - ss_cold
-     - 14.37
      - 12.86
-     - -1.51
+     - 9.89
+     - -2.97
    * - S21, lowest 1 to 5 GHz (dB)
      - ss_hot
-     - 15.77
      - 14.16
-     - -1.61
+     - 11.04
+     - -3.12
    * - S21, lowest 1 to 5 GHz (dB)
      - ff_cold
-     - 15.66
      - 14.65
-     - -1.01
+     - 11.74
+     - -2.91
+   * - Noise figure at 2.4 GHz (dB)
+     - ss_hot
+     - 4.91
+     - 5.64
+     - +0.73
+   * - Noise figure at 1.575 GHz (dB)
+     - ss_hot
+     - 5.37
+     - 5.99
+     - +0.62
+   * - S11, highest 1 to 5 GHz (dB)
+     - worst corner (ss_hot, tt)
+     - -8.59
+     - -5.32
+     - +3.27
    * - IIP3 on the transistors (dBm)
      - ss_cold
-     - -19.60
      - -19.26
-     - +0.34
-   * - IIP3 on the transistors (dBm)
-     - ss_hot
-     - -18.05
-     - -17.25
-     - +0.80
-   * - Noise figure at 2.4 GHz (dB)
-     - tt
-     - 3.87
-     - 4.02
-     - +0.15
-   * - Noise figure at 2.4 GHz (dB)
-     - ss_hot
-     - 4.69
-     - 4.91
-     - +0.22
-   * - S11, highest 1 to 5 GHz (dB)
-     - worst corner, ss_hot in both
-     - -7.60
-     - -8.59
-     - -0.99
+     - -18.89
+     - +0.37
+   * - K, lowest 0.1 to 20 GHz
+     - worst corner (tt, ff_cold)
+     - 21.2
+     - 3.62
+     -
 
-The lowest S21 fell by 1.01 to 1.61 dB, the most at ss_hot, and at ss_cold it
-now keeps 0.86 dB above the 12 dB limit, against 2.37 dB before. The headroom
-change alone, with the match of c8dbade, gave 13.18 dB at ss_cold and 4.72 dB
-of noise figure at ss_hot (``signoff sim`` runs of the extracted core on the
-tree of 9cf1590 with the change, note 46). The refit then gave up a further
-0.32 dB of the lowest S21 at ss_cold to hold S11 under -8 dB and the noise
-figure at 1.575 GHz under 5.5 dB at every corner. IIP3 on the transistors rose
-by 0.34 dB at ss_cold and 0.80 dB at ss_hot, and the supply power at tt rose
-from 27.1 to 27.3 mW.
+With L1 and L2 each 5 % above or below their nominal values and a Q of 8 at
+2.4 GHz (``make inductors`` at 4e9d85e, doc/inductors.md, tt and ss_hot), the
+rows that hold at tt still hold there: the lowest S21 is 12.39 dB at worst
+(L1 down, L2 up), the noise figure at 2.4 GHz 4.79 dB and at 1.575 GHz
+5.13 dB. S11 ranges from -5.05 dB (L1 up, L2 down) to -5.92 dB at tt, against
+-5.35 dB at nominal. At ss_hot the rows that miss at nominal miss in every
+case, the noise figure at 2.4 GHz by up to 0.14 dB more than at nominal
+(5.78 dB, L1 down, L2 up) and the lowest S21 by up to 0.15 dB more
+(10.82 dB). doc/match_fit.md gives the same cases at all four corners as
+predictions from the core's two-port and noise parameters.
 
-The match holds the rows s21, s11_margin, nf and nf_gnss with L1 and L2 each
-within +-5 % of their nominal values and a Q of 8 or better at 2.4 GHz. Every
-case of doc/inductors.md (``make inductors`` at fff524d, both inductors up,
-both down and each one up with the other down, all at a Q of 8) met these
-rows. The closest were S11 at -8.09 dB (L1 up, L2 down, tt), the noise figure
-at 1.575 GHz at 5.46 dB and the lowest S21 at 14.03 dB (both L1 down, L2 up,
-ss_hot). Only tt and ss_hot were run. Over all four corners and the same
-cases, doc/match_fit.md predicts a lowest S21 of 12.73 dB at worst from the
-core's two-port parameters, which is a prediction and not a run of the
-chain.
-
-These rows are judged on the C-only extraction. Section 10.1 and doc/rc.md
-give the chain on the RC extraction, where S21 at 5 GHz falls a further 2.93
-to 3.14 dB.
-
-The crossings that the four corners leave out were run once with each
-block's shortest bench, on lna_top with the drawn core from its C-only
-extraction (``make crossings`` at fff524d, doc/crossings.md, exit status 0):
-ff at 85 C with 1.08 and 1.32 V, ss at 85 C with 1.32 V, ff at -40 C with the
-passives at their high corner and ss at 85 C with them at their low corner.
-Every row held. The closest were the lowest S21 at 13.12 dB and the noise
-figure at 5.09 dB (both ss, 85 C, low passives), S11 at -7.69 dB, B1 at
-0.274 and the largest rppd current at 0.681 of the kit's limit (all ff,
-85 C, 1.32 V). The crossings hold the specification's S11 limit of -7 dB and
-not the row s11_margin, whose -8 dB the S11 at ff, 85 C and 1.32 V misses.
+Every crossing of tt, ss and ff with 1.08 and 1.32 V and -40 and 85 C that
+the four corners leave out, and ff at -40 C with the passives at their high
+corner and ss at 85 C with them at their low corner, was run once with each
+block's shortest bench, on the RC extraction (``make crossings`` at 4e9d85e,
+doc/crossings.md, exit status 1). The bias, loop and enable rows held at
+every crossing, as did K (2.23 at worst), B1 (0.336) and the tone gain
+(18.1 dB). The rows that miss at the four corners miss at the crossings too.
+The lowest S21 is 9.58 dB at tt, 1.08 V and -40 C, lower than at ss_cold,
+and 12 dB is met only at 1.32 V and 85 C and at ff, -40 C with the high
+passives. S11 is -4.15 dB at ff, 1.32 V, -40 C with the high passives and
+meets -7 dB only at ss, 85 C with the low passives (-7.24 dB). The noise
+figure misses 5.5 dB at 1.08 V and 85 C with tt (5.58 dB), ff (5.54 dB) and
+ss with the low passives (5.77 dB).
 
 6. Frequency and temperature
 ============================
@@ -588,12 +583,10 @@ model rows of section 11 (-19.81 dBm at ss_cold, -17.40 dBm at ss_hot).
 7. Gain by stage
 ================
 
-The stages bench holds no row and was not run in the clean-clone CI run of
-b1a08ca. The figures below are of the earlier design, before the headroom
-change of note 46 and the match refit, from the stages bench at tt on the
-extracted core (``signoff sim signoff/lna.toml stages --corner tt`` at
-c8dbade, 2026-12-25, the C-only extraction of that drawing). Each stage is
-loaded by the next one, and the match gain is taken against VS/2.
+The stages bench holds no row. The figures below are from the stages bench
+at tt on the RC extraction (``signoff sim signoff/lna.toml stages --corner
+tt`` on the tree of 7e32642, 2026-12-25). Each stage is loaded by the next
+one, and the match gain is taken against VS/2.
 
 .. list-table::
    :header-rows: 1
@@ -602,44 +595,42 @@ loaded by the next one, and the match gain is taken against VS/2.
      - 2.4 GHz (dB)
      - 5 GHz (dB)
    * - lna_match
-     - 3.37
-     - 0.67
+     - 3.51
+     - -0.55
    * - lna_cell_in
-     - 13.61
-     - 12.23
+     - 12.44
+     - 12.12
    * - coupling 1
-     - -0.33
-     - -0.29
+     - -0.68
+     - -0.48
    * - cell 2, two instances
-     - 4.61
-     - 2.37
+     - 4.89
+     - 0.76
    * - coupling 2
-     - -0.44
-     - -0.42
+     - -0.48
+     - -0.52
    * - cell 3, three instances, into cell 4 and the buffer sink
-     - 1.51
-     - 1.11
+     - 0.99
+     - 1.06
    * - coupling 3
-     - -0.64
-     - -0.65
+     - -0.81
+     - -1.10
    * - cell 4, three instances
-     - 2.31
-     - 3.67
+     - 3.29
+     - 3.58
    * - coupling 4
-     - -0.15
-     - -0.16
+     - -0.18
+     - -0.20
    * - lna_buffer into 50 ohm
-     - -0.92
-     - -1.55
+     - -1.66
+     - -2.12
    * - whole chain (S21)
-     - 22.92
-     - 16.99
+     - 21.31
+     - 12.55
 
-On the present design the whole chain gives 22.46 dB at 2.4 GHz and
-15.64 dB at 5 GHz at tt (sparam bench in the CI run of b1a08ca), 0.46 and
-1.35 dB under the chain of the table. Section 11 gives each stage's fitted
-gain a1 at 2.4 GHz on the present design, from the block simulations of the
-model bench in the same run.
+Cell 2's gain falls most towards 5 GHz, by 4.1 dB, and cell 1 and cell 4
+hold theirs. Section 11 gives each stage's fitted gain a1 at 2.4 GHz from the
+block simulations of the model bench.
 
 Over temperature at tt, on the schematic of an earlier design with the
 estimated wire loads that it had before the core was drawn (``make temps``,
@@ -656,8 +647,9 @@ bench and measurement reads its own F = 1 + (L - 1) T / 290 K within 2e-6 dB
 at every corner (row noise_pad). The noise bench prints the twelve largest
 shares of the added noise by device, every extracted finger and resistor on
 its own, and does not sum them by block. At ss_hot, where the noise figure is
-highest, they are listed below (noise bench in the clean-clone CI run of
-b1a08ca, on the extracted core, devices named from the extracted netlist).
+highest, they are listed below (noise bench in ``signoff run
+signoff/lna.toml`` at 7e32642, on the RC extraction, devices named from the
+extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -665,25 +657,25 @@ b1a08ca, on the extracted core, devices named from the extracted netlist).
    * - Device
      - Share at 2.4 GHz, ss_hot
    * - R1 of the match (schematic)
-     - 17.37 %
+     - 14.19 %
    * - 800 ohm peaking rppd of cell 2, each of the two instances
-     - 4.84 %
-   * - Cell 1's rppd load (XRL)
-     - 2.52 %
+     - 5.28 and 5.04 %
    * - Loss of L2 (schematic)
-     - 2.31 %
+     - 1.89 %
    * - Loss of L1 (schematic)
-     - 1.98 %
-   * - 600 ohm peaking rppd of cell 3, each of the three instances
-     - 1.66 %
-   * - VDD decoupling rppd of the core (XRDD)
-     - 0.80 %
-   * - A 7 um finger of cell 2's current-source load, one in each instance
-     - 0.74 %
+     - 1.61 %
+   * - Cell 1's rppd load (XRL)
+     - 1.52 %
+   * - Two wiring resistors of RFG, 1.6 and 2.2 ohm
+     - 1.38 and 1.04 %
+   * - 600 ohm peaking rppd of one cell 3 instance
+     - 0.98 %
+   * - A 7 um finger of cell 2's current-source load
+     - 0.90 to 0.91 %
 
-Every other device has 0.74 % or less, and the rest of the added noise is
-spread over the fingers of the cells, which the extraction simulates one by
-one. The channel-noise factor of one cell 1 driver, from a .noise run of that
+Every other device has 0.90 % or less, and the rest of the added noise is
+spread over the fingers of the cells and the wiring's resistors, which the
+extraction simulates one by one. The channel-noise factor of one cell 1 driver, from a .noise run of that
 device alone, is 0.80 to 0.86 (devnoise bench), and one 10 k rppd makes its
 4kTR in .noise within 0.003 % (row rppd_noise), both in the same run.
 
@@ -693,11 +685,12 @@ device alone, is 0.80 to 0.86 (devnoise bench), and one 10 k rppd makes its
 The replica loop crosses over at 17.8 to 41.5 MHz with 88.7 to 97.2 degrees
 of phase margin and 34.2 to 39.4 dB of DC gain (loop bench, Tian's two
 injections at the OTA output, on a generated schematic copy of lna_core, in
-the clean-clone CI run of b1a08ca). On the extracted core, after EN rises,
-VBN, VBP, REP and the four cell outputs settle within 1 % of VDD in 444 to
-746 ns, and in 382 to 565 ns when EN rises again after a 200 ns dropout.
-REP then sits within 0.74 % of VDD of VDD/2 (row replica_mid), and the idle
-ripple at RFOUT is at most 1.5 nV peak to peak (enable bench, same run). The
+``signoff run signoff/lna.toml`` at 7e32642). On the RC extraction, after EN
+rises, VBN, VBP, REP and the four cell outputs settle within 1 % of VDD in
+479 to 742 ns, and in 413 to 600 ns when EN rises again after a 200 ns
+dropout. REP then sits within 0.77 % of VDD of VDD/2 (row replica_mid), and
+the idle ripple at RFOUT is at most 1.7 nV peak to peak (enable bench, same
+run). The
 vbpstep bench, the closed loop's answer to a small current step into VBP,
 holds no row and has not been run on the present design.
 
@@ -751,10 +744,8 @@ layout on its RC extraction. Resistances come from ``make wiring`` at fff524d
 signoff/lna_core.toml`` in the clean-clone CI run of b1a08ca (2026-12-25),
 and densities from ``make rules`` in the same CI run at ff, 1.32 V and 85 C,
 the corner of highest current. The chain's gain comes from ``make rc`` at
-fff524d (doc/rc.md, four corners, a tree that the file records with one
-uncommitted path). fff524d and b1a08ca hold the same circuit and drawing,
-because the commits after fff524d changed only the bias bench and
-documents.
+4e9d85e (doc/rc.md, four corners). fff524d, b1a08ca and 4e9d85e hold the
+same drawing, and the core's circuit is the same in all three.
 
 .. list-table::
    :header-rows: 1
@@ -787,26 +778,27 @@ documents.
        row)
    * - Chain S21, RC less C-only extraction, 2.4 GHz
      - 0.5 dB
-     - -0.63 (ss_cold) to -1.23 dB (ss_hot), -1.12 dB at tt, missed
+     - -0.63 (ss_cold) to -1.24 dB (ss_hot), -1.13 dB at tt, missed
    * - Chain S21, RC less C-only extraction, 5 GHz
      - 0.5 dB
-     - -2.93 (ff_cold) to -3.14 dB (ss_hot), -3.05 dB at tt, missed
+     - -2.96 (ff_cold) to -3.15 dB (ss_hot), -3.07 dB at tt, missed
 
 The chain nets and the chain's gain on the RC extraction miss their budgets.
-On the chain with the RC extraction, S21 at 5 GHz, the lowest of the band, is
-12.59 dB at tt, 9.87 dB at ss_cold, 11.02 dB at ss_hot and 11.72 dB at
-ff_cold (doc/rc.md), so the specification's 12 dB would be missed at ss_cold,
-ss_hot and ff_cold on this extraction. The chain's rows are judged on the
-C-only extraction (kit notes, section 3, item 10), where the lowest is
-12.86 dB at ss_cold. The noise figure at 2.4 GHz rises from 4.02 to 4.60 dB
-at tt and from 4.91 to 5.58 dB at ss_hot, over the 5.5 dB limit. Part of the
+The chain's rows are judged on the RC extraction, where S21 at 5 GHz, the
+lowest of the band, is 12.54 dB at tt, 9.84 dB at ss_cold, 10.99 dB at
+ss_hot and 11.67 dB at ff_cold in ``make rc`` (doc/rc.md), so the
+specification's 12 dB is missed at ss_cold, ss_hot and ff_cold (section 5).
+The C-only extraction, with the same match, gives 12.83 dB at ss_cold. The
+noise figure at 2.4 GHz rises from 4.07 to 4.66 dB at tt and from 4.96 to
+5.65 dB at ss_hot, over the 5.5 dB limit. Part of the
 extra resistance sits in the contacts and poly of each finger inside the
 kit's PCells, which neither the schematic nor the C-only extraction carries.
 The rest is spread over every chain net, most of it in resistors of 5 ohm or
 more. Every wider track, riser or gate cut that was tried cost more in
 capacitance at 5 GHz than it saved (doc/failures.rst notes 43 and 44, with
 the trials of track width and spacing in note 44). The misses stand in
-signoff/pending (rc_chain_budget, rf_net_resistance, core_gain_5g).
+signoff/pending (rc_chain_budget, rf_net_resistance, core_gain_5g, and the
+rows s21 and nf).
 The density check reads the supply wires and cuts that the drawing script
 records in build/layout/lna_core.wires.json (straps, stacks, track ties and
 the VDD crossing), confirms each against the GDS, and sums the DC currents of
@@ -818,7 +810,7 @@ are not in the record.
 -----------
 
 The checks of the drawn core are listed below, each with its result in the
-clean-clone CI run of b1a08ca (2026-12-25).
+clean-clone CI run of b1a08ca (2026-12-25) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -860,12 +852,12 @@ clean-clone CI run of b1a08ca (2026-12-25).
      - ``make rules`` (layout/density.py)
    * - Planted circuit fault ota_inputs_swapped, patched into the schematic
        and the drawing script, the layout rebuilt
-     - caught by the row replica_mid (-46.5 % at ss_hot)
-     - ``signoff run signoff/lna.toml``, faults
+     - caught by the row replica_mid (-46.2 % at ss_hot)
+     - ``signoff run signoff/lna.toml`` at 7e32642, faults
 
 Before note 46 the core gave 13.81, 12.16 and 12.70 dB at 5 GHz on the RC
 extraction (CI run of c8dbade), so the change of note 46 cost it 1.09 to
-1.46 dB there. The chain's rows in signoff/lna.toml are judged on the C-only
+1.46 dB there. The chain's rows in signoff/lna.toml are judged on the RC
 extraction. ``make rc`` runs the sparam, noise and tone benches on both
 extractions at the four corners and records them in doc/rc.md. The kit
 deck's wide-space checks were not compared with the project's own on a case
@@ -889,11 +881,12 @@ bare d/dt stalled the transient at 4 GHz (doc/failures.rst, note 36). The
 buffer's output drives RFOUT through rout in parallel with cout. The model
 bench (``python3 -m model.bench``, the command of the bench model in
 signoff/lna.toml) fits it at each corner from block simulations. Each block
-deck holds the schematic blocks split into their drawn fingers (as the
-extraction has them), every extracted wiring capacitor of the drawn core
-between its two nets, the bias blocks, and every stage after the one measured,
-because the later stages feed back through VDD and the bias lines
-(doc/failures.rst, note 31). An AC sweep from 0.4 to 6 GHz gives each stage's
+deck holds the RC extraction of the drawn core, the match and the bias
+sources of the chain, and forces the input of the stage that it measures
+through 100 pF at the gate plate of the coupling capacitor that feeds it
+(RFG for cell 1), with RFIN ended in 50 ohm. Every stage after the one
+measured is thus present with its wiring, because the later stages feed back
+through VDD and the bias lines (doc/failures.rst, notes 31 and 48). An AC sweep from 0.4 to 6 GHz gives each stage's
 a1, wp and wz (a Levy fit, with a1 scaled to the exact gain at 2.4 GHz), and
 the port admittances at 2.4 GHz give rin, cin, rout and cout. A single 2.4 GHz
 tone at one and at two times the swing that each stage sees in the chain at
@@ -909,10 +902,9 @@ so the model's IIP3 over the band (section 6) is a sketch, fitted at one
 frequency.
 
 The fitted stage parameters at tt and ss_cold are listed below (model bench
-in the clean-clone CI run of b1a08ca, ``signoff run signoff/lna.toml``, on
-2026-12-25, on the C-only extraction of the present drawing; model.json in
-each corner's run folder). A negative fz is a right-half-plane zero, and an
-fp of "none" means no pole below 10 THz.
+in ``signoff run signoff/lna.toml`` at 7e32642, 2026-12-25, on the RC
+extraction; model.json in each corner's run folder). A negative fz is a
+right-half-plane zero, and an fp of "none" means no pole below 10 THz.
 
 .. list-table::
    :header-rows: 1
@@ -926,174 +918,171 @@ fp of "none" means no pole below 10 THz.
      - fz (GHz)
    * - tt
      - match
-     - 1.083
-     - 0.887
-     - -30.0
-     - 15.1
-     - -5.6
+     - 1.095
+     - 44.7
+     - -27
+     - 11.5
+     - -6.9
    * - tt
      - cell 1
-     - -4.963
-     - 48.7
-     - -73.3
-     - 6.9
-     - -22.9
+     - -3.928
+     - 185
+     - -23.8
+     - 7.9
+     - -10.1
    * - tt
      - cell 2
-     - -1.750
-     - -3.80
-     - -0.179
-     - 5.4
-     - -30.2
+     - -1.923
+     - -2.64
+     - -1.25
+     - 4.2
+     - -28.3
    * - tt
      - cell 3
-     - -1.141
-     - -2.48
-     - -1.63
-     - 10.8
-     - -16.5
+     - -1.009
+     - -1.73
+     - -0.784
+     - 10.4
+     - -16.7
    * - tt
      - cell 4
-     - -1.363
-     - -2.13
+     - -1.386
      - -2.68
-     - 124.1
-     - -11.5
+     - -3.18
+     - 21.0
+     - -11.0
    * - tt
      - buffer
-     - 1.312
-     - -0.351
-     - 0.441
+     - 1.326
+     - -0.26
+     - 0.555
      - none
-     - 11.1
+     - 17.2
    * - ss_cold
      - match
-     - 1.088
-     - -10.4
-     - -35.6
-     - 17.6
-     - -5.8
+     - 1.113
+     - 49.9
+     - -61.8
+     - 13.7
+     - -7.1
    * - ss_cold
      - cell 1
-     - -5.166
-     - 37.2
-     - -103.6
-     - 5.3
-     - -28.0
+     - -4.366
+     - 228
+     - -109
+     - 5.7
+     - -11.8
    * - ss_cold
      - cell 2
-     - -1.744
-     - -4.52
-     - 0.121
-     - 4.6
-     - -30.2
+     - -1.911
+     - -3.96
+     - -2.15
+     - 3.7
+     - -27.6
    * - ss_cold
      - cell 3
-     - -1.155
-     - -3.83
-     - -2.05
-     - 8.1
-     - -17.8
+     - -1.023
+     - -2.57
+     - -1.29
+     - 7.9
+     - -17.7
    * - ss_cold
      - cell 4
-     - -1.366
-     - -3.44
-     - -4.03
-     - 32.6
-     - -12.0
+     - -1.405
+     - -4.01
+     - -4.88
+     - 14.0
+     - -11.1
    * - ss_cold
      - buffer
-     - 1.316
-     - -0.528
-     - 0.610
+     - 1.323
+     - -0.542
+     - 0.798
      - none
-     - 13.2
+     - 18.8
 
-The ports at tt are rin = 83.8 ohm with cin = 0.64 pF, rout = 25.6 ohm with
-cout = 0.73 pF, and en = 0.52 nV/sqrt(Hz). The agreement with the extracted
-transistors is given below, from the same run. The model's noise figure holds
-the match and cell 1 alone, so it reads 1.0 to 1.5 dB under the chain's.
+The ports at tt are rin = 108.1 ohm with cin = 0.53 pF, rout = 30.1 ohm
+with cout = 0.47 pF, and en = 0.68 nV/sqrt(Hz). The agreement with the
+extracted transistors is given below, from the same run. The model's noise
+figure holds the match and cell 1 alone, so it reads 1.0 to 1.5 dB under the
+chain's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - S21 at 2.4 GHz, model (dB)
-     - S21 at 2.4 GHz, extracted (dB)
+     - S21 at 2.4 GHz, extracted RC (dB)
      - IIP3, model (dBm)
      - IIP3, extracted transistors (dBm)
      - NF, model (dB)
    * - tt
-     - 23.19
-     - 22.46
-     - -18.52
+     - 21.00
+     - 21.31
+     - -15.38
      - not run
-     - 2.91
+     - 3.64
    * - ss_cold
-     - 22.25
-     - 21.53
-     - -19.81
-     - -19.26
-     - 2.49
+     - 20.60
+     - 20.86
+     - -18.65
+     - -18.89
+     - 3.10
    * - ss_hot
-     - 21.66
-     - 20.92
-     - -17.40
-     - -17.25
-     - 3.43
+     - 19.35
+     - 19.65
+     - -15.33
+     - -16.43
+     - 4.21
    * - ff_cold
-     - 22.78
-     - 22.05
-     - -19.32
+     - 21.02
+     - 21.29
+     - -17.35
      - not run
-     - 2.42
+     - 3.04
 
-The model's S21 at 2.4 GHz is within 0.72 to 0.74 dB of the extracted
-chain, inside the specification's 1 dB (row model_s21). Its IIP3 is 0.54 dB
-below the transistors' at ss_cold and 0.15 dB below at ss_hot, inside the
-project's own 1 dB (row model_iip3). The first fit, from the magnitudes of
-tones driven by an ideal source at each stage, read 1.20 dB high at ss_cold
-(doc/failures.rst, notes 34 and 36). The specification's IIP3 row, judged on
-the model at both slow corners, is missed at -19.81 dBm, as it is on the
+The model's S21 at 2.4 GHz is within 0.26 to 0.30 dB of the chain on the RC
+extraction, inside the specification's 1 dB (row model_s21). The block decks
+put cell 3 about 0.3 dB low, because part of the signal reaches G4 past the
+G3 plate through shared wiring (doc/failures.rst, note 48). Its IIP3 is
+0.24 dB above the transistors' at ss_cold, inside the project's own 1 dB
+(row model_iip3), and 1.1 dB above at ss_hot, where no row holds it. The
+first fit, from the magnitudes of tones driven by an ideal source at each
+stage, read 1.20 dB high at ss_cold (doc/failures.rst, notes 34 and 36). The
+specification's IIP3 row, judged on the model at both slow corners, is
+missed at -18.65 dBm (ss_cold) and -15.33 dBm (ss_hot), as it is on the
 transistors. A planted circuit fault (coupling_digit_dropped, cell 2's
 coupling capacitor drawn and netlisted at a tenth of its side) must drop the
 model's gain at tt under 12 dB, and it is caught by the row model_gain
-(9.43 dB in the same run).
+(7.87 dB in the same run).
 
 12. Verification status
 =======================
 
-The clean-clone CI run of b1a08ca (2026-12-25) ran the pytest tests of
-rfmeas, layout/rules.py, layout/density.py, the model runner, the model fit
-and the recorded-run scripts (447 passed), ``make rules`` (LU.b, wide-metal
-spacing and the DC current density at ff, 1.32 V and 85 C), ``signoff run
-signoff/lna_core.toml`` on the RC extraction (DRC, LVS, extraction, the
-core's gain and supply rows at three corners, and the layout faults
-load_filter_on_vbn and bias_source_far) and ``signoff run signoff/lna.toml``
-on the C-only extraction (every bench with a row at the four corners, the
-model bench, the 100-sample mismatch run at ss_cold, and the planted faults
-ota_inputs_swapped and coupling_digit_dropped). Both runs ended in SIGNOFF
-OPEN, with every failing row on the pending list. The figures of sections 4,
-5 and 8 to 11 come from this run unless a section names another.
+The figures of sections 4, 5, 8, 9 and 11 come from ``signoff run
+signoff/lna.toml`` at 7e32642 (2026-12-25), in the working tree with only
+documents changed beside it: every bench with a row at the four corners on
+the RC extraction of the core, the model bench, the 100-sample mismatch run
+at ss_cold, and the planted faults ota_inputs_swapped and
+coupling_digit_dropped, both caught. It ended in SIGNOFF FAIL before the
+misses were listed in signoff/pending. The figures of section 10 and the
+checks of the drawn core come from ``signoff run signoff/lna_core.toml`` in
+the clean-clone CI run of b1a08ca, whose drawing and core netlists are
+those of 7e32642. CI_OUTCOME
 
-``make rc`` (doc/rc.md), ``make wiring`` (doc/wiring.md), ``make inductors``
-(doc/inductors.md) and ``make crossings`` (doc/crossings.md) were run at
-fff524d, outside CI, on the same circuit and drawing. The match fit
-(doc/match_fit.md) ran at 204df36 on the same core. The plots of section 6
-come from ``make touchstone``, ``make plots`` and ``make picture`` in the
-clone of b1a08ca after its CI run, with the noiseband bench at the four
-corners and the sparam and noise benches at tt over temperature. The stages
-and vbpstep benches and the two-tone run at tt and ff_cold were not run on
-the present design, and ``make temps`` and ``make probe`` were run before
-the core was drawn and not since. Section 7's stage gains are of the earlier
-design of c8dbade. After the CI run, comments in spice/lna_cell_in.spice,
-spice/lna_replica.spice and layout/lna_core.py were brought up to date; no
-netlist line or drawn shape changed.
+``make crossings`` (doc/crossings.md), ``make inductors`` (doc/inductors.md)
+and ``make rc`` (doc/rc.md) ran at 4e9d85e, which holds the circuit and
+drawing of 7e32642, outside CI. The match fit (doc/match_fit.md) read core
+runs made on the same core. ``make wiring`` (doc/wiring.md) ran at fff524d
+on the same drawing. PLOTS_STATUS The vbpstep bench and the two-tone run at
+tt and ff_cold were not run on the present design, and ``make temps`` and
+``make probe`` were run before the core was drawn and not since.
 
-IIP3 on the model and on the transistors, the core's gain at 5 GHz on the RC
-extraction, and the wiring budgets of the chain nets and of the chain's RC
-gain are met by no run and stand in signoff/pending. signoff 1.6c reports
-the locked IIP3 row as an error rather than a miss, because it reads each
-entry of the row's out_of_reach list as the name of a record file. The
-stretch rows nf_1g2 (5.63 dB at ss_hot) and iip3_stretch (-18.52 dBm at tt)
-are printed as missed. The IP holds no logic.
+IIP3 on the model and on the transistors, S21, the noise figure at 2.4 and
+1.575 GHz and S11 on the RC extraction, the core's gain at 5 GHz, and the
+wiring budgets of the chain nets and of the chain's RC gain are met by no
+run and stand in signoff/pending. signoff 1.6c reports the locked IIP3 row
+as an error rather than a miss, because it reads each entry of the row's
+out_of_reach list as the name of a record file. The stretch rows nf_stretch
+(4.65 dB at tt), nf_1g2 (6.26 dB at ss_hot) and iip3_stretch (-15.38 dBm at
+tt) are printed as missed. The IP holds no logic.

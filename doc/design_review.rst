@@ -367,7 +367,7 @@ The drawn core's netlists, drawing script and plots were read, the stages
 bench was run on the schematic at four corners, an operating point was taken
 from a transient, and the same GDS was simulated with the wiring's resistance
 extracted. A reviewer with no part in the revision then read the revised
-plan, the kit notes and the netlists. The table gives findings R21 to R29.
+plan, the kit notes and the netlists. The table gives findings R21 to R30.
 Results are from the RC extraction of the drawn core (``signoff sim
 signoff/lna_core.toml BENCH --corner X``, ``make rules``, ``make wiring`` and
 ``make rc`` on the drawing of this revision) unless the row names another
@@ -442,8 +442,9 @@ signoff/pending.
        core (doc/match_fit.md); CI trimmed.
      - rows s11_margin and nf_gnss; ``make inductors``; the CI time in the
        README
-     - closed: CI run of b1a08ca, S11 -8.59 dB at worst (ss_hot), noise
-       figure at 1.575 GHz 5.37 dB at worst, at 2.4 GHz 4.91 dB at ss_hot;
+     - closed on the C-only extraction, reopened by R30: CI run of
+       b1a08ca, S11 -8.59 dB at worst (ss_hot), noise figure at 1.575 GHz
+       5.37 dB at worst, at 2.4 GHz 4.91 dB at ss_hot;
        held with the inductors at 5 % and a Q of 8 (``make inductors`` at
        fff524d); the CI run took 22.2 minutes
    * - R26 to R28
@@ -465,3 +466,11 @@ signoff/pending.
        0.58 ohm (``make wiring`` at fff524d); densest item 0.362 of its
        limit (TopVia1 of a VDD track tie, ``make rules`` in the CI run of
        b1a08ca)
+   * - R30
+     - serious
+     - S11 -5.1 dB at tt on the RC extraction, the match fitted to the C-only
+       one.
+     - Chain rows, match and model moved onto the RC extraction (failures
+       note 48).
+     - sparam and model benches
+     - open: -5.35 dB at tt

@@ -1045,3 +1045,100 @@ unsettled. The bench then runs 2 us and checks that every bias node of both
 copies moves by under 1 mV in the last 100 ns (8.3e-11 V in that run) and
 that both replicas sit at mid-rail, so the figures are of a settled state.
 Which node makes the operating point hard at ss_cold was not looked into.
+
+48. S11 on the RC extraction
+============================
+
+The chain's rows were judged on the C-only extraction of lna_core, and the
+match and the model were fitted to it. With the wiring's resistance
+extracted as well, the match of 43612c7 gave S11 of -5.07 dB at tt, -6.38 dB
+at ss_cold, -6.32 dB at ss_hot and -5.22 dB at ff_cold, against -7 dB, the
+lowest S21 9.87 dB at ss_cold and the noise figure at 2.4 GHz 5.59 dB at
+ss_hot (``signoff sim signoff/lna.toml BENCH --corner X`` on the tree of
+d09ce0d with lna_core switched to ``parasitics = "rc"``). The core bench
+(coresp) at tt shows why: seen from RFG, the RC core's input resistance is
+6.3 ohm at 2.4 GHz and 3.1 ohm at 3 GHz, against 12.1 and 12.5 ohm on the
+C-only extraction, and its reverse gain at 4 GHz is -42.7 dB against
+-56.2 dB. The wiring that cell 1 shares with the later cells feeds their
+output back to its input, and the match was built for a gate that no longer
+exists.
+
+The chain's configuration (benches/chain.toml), the match fit and the
+model bench now use the RC extraction. The match was fitted to it three
+times, each fit predicted by cascading the five elements with the RC core's
+two-port and noise parameters at the four corners (doc/match_fit.py), with
+the lowest S21, the noise figures and S21 at 2.4 GHz at ss_cold (for IIP3)
+held to within 0.1 dB of the match of 43612c7 where that match missed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Highest S11, worst corner
+     - Cost
+     - Outcome
+   * - The five elements refitted in the present arrangement for the
+       lowest S11, every row the match moves held (doc/match_fit.md)
+     - -5.35 dB at tt on the benches (-6.71, -6.63 and -5.47 dB at the
+       other corners)
+     - noise figure at ss_hot 5.65 dB, lowest S21 9.83 dB at ss_cold
+     - kept
+   * - Seven other arrangements of the same parts: the shunt branch at
+       RFIN, R1 across L1 at RFG or at RFIN, a T with the shunt branch
+       between C1 and L2, R1 in series with C1 and L2, and L2 ahead of C1;
+       fitted in a cascade of the same core data by a script that was not
+       kept, with looser bounds (noise figure at ss_hot up to 5.68 dB,
+       lowest S21 down to 9.78 dB)
+     - -4.89 dB at best (R1 across L1 at RFG); the others -3.2 dB or worse
+     - as the bounds
+     - no better, not kept
+   * - The present arrangement fitted, by the same script, for S11 at
+       -7.05 dB at every corner with the least noise figure at ss_hot
+     - -7.05 dB
+     - noise figure at ss_hot 5.79 dB, lowest S21 9.33 dB, S21 at tt down
+       to 11.89 dB, S21 at 2.4 GHz at ss_cold 0.26 dB higher
+     - worse than the 0.1 dB allowed, left out
+
+With an input of a few ohms in the middle of the band, a passive match
+reaches 50 ohm over 1 to 5 GHz only through loss in R1, and the loss adds
+noise and takes gain. S11 of -7 dB costs 0.2 dB of noise figure at ss_hot
+and 0.5 dB of the lowest S21, which both miss already. S11 therefore stands
+unmet in signoff/pending with -5.35 dB at tt. The lever left is the core's
+wiring, which sets the input resistance; it was not changed here.
+
+The refit moved the other figures by at most 0.06 dB: the lowest S21 is
+9.83 dB at ss_cold, the noise figure at 2.4 GHz 5.65 dB at ss_hot, and IIP3
+on the transistors -18.90 dBm at ss_cold and -16.46 dBm at ss_hot against
+-18.94 and -16.50 dBm with the match of 43612c7.
+
+The model's block decks held the schematic blocks with the extracted
+capacitors alone, so on the RC extraction the model stood 1.66 dB above the
+chain at ss_cold. Each block deck now holds the whole RC core and forces its
+stage's input at the gate plate of the coupling capacitor that feeds it, and
+the model is within 0.25 to 0.30 dB of the chain (section 11 of the
+datasheet). Cell 3 reads about 0.3 dB low in its own deck, because some of
+cells 1 and 2's signal reaches G4 past the G3 plate through shared wiring.
+
+49. Sparse ordering and the bias bench on the RC extraction
+===========================================================
+
+ngspice 45 runs no .noise with KLU, so the noise decks use Sparse 1.3. On
+the RC extraction the noise bench took 9.4 minutes at tt, and an AC run of
+one point with Sparse took 8 minutes whatever its frequency (1 Hz, 1 kHz,
+1 MHz or 100 MHz), against 11 s with KLU. Almost all of it is the first
+ordering of the complex matrix, in Sparse's search for pivots that pass its
+relative threshold. With ``pivrel=1e-9`` the same deck ran in 19 s and gave
+the same input noise at 2.4 GHz to 9 digits, and three AC points agreed with
+the default threshold to 8 digits (pivrel 1e-5 took as long as the default).
+Every noise deck and the model's match noise run now set it.
+
+The bias bench at ss_cold on the RC extraction found no operating point:
+KLU reported a singular matrix at a piece of D3, and gmin stepping, source
+stepping and the transient op failed. With Sparse and its default threshold
+the run had not finished after 11 minutes. With ``.options sparse
+pivrel=1e-9`` it finished in 4 minutes at each corner, with drain_rep at
+0.53 % and vbp_margin at 0.131 V at ss_cold. There it found the operating
+point by dynamic gmin stepping in one run and only by the transient op in
+``signoff run signoff/lna.toml`` at 7e32642, whose extraction of the same GDS
+differed (Magic's RC netlists of one GDS held 9997, 10002 and 10020 lines in
+three runs). The bench's settling and mid-rail checks held in both.

@@ -62,12 +62,22 @@ def commit():
     return done.stdout.strip() or "no commit"
 
 
-def simulate(benches, folder, corners, at=None):
+def simulate(benches, folder, corners, at=None, names=None):
+    """Run BENCHES at CORNERS into FOLDER; NAMES are its points if not the corners."""
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
                "-j", str(CORES), "--out", str(folder.relative_to(ROOT))]
     if at:
         command += ["--at", at]
-    subprocess.run(command, cwd=ROOT, check=True)
+    # signoff sim ends with status 1 when a row is missed, and the run's
+    # data are still there to plot; any other status, or a point without
+    # its folder, stops the plots.
+    status = subprocess.run(command, cwd=ROOT).returncode
+    if status not in (0, 1):
+        sys.exit(f"plots: signoff sim {' '.join(benches)} ended with exit status {status}")
+    missing = [f"{bench} at {name}" for bench in benches for name in names or corners
+               if not (folder / "spec" / bench / name).is_dir()]
+    if missing:
+        sys.exit(f"plots: signoff sim ran no {', '.join(missing)}")
     (folder / STAMP).write_text(commit() + "\n")
 
 
@@ -318,9 +328,9 @@ def figures():
                f"{source_of(noise_folders)}, run {run_name(NOISE_RUN)}")
 
     # temperature at tt
-    simulate(["sparam", "noise"], TEMPERATURE_RUN, ["tt"],
-             at="temp=" + ",".join(str(value) for value in TEMPERATURES))
     names = [f"tt_temp_{float(value)}" for value in TEMPERATURES]
+    simulate(["sparam", "noise"], TEMPERATURE_RUN, ["tt"],
+             at="temp=" + ",".join(str(value) for value in TEMPERATURES), names=names)
     gain_folders = points(TEMPERATURE_RUN, "sparam", names)
     noise_temperature_folders = points(TEMPERATURE_RUN, "noise", names)
     gains = [sparam.figures(sparam.load(folder / "sparam.dat"))["s21_2g4_db"]

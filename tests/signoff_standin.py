@@ -4,7 +4,8 @@
 
 import sys
 
-# A bench named in FAIL exits 1 with a log, one in SILENT prints no figure
+# A bench named in FAIL exits 1 with a log, one in MISSED prints its figures
+# and rows and exits 1 as for a missed row, one in SILENT prints no figure
 # line, one in GARBLED prints no figures, one in ELSEWHERE names another run
 # folder, and one in WAIT keeps a child process running for a minute. The
 # others first wait for the file AFTER, where that is set.
@@ -53,9 +54,11 @@ elif not listed("SILENT"):
         if line:
             print(line)
 print(note)
+if listed("MISSED"):
+    sys.exit(1)
 """
 
-BEHAVIOURS = ("FAIL", "AFTER", "SILENT", "GARBLED", "ELSEWHERE", "WAIT")
+BEHAVIOURS = ("FAIL", "MISSED", "AFTER", "SILENT", "GARBLED", "ELSEWHERE", "WAIT")
 
 
 def program(folder, monkeypatch, module=None):

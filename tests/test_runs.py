@@ -188,6 +188,24 @@ def test_failed_run_shows_its_output_and_log(tmp_path, program, monkeypatch):
     assert "line 10\n" not in text
 
 
+def test_accepted_status_is_read(tmp_path, program, monkeypatch):
+    monkeypatch.setenv("MISSED", "power")
+    started = planned(tmp_path, "tone", "power")
+    done = runs.run_all(started, 2, program, read=runs.Run.figures, poll_s=0.01, accept=(0, 1))
+    assert done == {run: {"gain_db": 21.5, "pout_dbm": -18.5} for run in started}
+    with pytest.raises(runs.RunError, match="^power at tt: signoff sim ended with exit status 1\n"):
+        runs.run_all(planned(tmp_path, "power"), 1, program, read=runs.Run.figures, poll_s=0.01)
+
+
+def test_accepted_status_without_figures_fails(tmp_path, program, monkeypatch):
+    monkeypatch.setenv("FAIL", "power")
+    with pytest.raises(runs.RunError) as raised:
+        runs.run_all(planned(tmp_path, "power"), 1, program, read=runs.Run.figures, poll_s=0.01,
+                     accept=(0, 1))
+    assert str(raised.value).startswith("power at tt: signoff sim ended with exit status 1: "
+                                        "'layout of lna_core: there is no file")
+
+
 def test_unread_output_fails_with_its_log(tmp_path, program, monkeypatch):
     monkeypatch.setenv("GARBLED", "power")
     with pytest.raises(runs.RunError) as raised:

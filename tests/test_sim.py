@@ -182,7 +182,8 @@ def test_runs_are_read_from_their_own_folders(tmp_path, program):
 
 
 @pytest.mark.parametrize("variable, message", [
-    ("FAIL", "power: signoff sim ended with exit status 1\n--- output of "),
+    ("FAIL", "power: signoff sim ended with exit status 1: 'layout of lna_core: there is no "
+             "file build/layout/lna_core.gds' is no figure\n--- output of "),
     ("SILENT", "power: 0 lines start with 'power tt:', not 1\n--- output of "),
     ("GARBLED", "power: 'the post of bench power exited with 1: no noise.dat' is no figure\n"),
     ("ELSEWHERE", "power: ran in build/signoff/lna.sim.shared/spec, outside its own folder"),
@@ -243,6 +244,8 @@ def test_missed_row_fails_after_the_table(tmp_path, program, monkeypatch, capsys
         monkeypatch.setenv(name, figures)
     monkeypatch.setenv("FIGURES_POWER", "pdc_mw=28.4")
     monkeypatch.setenv("ROWS_POWER", "row power, missed: 28.4 mW (at most 28) at tt")
+    # signoff sim ends with status 1 on a missed row
+    monkeypatch.setenv("MISSED", "power")
     with pytest.raises(sim.SimError, match="missed at tt: power"):
         sim.main(["--signoff", program, "--runs", str(tmp_path / "runs")])
     rows = table_rows(capsys.readouterr().out.splitlines())
@@ -255,6 +258,6 @@ def test_command_exits_non_zero_with_the_failing_output(tmp_path, program, monke
     done = subprocess.run([sys.executable, str(sim.ROOT / "benches" / "sim.py"), "--signoff", program,
                            "--runs", str(tmp_path / "runs")], capture_output=True, text=True)
     assert done.returncode == 1
-    assert "sim: error: noise: signoff sim ended with exit status 1\n" in done.stderr
+    assert "sim: error: noise: signoff sim ended with exit status 1: " in done.stderr
     assert "noise tt: layout of lna_core: there is no file build/layout/lna_core.gds" in done.stderr
     assert "\n" + "\n".join(f"line {number}" for number in range(11, 31)) + "\n" in done.stderr

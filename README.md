@@ -24,69 +24,55 @@ tracks over process and temperature.
 
 ## Results
 
-The figures below are `signoff run signoff/lna.toml` in the CI run of
-b1a08ca on a clean clone with an empty HOME (2026-12-25): lna_top with the
-drawn lna_core's C-only extraction and the off-core match as schematic. Every
+The figures below are `signoff run signoff/lna.toml` at 7e32642
+(2026-12-25): lna_top with the drawn lna_core's RC extraction, its wiring's
+resistance and capacitance, and the off-core match as schematic. Every
 signal-path device uses the kit's RF transistor model, and the noise figure
 is taken against a silent 290 K source. The model rows come from the
 Verilog-A model (model/lna.va), fitted at each corner by the model bench in
 the same run (doc/datasheet.rst, section 11). Each is the worst of the four
 corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at 1.32 V and
--40 C). doc/results.md has every corner, and also a schematic run of an
-earlier design (2026-12-24).
+-40 C). doc/datasheet.rst has every corner. doc/results.md keeps two
+earlier runs by corner: the C-only extraction in the CI run of b1a08ca, and
+a schematic run of an earlier design (2026-12-24).
 
-| Figure | Limit | Worst corner, extracted core |
+| Figure | Limit | Worst corner, RC extraction |
 |---|---|---|
-| S21, lowest from 1 to 5 GHz | >= 12 dB | 12.86 dB, ss_cold (15.64 dB at tt) |
-| Tone gain at 2.4 GHz, whole chain in a transient | >= 12 dB | 20.88 dB, ss_hot (22.42 dB at tt) |
-| Noise figure at 2.4 GHz | <= 5.5 dB | 4.91 dB, ss_hot (4.02 dB at tt) |
-| S11, highest from 1 to 5 GHz | <= -7 dB | -8.59 dB, ss_hot |
-| S11 with margin (own row) | <= -8 dB | -8.59 dB, ss_hot |
-| Noise figure at 1.575 GHz, GNSS L1 (own row) | <= 5.5 dB | 5.37 dB, ss_hot (4.51 dB at tt) |
-| Noise figure at 1.2 GHz (printed, stretch) | <= 5.5 dB | 5.63 dB, ss_hot, missed (4.79 dB at tt) |
-| K, lowest from 0.1 to 20 GHz | > 1 | 21.2, tt |
-| B1, lowest from 0.1 to 20 GHz | > 0 | 0.322, ff_cold |
-| Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 21.00 dB, ss_cold |
-| IIP3 at 2.4 GHz, on the model | >= -15 dBm | model: -19.81 dBm, ss_cold, missed |
-| Model S21 against the extracted chain at 2.4 GHz | <= 1 dB | model: 0.74 dB, ss_hot |
-| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 0.55 dB, ss_cold |
-| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -19.26 dBm, ss_cold, missed |
-| Supply power | <= 28 mW | 27.3 mW, tt |
+| S21, lowest from 1 to 5 GHz | >= 12 dB | 9.89 dB, ss_cold, missed at three corners (12.61 dB at tt) |
+| Tone gain at 2.4 GHz, whole chain in a transient | >= 12 dB | 19.63 dB, ss_hot (21.31 dB at tt) |
+| Noise figure at 2.4 GHz | <= 5.5 dB | 5.64 dB, ss_hot, missed (4.65 dB at tt) |
+| Noise figure at 2.4 GHz, stretch, tt | <= 4.5 dB | 4.65 dB, missed |
+| S11, highest from 1 to 5 GHz | <= -7 dB | -5.32 dB, tt, missed at every corner |
+| S11 with margin (own row) | <= -8 dB | -5.32 dB, tt, missed |
+| Noise figure at 1.575 GHz, GNSS L1 (own row) | <= 5.5 dB | 5.99 dB, ss_hot, missed (5.04 dB at tt) |
+| Noise figure at 1.2 GHz (printed, stretch) | <= 5.5 dB | 6.26 dB, ss_hot, missed (5.32 dB at tt) |
+| K, lowest from 0.1 to 20 GHz | > 1 | 3.62, ff_cold |
+| B1, lowest from 0.1 to 20 GHz | > 0 | 0.379, ff_cold |
+| Mismatch yield of S21 >= 12 dB at 2.4 GHz | >= 95 of 100 | 100 of 100, lowest 20.46 dB, ss_cold |
+| IIP3 at 2.4 GHz, on the model | >= -15 dBm | model: -18.65 dBm, ss_cold, missed |
+| Model S21 against the extracted chain at 2.4 GHz | <= 1 dB | model: 0.30 dB, tt |
+| Model IIP3 against the extracted transistors (own row) | <= 1 dB | model: 0.24 dB, ss_cold |
+| IIP3 at 2.4 GHz, two tones on the transistors | >= -15 dBm | -18.89 dBm, ss_cold, missed |
+| Supply power | <= 28 mW | 26.7 mW, tt |
 | Replica loop phase margin (schematic copy) | >= 50 deg | 88.7 deg, ff_cold |
-| Enable settling to 1 % of VDD | <= 1000 ns | 746 ns, ss_cold |
-| The same after a 200 ns dropout of EN | <= 1000 ns | 565 ns, ss_cold |
+| Enable settling to 1 % of VDD | <= 1000 ns | 742 ns, ss_cold |
+| The same after a 200 ns dropout of EN | <= 1000 ns | 600 ns, ss_cold |
 | VBP above the OTA's output floor (own row) | >= 0.1 V | 0.109 V, ss_hot |
 | OTA tail, pair and mirrors above saturation (own row, schematic copy) | >= 0 V | 0.030 V, ss_hot |
 
-Every row of the specification that has a bench is met on the extracted core
-at every corner but IIP3, which is 4.3 dB short on the transistors at ss_cold;
-doc/failures.rst (note 18) gives the analysis and three attempts. The IIP3 row
-of the specification is judged on the model, and the transistor figure is
-held to the same limit by a row of the project's own. The loads of cells 2 to
-4 run with a shunt beside them so that VBP keeps 0.1 V above the OTA's floor
-(note 46), and the match was refitted for the S11 margin and the GNSS band.
-Against the CI run of c8dbade, before both changes, the lowest S21 fell by
-1.0 to 1.6 dB (1.51 dB at ss_cold, from 14.37 dB) and the noise figure at
-2.4 GHz rose by 0.06 to 0.22 dB, while IIP3 on the transistors rose by 0.3
-to 0.8 dB. The match holds these rows with its inductors 5 % off in either
-direction and a Q of 8 (doc/inductors.md, tt and ss_hot). These rows are
-judged on the C-only extraction; with the wiring's resistance extracted too,
-the chain's S21 falls a further 0.6 to 1.2 dB at 2.4 GHz and 2.9 to 3.1 dB at
-5 GHz (doc/rc.md), so its lowest S21 is 9.87 dB at ss_cold and its noise
-figure 5.58 dB at ss_hot on that extraction. That miss of the plan's 0.5 dB
-budget stands in [signoff/pending](signoff/pending) with the core's own 5 GHz
-gain row and IIP3.
-
-The CI run took 22.2 minutes on 8 cores (08:22:48 to 08:44:58 UTC), with
-`signoff run signoff/lna.toml` the longest part (965 s in its spec check).
-The clean-clone CI run of 7661b4a, which changed only documents, plots
-and comments since b1a08ca, took 26.8 minutes (09:10:43 to 09:37:32 UTC) and
-ended with rc 0 and both configurations in SIGNOFF OPEN. Its values.csv of
-signoff/lna.toml equals that of b1a08ca, and the core's RC gains differ from
-it by 0.013 dB at most, as two extractions of one GDS did before.
-The last clean-clone CI run, of dd93bef (comments of the replica and the
-planted fault's patch changed since 7661b4a), took 27.1 minutes (09:40:53
-to 10:07:59 UTC) and ended with rc 0, both configurations in SIGNOFF OPEN.
+The specification's S21, noise figure and S11 rows are missed on the RC
+extraction, as is IIP3, and every miss stands in
+[signoff/pending](signoff/pending) with its figure. The wiring's resistance
+costs the chain about 3 dB of S21 at 5 GHz, where S21 is lowest, and
+0.6 to 1.2 dB at 2.4 GHz (doc/rc.md), and it lowers the core's input
+resistance in the middle of the band, so that a passive match reaches -7 dB
+of S11 only by spending noise figure and gain that already miss
+(doc/failures.rst, note 48). The match was refitted to the RC extraction
+with the noise figure held, and IIP3 is analysed in note 18. The
+capacitance-only extraction, on which these rows were judged before, gave a
+lowest S21 of 12.86 dB, a noise figure of 4.91 dB and S11 of -8.59 dB at
+worst (CI run of b1a08ca); it leaves out the drawn wiring's resistance, so
+those are not figures of the drawn chip.
 
 ## Layout
 
@@ -145,12 +131,13 @@ Two commands do all of the set-up and the checking:
   at tt side by side, one ngspice thread each, every one in its own folder
   under build/sim. It prints a table of the rows that hold at tt with the
   figure, limit and verdict that `signoff sim` printed for each, on lna_top
-  with the C-only extraction of the drawn core and lna_match as schematic.
+  with the RC extraction of the drawn core and lna_match as schematic.
   It exits non-zero, with the bench's output and the ends of its logs, when
-  a bench fails or prints no figures, and when a row that is not a stretch
-  row is missed. On 8 cores it took 81 s at 393e431 with the core already
-  drawn, and 82 s at 9eca76b on a fresh clone with an empty HOME; the tone
-  bench's 16 ns transient takes most of it (66 to 82 s).
+  a bench fails or prints no figures, and after the table when a row that
+  is not a stretch row is missed, as s11 and s11_margin are at present. On
+  8 cores it took 88 s with the core already drawn, in the work tree of
+  4e9d85e with documents and the runner changed; the tone bench's 16 ns
+  transient takes most of it (85 s).
 - `make test` is what CI runs: the pytest tests of the measurement package and
   of the layout scripts, the drawing of the core (`make layout`), the
   project's own LU.b, wide-metal spacing and current density checks on it
@@ -161,15 +148,16 @@ Two commands do all of the set-up and the checking:
 
 Other make targets record longer runs: `make inductors` (the match with L1
 and L2 moved by 5 % each way and a Q of 8, recorded in doc/inductors.md),
-`python3 doc/match_fit.py` (the fit of the match to the extracted core,
-recorded in doc/match_fit.md), `make temps` (S21 at tt from -40 to
+`python3 doc/match_fit.py` (the fit of the match to the core's RC
+extraction, recorded in doc/match_fit.md), `make temps` (S21 at tt from -40 to
 85 C), `make crossings` (the corner crossings in benches/crossings.toml,
 recorded in doc/crossings.md), `make twotone` (IIP3 on the transistors at
 every corner), `make touchstone` (build/touchstone/lna_top_CORNER.s2p, the
 extracted chain's S-parameters at each corner), `make plots` (doc/sparam.png,
 doc/stability.png, doc/noise.png, doc/temperature.png and doc/iip3.png),
 `make picture` (doc/lna_core.png), `make rc` (S21, noise figure and tone
-gain on the C-only and RC extractions of the core, recorded in doc/rc.md;
+gain on the RC extraction, which the rows judge, and on the C-only one,
+recorded in doc/rc.md;
 CORNERS limits the corners and JOBS sets how many runs go at once, 8 by
 default), `make wiring` (the resistance of the core's supply and chain wiring
 from its RC extraction at tt, recorded in doc/wiring.md) and
