@@ -530,22 +530,22 @@ ss with the low passives (5.77 dB).
 6. Frequency and temperature
 ============================
 
-The plots below are drawn by ``make touchstone``, ``make plots`` (doc/plots.py)
-and ``make picture`` in the clone of b1a08ca on which the CI run of section 5
-ran, after that run, from ``signoff sim`` runs of the extracted core (C-only)
-with lna_match as schematic; the IIP3 plot is of the model fitted at each
-corner. Each title names its run and the commit. The plot files that the
-runs wrote into doc/ were kept out of git's check of changed files in that
-clone, so the commit reads without "dirty"; no other file of the tree
-changed. In ``make plots`` the model bench's ``signoff sim`` ended with exit
-status 1, because rows of the model bench that hold at the slow corners only
-were reported as not measured at tt and ff_cold; its four corners had
-written their fitted parameters, and doc/plots.py's IIP3 plot was then drawn
-from them by the same functions.
+The plots below are drawn by ``make touchstone`` and ``make plots``
+(doc/plots.py) at 4c68edb, from ``signoff sim`` runs of the chain with the
+RC extraction of the core and lna_match as schematic; the IIP3 plot is of
+the model fitted at each corner. Each title names its run and the commit.
+The plot files were kept out of git's check of changed files while they
+were drawn, so the commit reads without "dirty"; no other file of the tree
+changed. The ``signoff sim`` runs ended with exit status 1 where a row is
+missed, as S11 is at every corner, and the model bench's rows that hold at
+the slow corners alone were reported as not measured at tt and ff_cold; the
+plots were drawn from the data that every corner wrote.
 
-S21 peaks at 2.4 to 2.7 GHz (22.59 dB at 2.7 GHz at tt) and is lowest at the
-5 GHz band edge at every corner, 12.86 dB at ss_cold. S11 stays under
--8.5 dB from 1 to 5 GHz and rises above -7 dB only above about 5.9 GHz.
+S21 peaks at 2.8 to 3.1 GHz (23.00 dB at 3.1 GHz at tt) and is lowest at the
+5 GHz band edge at every corner, 9.83 dB at ss_cold. S11 is above -7 dB in
+the middle of the band, from 2.5 to 3.5 GHz at tt and from 2.6 to 2.9 GHz at
+ss_cold, with its highest value near 3 GHz, where S21 peaks, and under -7 dB
+elsewhere from 1 to 5 GHz.
 
 .. image:: sparam.png
    :width: 100%
@@ -553,29 +553,30 @@ S21 peaks at 2.4 to 2.7 GHz (22.59 dB at 2.7 GHz at tt) and is lowest at the
 .. image:: stability.png
    :width: 100%
 
-The noise figure is lowest near 3.1 to 3.3 GHz (3.82 dB at tt, 4.73 dB at
-ss_hot). In the GNSS bands it is 4.51 dB at 1.575 GHz and 4.79 dB at 1.2 GHz
-at tt, and 5.37 and 5.63 dB at ss_hot. At ss_hot it is above 5.5 dB below
-about 1.35 GHz and from 5.0 GHz up (5.55 dB at 5 GHz); the specification
-holds the noise figure at 2.4 GHz only, and the project's own row at
-1.575 GHz.
+The noise figure is lowest near 2.5 to 2.8 GHz (4.61 dB at tt, 5.62 dB at
+ss_hot). At tt it is above 5.5 dB below 1.0 GHz and above 4.8 GHz, and at
+ss_hot it is above 5.5 dB over the whole band (6.26 dB at 1.2 GHz, 6.90 dB
+at 5 GHz); the specification holds the noise figure at 2.4 GHz only, and
+the project's own row at 1.575 GHz.
 
 .. image:: noise.png
    :width: 100%
 
-At tt, S21 at 2.4 GHz is 21.65, 22.46 and 21.64 dB at -40, 27 and 85 C, the
-lowest S21 from 1 to 5 GHz 13.64, 15.64 and 15.76 dB, and the noise figure at
-2.4 GHz 3.55, 4.02 and 4.62 dB.
+At tt, S21 at 2.4 GHz is 20.95, 21.31 and 20.30 dB at -40, 27 and 85 C, the
+lowest S21 from 1 to 5 GHz 10.62, 12.54 and 12.67 dB, and the noise figure
+at 2.4 GHz 4.09, 4.65 and 5.33 dB.
 
 .. image:: temperature.png
    :width: 100%
 
-The model's IIP3 changes by 1.3 dB at most from 1 to 5 GHz at every corner.
-At ss_cold it rises from -20.19 dBm at 1 GHz to -18.95 dBm at 5 GHz, and at
-tt it stays between -18.30 and -18.60 dBm, because the quadrature terms grow
-with frequency while every cubic term keeps its value fitted at 2.4 GHz. It
-stays below the specification's -15 dBm everywhere. At 2.4 GHz it equals the
-model rows of section 11 (-19.81 dBm at ss_cold, -17.40 dBm at ss_hot).
+The model's IIP3 changes by 3.0 dB at most from 1 to 5 GHz (ff_cold, from
+-15.05 dBm at 1 GHz to -18.01 dBm at 4.5 GHz), because the quadrature terms
+grow with frequency while every cubic term keeps its value fitted at
+2.4 GHz. At ss_cold it falls from -18.32 to -19.23 dBm, and at ss_hot it
+rises from -15.84 to -14.93 dBm, above -15 dBm from 4 GHz up; at tt it is
+-14.15 dBm at 1 GHz. At 2.4 GHz it misses -15 dBm at every corner, -18.68 dBm
+at ss_cold and -15.36 dBm at ss_hot in this run (section 11 gives the rows'
+run). Away from 2.4 GHz the figure is a sketch.
 
 .. image:: iip3.png
    :width: 100%
@@ -1068,14 +1069,16 @@ coupling_digit_dropped, both caught. It ended in SIGNOFF FAIL before the
 misses were listed in signoff/pending. The figures of section 10 and the
 checks of the drawn core come from ``signoff run signoff/lna_core.toml`` in
 the clean-clone CI run of b1a08ca, whose drawing and core netlists are
-those of 7e32642. CI_OUTCOME
+those of 7e32642. The README gives the outcome and time of the last
+clean-clone CI run.
 
 ``make crossings`` (doc/crossings.md), ``make inductors`` (doc/inductors.md)
 and ``make rc`` (doc/rc.md) ran at 4e9d85e, which holds the circuit and
 drawing of 7e32642, outside CI. The match fit (doc/match_fit.md) read core
 runs made on the same core. ``make wiring`` (doc/wiring.md) ran at fff524d
-on the same drawing. PLOTS_STATUS The vbpstep bench and the two-tone run at
-tt and ff_cold were not run on the present design, and ``make temps`` and
+on the same drawing. The plots of section 6 come from ``make touchstone``
+and ``make plots`` at 4c68edb. The vbpstep bench and the two-tone run at tt
+and ff_cold were not run on the present design, and ``make temps`` and
 ``make probe`` were run before the core was drawn and not since.
 
 IIP3 on the model and on the transistors, S21, the noise figure at 2.4 and
