@@ -1059,9 +1059,9 @@ d09ce0d with lna_core switched to ``parasitics = "rc"``). The core bench
 (coresp) at tt shows why: seen from RFG, the RC core's input resistance is
 6.3 ohm at 2.4 GHz and 3.1 ohm at 3 GHz, against 12.1 and 12.5 ohm on the
 C-only extraction, and its reverse gain at 4 GHz is -42.7 dB against
--56.2 dB. The wiring that cell 1 shares with the later cells feeds their
-output back to its input, and the match was built for a gate that no longer
-exists.
+-56.2 dB. This points to the wiring that cell 1 shares with the later
+cells, which feeds their output back to its input, and the match had been
+fitted to an input that the drawn wiring does not give.
 
 The chain's configuration (benches/chain.toml), the match fit and the
 model bench now use the RC extraction. The match was fitted to it three
@@ -1130,7 +1130,8 @@ ordering of the complex matrix, in Sparse's search for pivots that pass its
 relative threshold. With ``pivrel=1e-9`` the same deck ran in 19 s and gave
 the same input noise at 2.4 GHz to 9 digits, and three AC points agreed with
 the default threshold to 8 digits (pivrel 1e-5 took as long as the default).
-Every noise deck and the model's match noise run now set it.
+The chain's noise decks, the match fit's corenoise bench and the model's
+match noise run now set it.
 
 The bias bench at ss_cold on the RC extraction found no operating point:
 KLU reported a singular matrix at a piece of D3, and gmin stepping, source

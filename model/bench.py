@@ -341,10 +341,9 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     bench = Blocks(folder, header, netlist.read_text())
 
-    # The transistors' two tones and the .noise run of the match deck take
-    # longest (about nine minutes each on the RC core): both run beside the
-    # fit, so that at most four ngspice runs go at once (these two and a pair
-    # of tones).
+    # The transistors' two tones take longest, and the .noise run of the
+    # match deck holds the whole RC core: both run beside the fit, so that at
+    # most four ngspice runs go at once (these two and a pair of tones).
     started = {"noise": bench.start_noise()}
     if corner in TRANSISTOR_CORNERS:
         started["twotone"] = chain_twotone(folder, header, netlist)

@@ -74,6 +74,14 @@ lowest S21 of 12.86 dB, a noise figure of 4.91 dB and S11 of -8.59 dB at
 worst (CI run of b1a08ca); it leaves out the drawn wiring's resistance, so
 those are not figures of the drawn chip.
 
+The clean-clone CI run of 2c0c870, with an empty HOME, took 27.1 minutes
+(22:50:52 to 23:18:00 UTC) and ended with rc 0, both configurations in
+SIGNOFF OPEN and every failing row on the pending list. Its figures differ
+from those above by 0.05 dB at most (the lowest S21 read 9.84 dB at
+ss_cold), because Magic's RC netlist of one GDS is not the same from run to
+run. After that run, only comments of benches/bias.sp and model/bench.py,
+doc/failures.rst and this README changed.
+
 ## Layout
 
 lna_core is drawn by layout/lna_core.py, a script on klayout.db with the
