@@ -1005,7 +1005,7 @@ right-half-plane zero, and an fp of "none" means no pole below 10 THz.
 The ports at tt are rin = 108.1 ohm with cin = 0.53 pF, rout = 30.1 ohm
 with cout = 0.47 pF, and en = 0.68 nV/sqrt(Hz). The agreement with the
 extracted transistors is given below, from the same run. The model's noise
-figure holds the match and cell 1 alone, so it reads 1.0 to 1.5 dB under the
+figure holds the match and cell 1 alone, so it reads 0.9 to 1.4 dB under the
 chain's.
 
 .. list-table::
