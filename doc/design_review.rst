@@ -473,4 +473,4 @@ signoff/pending.
      - Chain rows, match and model moved onto the RC extraction (failures
        note 48).
      - sparam and model benches
-     - open: -5.35 dB at tt
+     - open: -5.32 dB at tt (``signoff run signoff/lna.toml`` at 7e32642)

@@ -1069,6 +1069,12 @@ times, each fit predicted by cascading the five elements with the RC core's
 two-port and noise parameters at the four corners (doc/match_fit.py), with
 the lowest S21, the noise figures and S21 at 2.4 GHz at ss_cold (for IIP3)
 held to within 0.1 dB of the match of 43612c7 where that match missed them.
+The earlier fit also held the own rows with the inductors 5 % off at a Q of
+8, S11 under -8.25 dB and a gain spread of 7.7 dB; on the RC extraction the
+match of 43612c7 already misses all three, so the fit now prints the
+inductor cases and the spread (doc/match_fit.md) and holds neither. The
+rows s11_margin and gain_spread_db themselves are unchanged and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
