@@ -468,8 +468,7 @@ signoff/pending.
        b1a08ca)
    * - R30
      - serious
-     - S11 -5.1 dB at tt on the RC extraction, the match fitted to the C-only
-       one.
+     - S11 -5.1 dB at tt on the RC extraction; match fitted C-only.
      - Chain rows, match and model moved onto the RC extraction (failures
        note 48).
      - sparam and model benches
