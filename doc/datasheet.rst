@@ -93,13 +93,21 @@ as the follower lets go.
 The bias reference (lna_bias) feeds a four-finger bias diode with a cascoded
 copy of IBIAS, 4.1 times the bench current, so VBN has a source impedance of
 0.34 kohm and every unit finger still carries one IBIAS. At enable one RC
-timer in lna_pdown opens a window of about 0.6 to 0.9 us, during which a switch
-in every cell ties the driver gate to VBN and, in cells 2 to 4, another ties
-the diode-load gate to VBP, so the coupling and load capacitors are charged
-before the drains take over. The OTA tail has four more fingers for the first
-0.25 us after enable, on a timer of its own. All of these are off in
-operation, and ENB empties both timers while the IP is disabled, so each
-enable opens a full window.
+timer in lna_pdown opens a window, during which a switch in every cell ties
+the driver gate to VBN and, in cells 2 to 4, another ties the diode-load gate
+to VBP, so the coupling and load capacitors are charged before the drains
+take over. The window closes after the bias has settled, and at the slow
+corner at -40 C it stays open beyond 1 us after EN. The gain is lower until
+it closes. At ss_cold on the RC extraction, SY rises 1.07 us after EN. A
+2.4 GHz tone of 1 mV amplitude in the 50 ohm source, whose settled gain of
+20.88 dB agrees with S21 there, comes out 4.5 dB under that 0.48 to 0.53 us
+after EN, 2.3 to 2.4 dB under it 0.78 to 1.03 us after EN, and within
+0.01 dB of it from 1.18 us on (copies of the enable bench's deck from
+``signoff sim`` at 312cfe4, with SY saved and, in the second, the tone
+added). The OTA tail has four more fingers for the first 0.25 us after
+enable, on a timer of its own. Both timers' switches are off once their
+windows have closed, and ENB empties both timers while the IP is disabled,
+so each enable opens a full window.
 
 2. Ports
 ========
@@ -120,7 +128,7 @@ The ports of lna_top are listed below.
      - 0 V DC, into 50 ohm; DC-blocked in lna_buffer
    * - EN
      - in
-     - CMOS, high enables
+     - CMOS, high enables; rises after VDD and VDDO have settled
    * - IBIAS
      - in
      - sunk near 0.36 V at tt; proportional to absolute temperature,
@@ -133,7 +141,7 @@ The ports of lna_top are listed below.
      - equal to VDD; the buffer alone
    * - VSS
      - ground
-     - the substrate
+     - the substrate; an ideal ground in every bench (section 3)
 
 The blocks are leaf subcircuits, one a file, with the ports below. ENB (EN
 inverted), SX and SY (the start-up window), INB (the gate of cell 4) and REP
@@ -210,6 +218,18 @@ IBIAS is 100 uA at 27 C and proportional to absolute temperature (78 uA at
 -40 C, 119 uA at 85 C), sunk into the IP from a source that the benches model
 as an ideal current in parallel with 1 Mohm. Both supplies are fed through
 1 nH and 0.5 ohm in every bench. The source and load are 50 ohm.
+
+VSS is an ideal ground in every bench. The stability figures need a ground
+of negligible inductance, and a bonded ground of a few wires makes the chain
+conditionally stable (0.3 nH is about three 1 nH wires in parallel). With an
+inductor between VSS and the bench's ground, the lowest K from 0.1 to 20 GHz
+at tt falls from 3.64 to 1.46 with 0.1 nH, to 0.63 at 2.8 GHz with 0.3 nH
+and to 0.30 at 2.5 GHz with 0.5 nH (copies of the sparam bench's deck from
+``signoff sim`` at 312cfe4 with the inductor added, on the RC extraction; K
+is Rollett's factor of their S-parameters, which gives 3.64 for the
+unchanged deck as the sparam row does; no other corner was run). The lowest
+S21 from 1 to 5 GHz falls with them, from 12.55 dB to 11.85, 10.66 and 9.75
+dB.
 
 4. Operating point
 ==================
@@ -303,7 +323,8 @@ sit at mid-rail, so its figures are of a settled state (notes 47 and 49).
 The table gives the worst of the four corners (tt; ss at 1.08 V and -40 C; ss
 at 1.08 V and 85 C; ff at 1.32 V and -40 C) on the RC extraction of the
 drawn core, from ``signoff run signoff/lna.toml`` at 7e32642 (2026-12-25).
-The model's rows are in section 11. doc/results.md keeps the
+The model's rows are in section 11. doc/results.md gives every row of this
+run by corner, and keeps the C-only extraction's CI run of b1a08ca and the
 ``--schematic`` run of 2026-12-24, which is of the earlier design before the
 headroom change of doc/failures.rst note 46 and the match refits.
 
@@ -683,6 +704,11 @@ device alone, is 0.80 to 0.86 (devnoise bench), and one 10 k rppd makes its
 9. Bias, loop and enable
 ========================
 
+EN rises after VDD and VDDO have settled. The settling figures hold from
+that edge: the enable bench raises EN 20 ns into a run whose supplies are
+settled from its operating point, and no bench ramps the supplies with EN
+tied to VDD.
+
 The replica loop crosses over at 17.8 to 41.5 MHz with 88.7 to 97.2 degrees
 of phase margin and 34.2 to 39.4 dB of DC gain (loop bench, Tian's two
 injections at the OTA output, on a generated schematic copy of lna_core, in
@@ -691,9 +717,10 @@ rises, VBN, VBP, REP and the four cell outputs settle within 1 % of VDD in
 479 to 742 ns, and in 413 to 600 ns when EN rises again after a 200 ns
 dropout. REP then sits within 0.77 % of VDD of VDD/2 (row replica_mid), and
 the idle ripple at RFOUT is at most 1.7 nV peak to peak (enable bench, same
-run). The
-vbpstep bench, the closed loop's answer to a small current step into VBP,
-holds no row and has not been run on the present design.
+run). These rows take VBN, VBP, REP and the drains, not the start-up window,
+which at ss_cold closes after them (section 1). The vbpstep bench, the closed
+loop's answer to a small current step into VBP, holds no row and has not been
+run on the present design.
 
 10. Drawn core
 ==============
@@ -1077,7 +1104,10 @@ and ``make rc`` (doc/rc.md) ran at 4e9d85e, which holds the circuit and
 drawing of 7e32642, outside CI. The match fit (doc/match_fit.md) read core
 runs made on the same core. ``make wiring`` (doc/wiring.md) ran at fff524d
 on the same drawing. The plots of section 6 come from ``make touchstone``
-and ``make plots`` at 4c68edb. The vbpstep bench and the two-tone run at tt
+and ``make plots`` at 4c68edb. The start-up window and a tone through it
+(section 1) and K with an inductor in VSS (section 3) come from copies of
+the enable deck at ss_cold and the sparam deck at tt from ``signoff sim`` at
+312cfe4, run outside CI. The vbpstep bench and the two-tone run at tt
 and ff_cold were not run on the present design, and ``make temps`` and
 ``make probe`` were run before the core was drawn and not since.
 

@@ -367,7 +367,7 @@ The drawn core's netlists, drawing script and plots were read, the stages
 bench was run on the schematic at four corners, an operating point was taken
 from a transient, and the same GDS was simulated with the wiring's resistance
 extracted. A reviewer with no part in the revision then read the revised
-plan, the kit notes and the netlists. The table gives findings R21 to R30.
+plan, the kit notes and the netlists. The table gives findings R21 to R31.
 Results are from the RC extraction of the drawn core (``signoff sim
 signoff/lna_core.toml BENCH --corner X``, ``make rules``, ``make wiring`` and
 ``make rc`` on the drawing of this revision) unless the row names another
@@ -473,3 +473,9 @@ signoff/pending.
        note 48).
      - sparam and model benches
      - open: -5.32 dB at tt (``signoff run signoff/lna.toml`` at 7e32642)
+   * - R31
+     - moderate
+     - Datasheet gave a 0.6 to 0.9 us window; VSS, EN order unstated.
+     - Datasheet sections 1, 3, 9 (failures note 50).
+     - enable, sparam deck copies at 312cfe4
+     - window 1.07 us, ss_cold; K 0.63, 0.3 nH in VSS, tt

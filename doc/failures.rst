@@ -1149,3 +1149,29 @@ point by dynamic gmin stepping in one run and only by the transient op in
 ``signoff run signoff/lna.toml`` at 7e32642, whose extraction of the same GDS
 differed (Magic's RC netlists of one GDS held 9997, 10002 and 10020 lines in
 three runs). The bench's settling and mid-rail checks held in both.
+
+50. Start-up window, ground and order of EN on the extracted core
+=================================================================
+
+The datasheet gave the start-up window as about 0.6 to 0.9 us, and the
+comment in lna_pdown as 0.64 to 0.86 us from the enable bench on the
+schematic (ss_hot to ss_cold), and the datasheet said that the switches
+are off in operation. The figure was not taken again when the rows moved onto the RC
+extraction. A copy of the enable bench's deck from ``signoff sim`` at
+312cfe4, ss_cold, with SY saved, shows SY rising 1.07 us after EN, while the
+bias nodes and drains settle in 742 ns, so the enable rows hold with the
+window still open. With a 2.4 GHz tone added to the same deck, the output is
+2.3 to 2.4 dB under its settled level 0.78 to 1.03 us after EN and within
+0.01 dB of it from 1.18 us on. The schematic was not run again and the
+difference from its figure was not analysed; the circuit is unchanged. The
+fix is to the datasheet (sections 1 and 9) and the comment: the window
+closes after the bias has settled, and at the slow corner at -40 C it stays
+open beyond 1 us after EN.
+
+Every bench grounds VSS ideally, and the datasheet did not say so. Copies
+of the sparam bench's deck at tt with an inductor between VSS and the
+bench's ground give a lowest K of 1.46 with 0.1 nH, 0.63 with 0.3 nH and
+0.30 with 0.5 nH, against 3.64 with none. Section 3 now states that the
+stability figures need a ground of negligible inductance. The enable bench
+raises EN on settled supplies, and section 9 now says that EN rises after
+VDD and VDDO have settled; no run ramps the supplies with EN tied to VDD.

@@ -30,7 +30,10 @@ XMSP    VBP   ENI   VDD   VDD   sg13_lv_pmos w=8u l=0.13u ng=2
 * One timer serves every cell, so the bypass windows of all nine close
 * together. ST trails VBN and ends the window when it crosses the threshold of
 * the first inverter. SX is high and SY low while the window is open. The
-* window lasts 0.64 to 0.86 us (enable bench, schematic, ss_hot to ss_cold).
+* window closes after the bias has settled, and at the slow corner at -40 C
+* it stays open beyond 1 us after EN: on the RC extraction at ss_cold SY
+* rises 1.07 us after EN (a copy of the enable bench with SY saved, at
+* 312cfe4). The gain is lower until it closes.
 * Figures of single devices below come from ngspice runs of the device alone
 * on the kit's models (gate loads at tt, threshold and current at each corner).
 * 315 k into 2 pF

@@ -32,9 +32,10 @@ is taken against a silent 290 K source. The model rows come from the
 Verilog-A model (model/lna.va), fitted at each corner by the model bench in
 the same run (doc/datasheet.rst, section 11). Each is the worst of the four
 corners (tt; ss at 1.08 V and -40 C; ss at 1.08 V and 85 C; ff at 1.32 V and
--40 C). doc/datasheet.rst has every corner. doc/results.md keeps two
-earlier runs by corner: the C-only extraction in the CI run of b1a08ca, and
-a schematic run of an earlier design (2026-12-24).
+-40 C). doc/datasheet.rst has every corner. doc/results.md gives every row
+of this run by corner and keeps two earlier runs: the C-only extraction in
+the CI run of b1a08ca, and a schematic run of an earlier design
+(2026-12-24).
 
 | Figure | Limit | Worst corner, RC extraction |
 |---|---|---|
@@ -110,11 +111,11 @@ The IP is delivered as lna_top with the ports below.
 |-------|-----------|-------|
 | RFIN  | in        | 0 V DC, from a 50 ohm source |
 | RFOUT | out       | 0 V DC, into a 50 ohm load |
-| EN    | in        | CMOS, high enables |
+| EN    | in        | CMOS, high enables; rises after VDD and VDDO have settled |
 | IBIAS | in        | sunk near 0.36 V; proportional to absolute temperature, 100 uA at 27 C |
 | VDD   | supply    | 1.08 to 1.32 V, cells, bias and replica |
 | VDDO  | supply    | equal to VDD, the buffer alone |
-| VSS   | ground    | the substrate |
+| VSS   | ground    | the substrate; an ideal ground in every bench, and K needs one of negligible inductance (doc/datasheet.rst, section 3) |
 
 ## Tools
 
