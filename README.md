@@ -75,13 +75,12 @@ lowest S21 of 12.86 dB, a noise figure of 4.91 dB and S11 of -8.59 dB at
 worst (CI run of b1a08ca); it leaves out the drawn wiring's resistance, so
 those are not figures of the drawn chip.
 
-The clean-clone CI run of 2c0c870, with an empty HOME, took 27.1 minutes
-(22:50:52 to 23:18:00 UTC) and ended with rc 0, both configurations in
-SIGNOFF OPEN and every failing row on the pending list. Its figures differ
-from those above by 0.05 dB at most (the lowest S21 read 9.84 dB at
-ss_cold), because Magic's RC netlist of one GDS is not the same from run to
-run. After that run, only comments of benches/bias.sp and model/bench.py,
-doc/failures.rst and this README changed.
+The clean-clone CI run of 055801c, with an empty HOME and CI=true, took
+31.4 minutes (01:49:52 to 02:21:14 UTC, 2026-12-26) and ended with rc 0,
+both configurations in SIGNOFF OPEN and every failing row on the pending
+list. Its figures differ from those above by 0.07 dB at most (the lowest S21
+read 9.83 dB at ss_cold), because Magic's RC netlist of one GDS is not the
+same from run to run. After that run, only this README changed.
 
 ## Layout
 
@@ -186,4 +185,4 @@ The files are laid out as below.
 | tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, and of make rc's configurations and table, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
 | layout/ | lna_core.py (the drawing of lna_core and its record of supply wires), rules.py (own LU.b and wide-metal spacing checks), density.py (own DC current density check), wiring.py (wiring resistances), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
-| doc/ | datasheet, design review, design failure notes, results, crossings, the RC extraction table (rc.py writes rc.md), the match fit (match_fit.py writes match_fit.md), the inductor tolerance (inductors.py writes inductors.md) and plots |
+| doc/ | datasheet, design review, design failure notes, results by corner (results.py writes results.md from runs' values.csv and appends results_earlier.md, kept by hand), crossings, the RC extraction table (rc.py writes rc.md), the match fit (match_fit.py writes match_fit.md), the inductor tolerance (inductors.py writes inductors.md) and plots |
