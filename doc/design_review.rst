@@ -156,7 +156,9 @@ The three cases below were found by reading the plan and the specification.
      - closed for the transistor rows: ``signoff run signoff/lna.toml`` in
        the CI run of c8dbade meets S21 (14.37 dB), NF (4.69 dB), S11
        (-7.60 dB), K (17.8) and B1 (0.325) at their worst corners on the
-       extracted core; the model rows run in the same run
+       extracted core; the model rows run in the same run. That was the
+       C-only extraction; the rows now run on the RC extraction (R30),
+       where S21, NF and S11 are missed
    * - C3
      - moderate
      - A 6 dB spread between the cold gain at 2.4 GHz and the hot gain leaves

@@ -8,11 +8,12 @@ Usage: python3 doc/results.py VALUES.csv "run label" "netlist" [VALUES.csv ...]
 
 Each run gets its own table, headed by its label, and doc/results_earlier.md,
 which keeps by hand the tables of runs whose values.csv is gone, follows them
-as it stands. The last column says what each row simulated: the kit devices alone for the device checks, and the
-third argument of its run for the others. signoff's values.csv marks a row of
-signoff/lna.toml "schematic" whenever a cell of it comes from spice/, which
-the off-core lna_match always does, even when lna_core is the extracted
-layout; so the run's own words are given on the command line.
+as it stands. The last column says what each row simulated: the kit devices
+alone for the device checks, and the third argument of its run for the
+others. signoff's values.csv marks a row of signoff/lna.toml "schematic"
+whenever a cell of it comes from spice/, which the off-core lna_match always
+does, even when lna_core is the extracted layout; so the run's own words are
+given on the command line.
 """
 
 import csv
