@@ -80,7 +80,8 @@ The clean-clone CI run of 055801c, with an empty HOME and CI=true, took
 both configurations in SIGNOFF OPEN and every failing row on the pending
 list. Its figures differ from those above by 0.07 dB at most (the lowest S21
 read 9.83 dB at ss_cold), because Magic's RC netlist of one GDS is not the
-same from run to run. After that run, only this README changed.
+same from run to run. After that run, only this README, one result of
+doc/design_review.rst and the docstring of doc/results.py changed.
 
 ## Layout
 
