@@ -456,8 +456,8 @@ doc/failures.rst (note 48) gives the analysis of S11 and three attempts.
 The stretch noise figure of 4.5 dB at tt is missed at 4.65 dB. IIP3 on the
 transistors misses the specification's -15 dBm at both slow corners, and the
 stretch IIP3 of -10 dBm at tt is missed too (-15.38 dBm on the model).
-doc/failures.rst (note 18) gives the stage-by-stage analysis of IIP3 and
-three attempts. The disabled power is taken 0.4 to 0.6 us after EN falls.
+doc/failures.rst (note 18) gives the stage-by-stage analysis of IIP3, and
+doc/iip3_attempts/ holds the records of its three attempts. The disabled power is taken 0.4 to 0.6 us after EN falls.
 The match fit's predictions (doc/match_fit.md, section 2) agree with
 ``signoff sim`` runs of the same commit to within 0.01 dB. Two extractions
 of one GDS differ, because Magic's RC netlist of it is not the same from run
@@ -1114,8 +1114,7 @@ and ff_cold were not run on the present design, and ``make temps`` and
 IIP3 on the model and on the transistors, S21, the noise figure at 2.4 and
 1.575 GHz and S11 on the RC extraction, the core's gain at 5 GHz, and the
 wiring budgets of the chain nets and of the chain's RC gain are met by no
-run and stand in signoff/pending. signoff 1.6c reports the locked IIP3 row
-as an error rather than a miss, because it reads each entry of the row's
-out_of_reach list as the name of a record file. The stretch rows nf_stretch
+run and stand in signoff/pending. The three recorded attempts at IIP3, which
+the locked row names, are in doc/iip3_attempts/. The stretch rows nf_stretch
 (4.65 dB at tt), nf_1g2 (6.26 dB at ss_hot) and iip3_stretch (-15.38 dBm at
 tt) are printed as missed. The IP holds no logic.

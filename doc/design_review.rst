@@ -369,7 +369,7 @@ The drawn core's netlists, drawing script and plots were read, the stages
 bench was run on the schematic at four corners, an operating point was taken
 from a transient, and the same GDS was simulated with the wiring's resistance
 extracted. A reviewer with no part in the revision then read the revised
-plan, the kit notes and the netlists. The table gives findings R21 to R31.
+plan, the kit notes and the netlists. The table gives findings R21 to R32.
 Results are from the RC extraction of the drawn core (``signoff sim
 signoff/lna_core.toml BENCH --corner X``, ``make rules``, ``make wiring`` and
 ``make rc`` on the drawing of this revision) unless the row names another
@@ -481,3 +481,9 @@ signoff/pending.
      - Datasheet sections 1, 3, 9 (failures note 50).
      - enable, sparam deck copies at 312cfe4
      - window 1.07 us, ss_cold; K 0.63, 0.3 nH in VSS, tt
+   * - R32
+     - minor
+     - Locked iip3 row named its attempts as sentences, not records.
+     - Lock copied; attempts written to doc/iip3_attempts/.
+     - ``signoff lock``; the iip3 row of ``signoff run``
+     - row pending, unmet: -18.65 dBm (model, ss_cold, run at 7e32642)

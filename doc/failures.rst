@@ -279,21 +279,14 @@ thirds of the products, with an input intercept near +6.5 dBm each, and the
 gate node and cell 1 make a sixth. The PMOS of cell 1, with its gate on the
 input, is the cause of the front-end part: without it the intercept at D1 was
 6.6 dB higher, but the noise figure at ss_hot was 6.3 dB. Three attempts were
-made on scratch copies, each measured with the twotone bench at ss_cold.
-
-1. The output stages. The buffer at 7 mA in place of 4 mA gave an output
-   intercept 0.3 dB higher, cell 4 as four instances none, and cells 3 and 4
-   on split loads with 140 to 800 ohm of peaking 0.5 to 1.4 dB lower than
-   diode loads (output intercepts +3.1 to +4.9 dBm, IIP3 -18.1 to -20.8 dBm).
-2. Higher overdrive in cells 3 and 4. The two cells took their bias from a
-   second diode of 1 um fingers, and their own intercept rose by about 2.5 dB.
-   The chain gave -15.9 dBm at 18.3 dB of gain, with the noise figure at
-   ss_hot at 5.67 dB, over the limit, and cell 2 then made a third of the
-   products.
-3. The front end. A smaller coupling capacitor to the PMOS gate (divided
-   drive) and a lower-Q match with R1 of 17 ohm each moved IIP3 by less than
-   0.6 dB. Less peaking in cell 2 gave -17.6 dBm with the lowest S21 at
-   13.3 dB.
+made on scratch copies, each measured with the twotone bench at ss_cold; each
+has its record, with what was changed, its figures and why it fell short:
+doc/iip3_attempts/output_stages.rst (the buffer's current, cell 4's
+instances and split loads on cells 3 and 4), doc/iip3_attempts/overdrive.rst
+(higher overdrive in cells 3 and 4) and doc/iip3_attempts/front_end.rst (a
+divided drive of the PMOS gate, a lower-Q match and less peaking in cell 2).
+The best of them gave -15.9 dBm with the noise figure over its limit, and
+-17.6 dBm within it.
 
 The intercept is the output intercept of about +2 dBm less the gain at
 2.4 GHz and ss_cold, 20.5 dB, which the lowest S21 of 15.0 dB at the band

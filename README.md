@@ -186,4 +186,4 @@ The files are laid out as below.
 | tests/ | pytest tests of rfmeas, layout/rules.py, the model and its fit, and of make rc's configurations and table, with typed cases in tests/cases and the planted faults in tests/faults |
 | signoff/ | lna.toml (lna_top, kind models), lna_core.toml (the drawn core, kind analog), the locked limits copy lna.limits.toml, and pending |
 | layout/ | lna_core.py (the drawing of lna_core and its record of supply wires), rules.py (own LU.b and wide-metal spacing checks), density.py (own DC current density check), wiring.py (wiring resistances), picture.py (doc/lna_core.png), and the drawn RF device probes (probe.py, probe.toml, probe_compare.py) |
-| doc/ | datasheet, design review, design failure notes, results by corner (results.py writes results.md from runs' values.csv and appends results_earlier.md, kept by hand), crossings, the RC extraction table (rc.py writes rc.md), the match fit (match_fit.py writes match_fit.md), the inductor tolerance (inductors.py writes inductors.md) and plots |
+| doc/ | datasheet, design review, design failure notes, results by corner (results.py writes results.md from runs' values.csv and appends results_earlier.md, kept by hand), crossings, the RC extraction table (rc.py writes rc.md), the match fit (match_fit.py writes match_fit.md), the inductor tolerance (inductors.py writes inductors.md), the records of the three IIP3 attempts (iip3_attempts/) and plots |
