@@ -457,7 +457,8 @@ The stretch noise figure of 4.5 dB at tt is missed at 4.65 dB. IIP3 on the
 transistors misses the specification's -15 dBm at both slow corners, and the
 stretch IIP3 of -10 dBm at tt is missed too (-15.38 dBm on the model).
 doc/failures.rst (note 18) gives the stage-by-stage analysis of IIP3, and
-doc/iip3_attempts/ holds the records of its three attempts. The disabled power is taken 0.4 to 0.6 us after EN falls.
+doc/iip3_attempts/ holds the records of its three attempts. The disabled
+power is taken 0.4 to 0.6 us after EN falls.
 The match fit's predictions (doc/match_fit.md, section 2) agree with
 ``signoff sim`` runs of the same commit to within 0.01 dB. Two extractions
 of one GDS differ, because Magic's RC netlist of it is not the same from run
