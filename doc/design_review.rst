@@ -486,4 +486,4 @@ signoff/pending.
      - Locked iip3 row named its attempts as sentences, not records.
      - Lock copied; attempts written to doc/iip3_attempts/.
      - ``signoff lock``; the iip3 row of ``signoff run``
-     - row pending, unmet: -18.65 dBm (model, ss_cold, run at 7e32642)
+     - read as out of reach, pending: -18.68 dBm (model, ss_cold, CI run of 6809dcd)
