@@ -83,7 +83,7 @@ records. Its figures of S21, the noise figure, S11 and IIP3 differ from
 those above by 0.07 dB at most (the lowest S21 read 9.84 dB at ss_cold and
 12.55 dB at tt, IIP3 on the model -18.68 dBm at ss_cold), because Magic's RC
 netlist of one GDS is not the same from run to run. After that run, only
-this paragraph changed.
+this paragraph and the result of design review row R32 changed.
 
 ## Layout
 
