@@ -22,8 +22,8 @@ bias reference, the replica-bias loop and the power-down switches with the
 start-up timer.
 
 The parts of lna_match are listed below. They were fitted to the RC
-extraction of the core at the four corners, with the noise figure held
-(doc/match_fit.md).
+extraction of the core at the four corners and at ff, 1.08 V, 85 C, with the
+noise figure held (doc/match_fit.md).
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +32,20 @@ extraction of the core at the four corners, with the noise figure held
      - Part
      - Value
    * - C1, series, RFIN side
-     - cap_cmim, 128.0 um square
-     - 24.6 pF
+     - cap_cmim, 121.7 um square
+     - 22.2 pF
    * - L2, series, RFG side
      - inductor, Q = 10 at 2.4 GHz
-     - 1.35 nH
+     - 1.4 nH
    * - C2, shunt at RFG
-     - cap_cmim, 87.1 um square
-     - 11.4 pF
+     - cap_cmim, 95.6 um square
+     - 13.7 pF
    * - L1, in series with C2
      - inductor, Q = 10 at 2.4 GHz
-     - 6.25 nH
+     - 6.4 nH
    * - R1, in series with L1 to VSS
-     - rppd, 10 um by 2.650 um
-     - 75.8 ohm
+     - rppd, 10 um by 2.521 um
+     - 72.5 ohm
 
 Each cell has an sg13_lv_nmos driver whose gate sits at VBN through its own
 rppd, and a PMOS load whose gate sits at VBP through its own rppd and

@@ -5,10 +5,12 @@
 """Usage: python3 doc/match_fit.py [--reuse] [--signoff PROGRAM]
 
 Runs the coresp and corenoise benches of signoff/lna.toml on the extracted
-core at the four corners, two at a time, into build/match_fit/. With --reuse
+core at the four corners, and of benches/crossings.toml at the crossings of
+CROSSINGS, two at a time, into build/match_fit/. With --reuse
 the runs found there are read instead. The core's two-port and noise
 parameters are then cascaded with the five elements of lna_match, which are
-fitted against every corner at once, and doc/match_fit.md is written.
+fitted against every corner and crossing at once, and doc/match_fit.md is
+written.
 Run `make layout` first.
 """
 
@@ -37,6 +39,7 @@ from rfmeas import wrdata   # noqa: E402
 
 CONFIG   = "signoff/lna.toml"
 LIMITS   = ROOT / "signoff" / "lna.limits.toml"
+CROSSING_CONFIG = "benches/crossings.toml"
 RUNS     = ROOT / "build" / "match_fit"
 OUTPUT   = ROOT / "doc" / "match_fit.md"
 BENCHES  = ("corenoise", "coresp")
@@ -57,6 +60,11 @@ RPPD_WIDTH  = 10e-6
 RPPD_LENGTH = (1e-6, 3e-6)
 SPOTS       = {"nf_1g2": 1.2e9, "nf_1g575": 1.575e9, "nf_2g4": 2.4e9}
 
+# Crossings of benches/crossings.toml that the fit takes beside the four
+# corners: fast transistors with bcs passives at 1.08 V and 85 C hold the
+# noise figure at 2.4 GHz by less than the refit of the match moves it.
+CROSSINGS = ("ff_hot_low",)
+
 # Rows of the chain that the match moves, each held with room for the step
 # from the fit to the benches. Where the reference match meets a row at a
 # corner, the fit holds the row's limit there. Where it misses, the fit may
@@ -66,6 +74,16 @@ MISS_LOSS = 0.1
 ROWS_HELD = (("s21_min_db", 12.0, +1), ("nf_2g4_db", 5.5, -1), ("nf_1g575_db", 5.5, -1))
 K_MIN     = 1.2
 B1_MIN    = 0.05
+
+# The noise figure at 2.4 GHz at ff_hot_low is held with less room: with
+# ROOM there the highest S11 rises 0.16 dB over the match fitted without the
+# crossing, and with 0.03 dB by 0.08 dB (doc/failures.rst note 51).
+ROOM_AT = {("ff_hot_low", "nf_2g4_db"): 0.03}
+
+# A held row that slips by 0.01 dB costs as much as 1 dB of S11, so the rows
+# hold as bounds. The fit judges the rounded parts, so the bounds hold for
+# the parts that are built.
+WEIGHT = 1e4
 
 # The reference is the match fitted to the capacitance-only extraction (plate
 # sides and rppd length in m, inductances in H), so that a second fit starts
@@ -111,7 +129,8 @@ def run_all(program, corners):
     # corenoise at ss_cold takes about three times as long as at the other
     # corners, so it starts first and the rest fill in beside it
     corners = sorted(corners, key=lambda corner: corner != "ss_cold")
-    planned = [runs.Run(f"{bench} at {corner}", CONFIG, bench, corner, folder(bench, corner))
+    planned = [runs.Run(f"{bench} at {corner}", config_of(corner), bench, corner,
+                        folder(bench, corner))
                for bench in BENCHES for corner in corners]
     runs.run_all(planned, JOBS, program, poll_s=POLL_S, started="match_fit: {label} started",
                  finished="match_fit: {label} done")
@@ -221,9 +240,21 @@ def present_match():
         raise FitError(f"{MATCH.relative_to(ROOT)} has no {error} where it was expected") from None
 
 
-def corners_of_limits():
+def config_of(corner):
+    return CROSSING_CONFIG if corner in CROSSINGS else CONFIG
+
+
+def fit_corners():
+    """{name: kelvin} of the four corners of the limits file, then the CROSSINGS."""
     limits = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner["temp"] + KELVIN for corner in limits["corner"]}
+    found = {corner["name"]: corner["temp"] + KELVIN for corner in limits["corner"]}
+    crossings = {corner["name"]: corner["temp"] + KELVIN
+                 for corner in tomllib.loads((ROOT / CROSSING_CONFIG).read_text())["corner"]}
+    for name in CROSSINGS:
+        if name not in crossings:
+            raise FitError(f"{CROSSING_CONFIG} has no corner {name}")
+        found[name] = crossings[name]
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -394,7 +425,8 @@ def bounds(reference):
     for corner, row in reference.items():
         for key, limit, sense in ROWS_HELD:
             met = sense * (row[key] - limit) >= 0
-            found[(corner, key)] = ((limit + sense * ROOM, sense) if met else
+            room = ROOM_AT.get((corner, key), ROOM)
+            found[(corner, key)] = ((limit + sense * room, sense) if met else
                                     (row[key] - sense * (MISS_LOSS - ROOM), sense))
     found[(IIP3_CORNER, "s21_2g4_db")] = (reference[IIP3_CORNER]["s21_2g4_db"] + MISS_LOSS - ROOM, -1)
     return found
@@ -410,11 +442,11 @@ def cost(parts, corners, held):
         penalty += max(0.0, K_MIN - row["k_min"]) ** 2
         penalty += max(0.0, B1_MIN - row["b1_min"]) ** 2
     penalty += max(0.0, (gate_capacitance(parts, corners["tt"]) - GATE_C_MAX) * 1e12) ** 2
-    return 100 * penalty + max(row["s11_max_db"] for row in result.values())
+    return WEIGHT * penalty + max(row["s11_max_db"] for row in result.values())
 
 
 def fit(corners, held):
-    """Parts that hold the rows HELD with the lowest S11, as values."""
+    """Rounded parts that hold the rows HELD with the lowest S11."""
     typical = corners["tt"]
     span = np.log(UPPER) - np.log(LOWER)
 
@@ -422,7 +454,7 @@ def fit(corners, held):
         return np.exp(np.log(LOWER) + np.clip(unit, 0, 1) * span)
 
     def objective(unit):
-        return cost(parts_of_values(values_of(unit), typical), corners, held)
+        return cost(rounded(parts_of_values(values_of(unit), typical)), corners, held)
 
     found = optimize.differential_evolution(objective, [(0, 1)] * 5, seed=SEED,
                                             popsize=15, maxiter=200, tol=1e-8,
@@ -430,7 +462,7 @@ def fit(corners, held):
     polished = optimize.minimize(objective, found.x, method="Nelder-Mead",
                                  options={"xatol": 1e-6, "fatol": 1e-6, "maxiter": 4000})
     best = polished.x if polished.fun < found.fun else found.x
-    return parts_of_values(values_of(best), typical), min(found.fun, polished.fun)
+    return rounded(parts_of_values(values_of(best), typical)), min(found.fun, polished.fun)
 
 
 # ------------------------------------------------------------------------------
@@ -507,7 +539,7 @@ def tolerance_lines(parts, corners):
 def timing(seconds, run_seconds):
     if run_seconds is None:
         return (f"The runs were read from build/match_fit, and the fit took {seconds:.0f} s.")
-    return (f"The {len(BENCHES) * len(corners_of_limits())} runs took {run_seconds / 60:.1f} minutes "
+    return (f"The {len(BENCHES) * len(fit_corners())} runs took {run_seconds / 60:.1f} minutes "
             f"of wall time, {JOBS} at a time, and the fit {seconds:.0f} s.")
 
 
@@ -533,22 +565,29 @@ def document(corners, reference, held, current, fitted, parts, seconds, run_seco
         f"at {origin()}. The figures are",
         "predictions: the two-port and noise parameters of the extracted lna_core",
         "(RC extraction) seen from RFG, from the coresp and corenoise benches of",
-        "signoff/lna.toml at each corner, cascaded with lna_match in Python.",
+        "signoff/lna.toml at each corner (of benches/crossings.toml at a",
+        "crossing), cascaded with lna_match in Python.",
         "The benches themselves judge the design.",
         "",
         "## 1. Fitted match",
         "",
-        "The fit takes the five elements against all four corners at once and",
+        "The fit takes the five elements against the four corners of the limits",
+        f"file and the crossing{'s' * (len(CROSSINGS) > 1)} {', '.join(CROSSINGS)} of "
+        f"benches/crossings.toml at once, and",
         "lowers the highest S11 of every corner from 1 to 5 GHz. It holds the",
         "rows that the match moves against the reference match, the one fitted",
         "to the capacitance-only extraction. Where the reference meets a row at",
-        f"a corner the fit holds the row with {ROOM} dB of room, and where the",
+        f"a corner the fit holds the row with {ROOM} dB of room (the noise figure",
+        "at 2.4 GHz at ff_hot_low with "
+        f"{ROOM_AT[('ff_hot_low', 'nf_2g4_db')]} dB), and where the",
         f"reference misses it the fit may lose at most {MISS_LOSS - ROOM:.2f} dB on it.",
         f"S21 at 2.4 GHz at {IIP3_CORNER} may rise by as much, because IIP3 falls",
         f"with it. K stays at {K_MIN} or more, B1 at {B1_MIN} or more and C1 + C2 at",
         f"{GATE_C_MAX * 1e12:.0f} pF or less. The inductors carry a series resistance",
-        "for Q = 10 at 2.4 GHz. The parts below are rounded to plate sides of",
-        "0.1 um, inductances of 0.05 nH and rppd lengths of 1 nm.",
+        "for Q = 10 at 2.4 GHz. The fit judges the parts rounded to plate sides",
+        "of 0.1 um, inductances of 0.05 nH and rppd lengths of 1 nm, and holds",
+        f"the rows as bounds: a row 0.01 dB past its bound costs "
+        f"{WEIGHT * 1e-4:g} dB of S11.",
         "",
         *part_lines(parts, typical),
         "",
@@ -603,7 +642,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
     arguments = parser.parse_args(argv)
 
-    kelvins = corners_of_limits()
+    kelvins = fit_corners()
     run_seconds = None
     if not arguments.reuse:
         start = time.monotonic()
