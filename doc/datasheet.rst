@@ -22,8 +22,8 @@ bias reference, the replica-bias loop and the power-down switches with the
 start-up timer.
 
 The parts of lna_match are listed below. They were fitted to the RC
-extraction of the core at the four corners and at ff, 1.08 V, 85 C, with the
-noise figure held (doc/match_fit.md).
+extraction of the core at the four corners, with the noise figure held
+(doc/match_fit.md).
 
 .. list-table::
    :header-rows: 1
@@ -32,20 +32,20 @@ noise figure held (doc/match_fit.md).
      - Part
      - Value
    * - C1, series, RFIN side
-     - cap_cmim, 121.7 um square
-     - 22.2 pF
+     - cap_cmim, 128.0 um square
+     - 24.6 pF
    * - L2, series, RFG side
      - inductor, Q = 10 at 2.4 GHz
-     - 1.4 nH
+     - 1.35 nH
    * - C2, shunt at RFG
-     - cap_cmim, 95.6 um square
-     - 13.7 pF
+     - cap_cmim, 87.1 um square
+     - 11.4 pF
    * - L1, in series with C2
      - inductor, Q = 10 at 2.4 GHz
-     - 6.4 nH
+     - 6.25 nH
    * - R1, in series with L1 to VSS
-     - rppd, 10 um by 2.521 um
-     - 72.5 ohm
+     - rppd, 10 um by 2.650 um
+     - 75.8 ohm
 
 Each cell has an sg13_lv_nmos driver whose gate sits at VBN through its own
 rppd, and a PMOS load whose gate sits at VBP through its own rppd and
@@ -547,7 +547,10 @@ and 12 dB is met only at 1.32 V and 85 C and at ff, -40 C with the high
 passives. S11 is -4.15 dB at ff, 1.32 V, -40 C with the high passives and
 meets -7 dB only at ss, 85 C with the low passives (-7.24 dB). The noise
 figure misses 5.5 dB at 1.08 V and 85 C with tt (5.58 dB), ff (5.54 dB) and
-ss with the low passives (5.77 dB).
+ss with the low passives (5.77 dB). At ff the match fit's cascade gives
+5.49 dB with the match fitted to the C-only extraction, and three refits
+that held 5.5 dB there cost S11 or IIP3 more than a tenth and were left out
+(doc/failures.rst note 51).
 
 6. Frequency and temperature
 ============================

@@ -369,7 +369,7 @@ The drawn core's netlists, drawing script and plots were read, the stages
 bench was run on the schematic at four corners, an operating point was taken
 from a transient, and the same GDS was simulated with the wiring's resistance
 extracted. A reviewer with no part in the revision then read the revised
-plan, the kit notes and the netlists. The table gives findings R21 to R32.
+plan, the kit notes and the netlists. The table gives findings R21 to R33.
 Results are from the RC extraction of the drawn core (``signoff sim
 signoff/lna_core.toml BENCH --corner X``, ``make rules``, ``make wiring`` and
 ``make rc`` on the drawing of this revision) unless the row names another
@@ -487,3 +487,9 @@ signoff/pending.
      - Lock copied; attempts written to doc/iip3_attempts/.
      - ``signoff lock``; the iip3 row of ``signoff run``
      - read as out of reach, pending: -18.68 dBm (model, ss_cold, CI run of 6809dcd)
+   * - R33
+     - moderate
+     - NF 5.54 dB at ff, 1.08 V, 85 C; match fit held four corners only.
+     - Fit prints the crossing; three refits left out (failures note 51).
+     - ``make crossings``; ``signoff run`` at 6df0e3e
+     - open: 5.54 dB, pending; best refit 5.47 dB

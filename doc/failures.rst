@@ -1168,3 +1168,76 @@ bench's ground give a lowest K of 1.46 with 0.1 nH, 0.63 with 0.3 nH and
 stability figures need a ground of negligible inductance. The enable bench
 raises EN on settled supplies, and section 9 now says that EN rises after
 VDD and VDDO have settled; no run ramps the supplies with EN tied to VDD.
+
+51. Noise figure at ff, 1.08 V, 85 C after the refit of the match
+=================================================================
+
+``make crossings`` at 4e9d85e gave a noise figure at 2.4 GHz of 5.54 dB at
+ff, 1.08 V and 85 C with the bcs passives (ff_hot_low), against 5.5 dB. The
+refit of lna_match to the RC extraction (note 48) held the noise figure at
+the four corners of the limits file alone, so its trade of noise figure for
+S11 took this crossing over the limit unseen, and the documents folded the
+figure into the listed miss of the nf row. doc/match_fit.py now runs the
+coresp and corenoise benches of benches/crossings.toml at ff_hot_low as well
+and prints the crossing in its record. With the present match its cascade
+gives 5.54 dB there, as the crossing run did, and 5.49 dB with the reference
+match, the C-only fit of 43612c7 (doc/match_fit.md).
+
+Three refits held the crossing, each judged against the present match's
+listed misses (S11 -5.32 dB at tt, lowest S21 9.89 dB at ss_cold, noise
+figure 5.64 dB at ss_hot, IIP3 at ss_cold -18.65 dBm on the model and
+-18.89 dBm on the transistors, ``signoff run signoff/lna.toml`` at 7e32642);
+a refit that worsens one of them by more than a tenth is left out. The fit
+weighed a held row at 100 times the square of its slip, so a slip of
+0.01 dB cost only 0.01 dB of S11, and rounded the parts after fitting; the
+second and third fits judged the rounded parts with a weight of 1e4, so that
+the rows held as bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - NF at ff_hot_low
+     - Highest S11, tt
+     - Listed misses against the present match
+     - Outcome
+   * - The crossing held at 5.45 dB, weight 100
+     - 5.47 dB, predicted
+     - -5.33 dB, predicted
+     - S21 at 2.4 GHz at ss_cold +0.10 dB, past its bound, and the lowest
+       S21 at ff_cold 0.03 dB under its bound (predicted)
+     - left out: on the third fit's benches IIP3 fell 1.6 to 1.9 times as
+       fast as this S21 rose, so it would lose 0.16 dB or more
+   * - The rows held as bounds, the crossing at 5.45 dB
+     - 5.45 dB, predicted
+     - -5.18 dB, predicted, 0.16 dB above the present match's -5.34 dB
+     - S11 worse by more than a tenth
+     - left out
+   * - As the second, the crossing at 5.47 dB (0.03 dB of room): C1
+       22.2 pF, L2 1.4 nH, C2 13.7 pF, L1 6.4 nH, R1 72.5 ohm
+     - 5.47 dB (``make crossings`` at ee8776e)
+     - -5.27 dB
+     - IIP3 -18.81 dBm on the model and -19.02 dBm on the transistors, 0.16
+       and 0.13 dB lower; lowest S21 9.84 dB, noise figure at ss_hot
+       5.60 dB, S11 0.05 dB higher (``signoff run signoff/lna.toml`` at
+       6df0e3e)
+     - left out: IIP3 worse by more than a tenth
+
+The fit holds S21 at 2.4 GHz at ss_cold in place of IIP3. In the third fit
+it rose 0.08 dB on the bench (20.94 against 20.86 dB), while IIP3 fell by
+0.13 to 0.16 dB; why IIP3 falls faster than S21 rises was not analysed. In
+the cascade, holding the crossing at 5.49 dB raised that S21 by 0.05 dB and
+S11 by 0.06 dB, with 0.01 dB left for the step from the fit to the bench; no
+fourth refit was made. lna_match is left as it was, the fit holds no row at
+the crossing, and with the crossing out it gives back the present match. The
+crossing stands under lna:spec:nf in signoff/pending with 5.54 dB; the best
+figure of the three refits is 5.47 dB, from the third.
+
+With the third fit's match, ``make crossings`` at ee8776e gave no phase
+margin at ff, 1.08 V, -40 C with the bcs passives: KLU met a singular matrix
+at a cell 4 driver of the loop bench's opened schematic copy, and gmin
+stepping, source stepping and the transient op failed. A copy of that run's
+deck with the present match's five values converged on KLU (92.63 deg), and
+the same deck with ``.options sparse`` converged in 4 s with 92.63 deg. With
+the match left as it was the loop bench is unchanged; another set of match
+values may meet the same singular matrix on KLU.

@@ -9,8 +9,8 @@ core at the four corners, and of benches/crossings.toml at the crossings of
 CROSSINGS, two at a time, into build/match_fit/. With --reuse
 the runs found there are read instead. The core's two-port and noise
 parameters are then cascaded with the five elements of lna_match, which are
-fitted against every corner and crossing at once, and doc/match_fit.md is
-written.
+fitted against the four corners at once and printed at the crossings too, and
+doc/match_fit.md is written.
 Run `make layout` first.
 """
 
@@ -60,9 +60,11 @@ RPPD_WIDTH  = 10e-6
 RPPD_LENGTH = (1e-6, 3e-6)
 SPOTS       = {"nf_1g2": 1.2e9, "nf_1g575": 1.575e9, "nf_2g4": 2.4e9}
 
-# Crossings of benches/crossings.toml that the fit takes beside the four
-# corners: fast transistors with bcs passives at 1.08 V and 85 C hold the
-# noise figure at 2.4 GHz by less than the refit of the match moves it.
+# Crossings of benches/crossings.toml whose figures the record prints beside
+# the four corners. The fit does not hold them: ff_hot_low (fast transistors
+# with bcs passives at 1.08 V and 85 C) misses the noise figure at 2.4 GHz,
+# and each of three fits that held it there cost IIP3 or S11 more than a
+# tenth (doc/failures.rst note 51).
 CROSSINGS = ("ff_hot_low",)
 
 # Rows of the chain that the match moves, each held with room for the step
@@ -74,16 +76,6 @@ MISS_LOSS = 0.1
 ROWS_HELD = (("s21_min_db", 12.0, +1), ("nf_2g4_db", 5.5, -1), ("nf_1g575_db", 5.5, -1))
 K_MIN     = 1.2
 B1_MIN    = 0.05
-
-# The noise figure at 2.4 GHz at ff_hot_low is held with less room: with
-# ROOM there the highest S11 rises 0.16 dB over the match fitted without the
-# crossing, and with 0.03 dB by 0.08 dB (doc/failures.rst note 51).
-ROOM_AT = {("ff_hot_low", "nf_2g4_db"): 0.03}
-
-# A held row that slips by 0.01 dB costs as much as 1 dB of S11, so the rows
-# hold as bounds. The fit judges the rounded parts, so the bounds hold for
-# the parts that are built.
-WEIGHT = 1e4
 
 # The reference is the match fitted to the capacitance-only extraction (plate
 # sides and rppd length in m, inductances in H), so that a second fit starts
@@ -425,8 +417,7 @@ def bounds(reference):
     for corner, row in reference.items():
         for key, limit, sense in ROWS_HELD:
             met = sense * (row[key] - limit) >= 0
-            room = ROOM_AT.get((corner, key), ROOM)
-            found[(corner, key)] = ((limit + sense * room, sense) if met else
+            found[(corner, key)] = ((limit + sense * ROOM, sense) if met else
                                     (row[key] - sense * (MISS_LOSS - ROOM), sense))
     found[(IIP3_CORNER, "s21_2g4_db")] = (reference[IIP3_CORNER]["s21_2g4_db"] + MISS_LOSS - ROOM, -1)
     return found
@@ -442,11 +433,11 @@ def cost(parts, corners, held):
         penalty += max(0.0, K_MIN - row["k_min"]) ** 2
         penalty += max(0.0, B1_MIN - row["b1_min"]) ** 2
     penalty += max(0.0, (gate_capacitance(parts, corners["tt"]) - GATE_C_MAX) * 1e12) ** 2
-    return WEIGHT * penalty + max(row["s11_max_db"] for row in result.values())
+    return 100 * penalty + max(row["s11_max_db"] for row in result.values())
 
 
 def fit(corners, held):
-    """Rounded parts that hold the rows HELD with the lowest S11."""
+    """Parts that hold the rows HELD with the lowest S11, as values."""
     typical = corners["tt"]
     span = np.log(UPPER) - np.log(LOWER)
 
@@ -454,7 +445,7 @@ def fit(corners, held):
         return np.exp(np.log(LOWER) + np.clip(unit, 0, 1) * span)
 
     def objective(unit):
-        return cost(rounded(parts_of_values(values_of(unit), typical)), corners, held)
+        return cost(parts_of_values(values_of(unit), typical), corners, held)
 
     found = optimize.differential_evolution(objective, [(0, 1)] * 5, seed=SEED,
                                             popsize=15, maxiter=200, tol=1e-8,
@@ -462,7 +453,7 @@ def fit(corners, held):
     polished = optimize.minimize(objective, found.x, method="Nelder-Mead",
                                  options={"xatol": 1e-6, "fatol": 1e-6, "maxiter": 4000})
     best = polished.x if polished.fun < found.fun else found.x
-    return rounded(parts_of_values(values_of(best), typical)), min(found.fun, polished.fun)
+    return parts_of_values(values_of(best), typical), min(found.fun, polished.fun)
 
 
 # ------------------------------------------------------------------------------
@@ -520,6 +511,7 @@ def figure_lines(results, corners):
 
 
 def tolerance_lines(parts, corners):
+    corners = {name: corner for name, corner in corners.items() if name not in CROSSINGS}
     names = ["nominal, Q = 10"] + [f"L1 x {l1:.2f}, L2 x {l2:.2f}, Q = {Q_TOLERANCE:g}"
                                    for l1, l2 in TOLERANCE_CASES]
     cases = [all_figures(parts, corners)] + [
@@ -571,23 +563,21 @@ def document(corners, reference, held, current, fitted, parts, seconds, run_seco
         "",
         "## 1. Fitted match",
         "",
-        "The fit takes the five elements against the four corners of the limits",
-        f"file and the crossing{'s' * (len(CROSSINGS) > 1)} {', '.join(CROSSINGS)} of "
-        f"benches/crossings.toml at once, and",
-        "lowers the highest S11 of every corner from 1 to 5 GHz. It holds the",
+        "The fit takes the five elements against all four corners at once and",
+        "lowers the highest S11 of every corner from 1 to 5 GHz. The tables",
+        f"print the crossing {', '.join(CROSSINGS)} of benches/crossings.toml too, which the",
+        "fit does not take: the noise figure at 2.4 GHz misses 5.5 dB there, and",
+        "each of three fits that held it cost S11 or IIP3 more than a tenth",
+        "(doc/failures.rst note 51). It holds the",
         "rows that the match moves against the reference match, the one fitted",
         "to the capacitance-only extraction. Where the reference meets a row at",
-        f"a corner the fit holds the row with {ROOM} dB of room (the noise figure",
-        "at 2.4 GHz at ff_hot_low with "
-        f"{ROOM_AT[('ff_hot_low', 'nf_2g4_db')]} dB), and where the",
+        f"a corner the fit holds the row with {ROOM} dB of room, and where the",
         f"reference misses it the fit may lose at most {MISS_LOSS - ROOM:.2f} dB on it.",
         f"S21 at 2.4 GHz at {IIP3_CORNER} may rise by as much, because IIP3 falls",
         f"with it. K stays at {K_MIN} or more, B1 at {B1_MIN} or more and C1 + C2 at",
         f"{GATE_C_MAX * 1e12:.0f} pF or less. The inductors carry a series resistance",
-        "for Q = 10 at 2.4 GHz. The fit judges the parts rounded to plate sides",
-        "of 0.1 um, inductances of 0.05 nH and rppd lengths of 1 nm, and holds",
-        f"the rows as bounds: a row 0.01 dB past its bound costs "
-        f"{WEIGHT * 1e-4:g} dB of S11.",
+        "for Q = 10 at 2.4 GHz. The parts below are rounded to plate sides of",
+        "0.1 um, inductances of 0.05 nH and rppd lengths of 1 nm.",
         "",
         *part_lines(parts, typical),
         "",
@@ -613,7 +603,7 @@ def document(corners, reference, held, current, fitted, parts, seconds, run_seco
         "## 3. Inductor tolerance",
         "",
         f"The table gives the fitted match with L1 and L2 moved by {TOLERANCE * 100:.0f} % each",
-        f"way and a Q of {Q_TOLERANCE:g}, at the worst corner of each case. The fit does",
+        f"way and a Q of {Q_TOLERANCE:g}, at the worst of the four corners in each case. The fit does",
         "not hold these cases.",
         "",
         *tolerance_lines(parts, corners),
@@ -653,8 +643,9 @@ def main(argv=None):
 
     current = all_figures(present_match(), corners)
     reference = all_figures(REFERENCE, corners)
-    held = bounds(reference)
-    found, _ = fit(corners, held)
+    fitted_corners = {name: corner for name, corner in corners.items() if name not in CROSSINGS}
+    held = bounds({name: reference[name] for name in fitted_corners})
+    found, _ = fit(fitted_corners, held)
     parts = rounded(found)
     fitted = all_figures(parts, corners)
 

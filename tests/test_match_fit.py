@@ -100,10 +100,10 @@ def test_present_match_is_read_from_the_schematic():
 
 
 # ------------------------------------------------------------------------------
-# Corners and bounds
+# Corners
 # ------------------------------------------------------------------------------
 
-def test_the_fit_takes_the_crossing_from_its_own_configuration():
+def test_the_crossing_comes_from_its_own_configuration():
     corners = match_fit.fit_corners()
     assert list(corners)[:4] == ["tt", "ss_cold", "ss_hot", "ff_cold"]
     assert corners["ff_hot_low"] == pytest.approx(85 + 273.15)
@@ -115,16 +115,6 @@ def test_a_missing_crossing_stops_the_fit(monkeypatch):
     monkeypatch.setattr(match_fit, "CROSSINGS", ("nocrossing",))
     with pytest.raises(match_fit.FitError, match="no corner nocrossing"):
         match_fit.fit_corners()
-
-
-def test_bounds_give_the_crossing_its_own_room():
-    row = {"s21_min_db": 12.5, "nf_2g4_db": 5.0, "nf_1g575_db": 5.9, "s21_2g4_db": 21.0}
-    held = match_fit.bounds({"ss_cold": row, "ff_hot_low": row})
-    assert held[("ss_cold", "nf_2g4_db")] == (pytest.approx(5.45), -1)
-    assert held[("ff_hot_low", "nf_2g4_db")] == (pytest.approx(5.47), -1)
-    # a row that the reference misses may lose MISS_LOSS less ROOM on it
-    assert held[("ff_hot_low", "nf_1g575_db")] == (pytest.approx(5.95), -1)
-    assert held[("ss_cold", "s21_min_db")] == (pytest.approx(12.05), +1)
 
 
 # ------------------------------------------------------------------------------
