@@ -1188,10 +1188,10 @@ listed misses (S11 -5.32 dB at tt, lowest S21 9.89 dB at ss_cold, noise
 figure 5.64 dB at ss_hot, IIP3 at ss_cold -18.65 dBm on the model and
 -18.89 dBm on the transistors, ``signoff run signoff/lna.toml`` at 7e32642);
 a refit that worsens one of them by more than a tenth is left out. The fit
-weighed a held row at 100 times the square of its slip, so a slip of
-0.01 dB cost only 0.01 dB of S11, and rounded the parts after fitting; the
-second and third fits judged the rounded parts with a weight of 1e4, so that
-the rows held as bounds.
+weighs a held row at 100 times the square of its slip, so a slip of 0.01 dB
+costs only 0.01 dB of S11, and rounds the parts after fitting; the second
+and third fits judged the rounded parts with a weight of 1e4, so that the
+rows held as bounds.
 
 .. list-table::
    :header-rows: 1
@@ -1226,7 +1226,8 @@ the rows held as bounds.
 The fit holds S21 at 2.4 GHz at ss_cold in place of IIP3. In the third fit
 it rose 0.08 dB on the bench (20.94 against 20.86 dB), while IIP3 fell by
 0.13 to 0.16 dB; why IIP3 falls faster than S21 rises was not analysed. In
-the cascade, holding the crossing at 5.49 dB raised that S21 by 0.05 dB and
+the cascade with the second fit's method, holding the crossing at 5.49 dB
+raised that S21 by 0.05 dB and
 S11 by 0.06 dB, with 0.01 dB left for the step from the fit to the bench; no
 fourth refit was made. lna_match is left as it was, the fit holds no row at
 the crossing, and with the crossing out it gives back the present match. The
