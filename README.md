@@ -75,15 +75,16 @@ lowest S21 of 12.86 dB, a noise figure of 4.91 dB and S11 of -8.59 dB at
 worst (CI run of b1a08ca); it leaves out the drawn wiring's resistance, so
 those are not figures of the drawn chip.
 
-The clean-clone CI run of 6809dcd, with an empty HOME and CI=true, took
-40.8 minutes (03:35:38 to 04:16:27 UTC, 2026-12-26) and ended with rc 0,
-both configurations in SIGNOFF OPEN and every failing row on the pending
-list; the IIP3 row is read as unmet and out of reach, with its three
-records. Its figures of S21, the noise figure, S11 and IIP3 differ from
-those above by 0.07 dB at most (the lowest S21 read 9.84 dB at ss_cold and
-12.55 dB at tt, IIP3 on the model -18.68 dBm at ss_cold), because Magic's RC
-netlist of one GDS is not the same from run to run. After that run, only
-this paragraph and the result of design review row R32 changed.
+The clean-clone CI run of a38a2f3, with an empty HOME and CI=true, took
+44.4 minutes (06:49:21 to 07:33:45 UTC, 2026-12-26) and ended with rc 0,
+458 pytest tests passed, both configurations in SIGNOFF OPEN and every
+failing row on the pending list; the IIP3 row is read as unmet and out of
+reach, with its three records. Its figures of S21, the noise figure, S11 and
+IIP3 differ from those above by 0.07 dB at most (the lowest S21 read
+9.83 dB at ss_cold and 12.54 dB at tt, IIP3 on the model -18.68 dBm at
+ss_cold), because Magic's RC netlist of one GDS is not the same from run to
+run. After that run, only the wording of failures note 51, design review
+row R33 and this paragraph changed.
 
 ## Layout
 
