@@ -84,7 +84,8 @@ IIP3 differ from those above by 0.07 dB at most (the lowest S21 read
 9.83 dB at ss_cold and 12.54 dB at tt, IIP3 on the model -18.68 dBm at
 ss_cold), because Magic's RC netlist of one GDS is not the same from run to
 run. After that run, only the wording of failures note 51, design review
-row R33 and this paragraph changed.
+row R33, a sentence of the match fit's record (doc/match_fit.py and the
+doc/match_fit.md it wrote) and this paragraph changed.
 
 ## Layout
 
