@@ -236,7 +236,7 @@ def config_of(corner):
     return CROSSING_CONFIG if corner in CROSSINGS else CONFIG
 
 
-def fit_corners():
+def record_corners():
     """{name: kelvin} of the four corners of the limits file, then the CROSSINGS."""
     limits = tomllib.loads(LIMITS.read_text())
     found = {corner["name"]: corner["temp"] + KELVIN for corner in limits["corner"]}
@@ -247,6 +247,11 @@ def fit_corners():
             raise FitError(f"{CROSSING_CONFIG} has no corner {name}")
         found[name] = crossings[name]
     return found
+
+
+def four_corners(mapping):
+    """MAPPING without the CROSSINGS, which the fit does not take."""
+    return {name: value for name, value in mapping.items() if name not in CROSSINGS}
 
 
 # ------------------------------------------------------------------------------
@@ -511,7 +516,7 @@ def figure_lines(results, corners):
 
 
 def tolerance_lines(parts, corners):
-    corners = {name: corner for name, corner in corners.items() if name not in CROSSINGS}
+    corners = four_corners(corners)
     names = ["nominal, Q = 10"] + [f"L1 x {l1:.2f}, L2 x {l2:.2f}, Q = {Q_TOLERANCE:g}"
                                    for l1, l2 in TOLERANCE_CASES]
     cases = [all_figures(parts, corners)] + [
@@ -531,7 +536,7 @@ def tolerance_lines(parts, corners):
 def timing(seconds, run_seconds):
     if run_seconds is None:
         return (f"The runs were read from build/match_fit, and the fit took {seconds:.0f} s.")
-    return (f"The {len(BENCHES) * len(fit_corners())} runs took {run_seconds / 60:.1f} minutes "
+    return (f"The {len(BENCHES) * len(record_corners())} runs took {run_seconds / 60:.1f} minutes "
             f"of wall time, {JOBS} at a time, and the fit {seconds:.0f} s.")
 
 
@@ -632,7 +637,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
     arguments = parser.parse_args(argv)
 
-    kelvins = fit_corners()
+    kelvins = record_corners()
     run_seconds = None
     if not arguments.reuse:
         start = time.monotonic()
@@ -643,9 +648,8 @@ def main(argv=None):
 
     current = all_figures(present_match(), corners)
     reference = all_figures(REFERENCE, corners)
-    fitted_corners = {name: corner for name, corner in corners.items() if name not in CROSSINGS}
-    held = bounds({name: reference[name] for name in fitted_corners})
-    found, _ = fit(fitted_corners, held)
+    held = bounds(four_corners(reference))
+    found, _ = fit(four_corners(corners), held)
     parts = rounded(found)
     fitted = all_figures(parts, corners)
 

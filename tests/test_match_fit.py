@@ -104,17 +104,18 @@ def test_present_match_is_read_from_the_schematic():
 # ------------------------------------------------------------------------------
 
 def test_the_crossing_comes_from_its_own_configuration():
-    corners = match_fit.fit_corners()
+    corners = match_fit.record_corners()
     assert list(corners)[:4] == ["tt", "ss_cold", "ss_hot", "ff_cold"]
     assert corners["ff_hot_low"] == pytest.approx(85 + 273.15)
     assert match_fit.config_of("ff_hot_low") == "benches/crossings.toml"
     assert match_fit.config_of("ss_hot") == "signoff/lna.toml"
+    assert list(match_fit.four_corners(corners)) == ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
 def test_a_missing_crossing_stops_the_fit(monkeypatch):
     monkeypatch.setattr(match_fit, "CROSSINGS", ("nocrossing",))
     with pytest.raises(match_fit.FitError, match="no corner nocrossing"):
-        match_fit.fit_corners()
+        match_fit.record_corners()
 
 
 # ------------------------------------------------------------------------------
