@@ -547,8 +547,9 @@ and 12 dB is met only at 1.32 V and 85 C and at ff, -40 C with the high
 passives. S11 is -4.15 dB at ff, 1.32 V, -40 C with the high passives and
 meets -7 dB only at ss, 85 C with the low passives (-7.24 dB). The noise
 figure misses 5.5 dB at 1.08 V and 85 C with tt (5.58 dB), ff (5.54 dB) and
-ss with the low passives (5.77 dB). At ff the match fit's cascade gives
-5.49 dB with the match fitted to the C-only extraction, and three refits
+ss with the low passives (5.77 dB). At ff the match fit's cascade of the
+RC extraction's two-port and noise data (doc/match_fit.md, a prediction)
+gives 5.49 dB with the match fitted to the C-only extraction, and three refits
 that held 5.5 dB there cost S11 or IIP3 more than a tenth and were left out
 (doc/failures.rst note 51).
 

@@ -489,7 +489,7 @@ signoff/pending.
      - read as out of reach, pending: -18.68 dBm (model, ss_cold, CI run of 6809dcd)
    * - R33
      - moderate
-     - NF 5.54 dB at ff, 1.08 V, 85 C; fit held four corners.
-     - Fit prints the crossing; three refits left out (failures note 51).
-     - ``make crossings``; ``signoff run`` at 6df0e3e
-     - open, pending: 5.54 dB; best refit 5.47 dB
+     - NF 5.54 dB at ff, 1.08 V, 85 C, outside the fit.
+     - Fit prints it; three refits left out (note 51).
+     - ``make crossings`` at 4e9d85e, ee8776e; ``signoff run`` at 6df0e3e
+     - pending: 5.54 dB, RC; best refit 5.47 dB

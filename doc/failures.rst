@@ -1181,7 +1181,11 @@ figure into the listed miss of the nf row. doc/match_fit.py now runs the
 coresp and corenoise benches of benches/crossings.toml at ff_hot_low as well
 and prints the crossing in its record. With the present match its cascade
 gives 5.54 dB there, as the crossing run did, and 5.49 dB with the reference
-match, the C-only fit of 43612c7 (doc/match_fit.md).
+match, the C-only fit of 43612c7 (doc/match_fit.md). Every bench figure
+of this note is from lna_top with the RC extraction of the drawn lna_core
+and lna_match as schematic, or from the model where it says so; a figure
+marked predicted is the fit's cascade of that extraction's two-port and
+noise data.
 
 Three refits held the crossing, each judged against the present match's
 listed misses (S11 -5.32 dB at tt, lowest S21 9.89 dB at ss_cold, noise
@@ -1227,9 +1231,8 @@ The fit holds S21 at 2.4 GHz at ss_cold in place of IIP3. In the third fit
 it rose 0.08 dB on the bench (20.94 against 20.86 dB), while IIP3 fell by
 0.13 to 0.16 dB; why IIP3 falls faster than S21 rises was not analysed. In
 the cascade with the second fit's method, holding the crossing at 5.49 dB
-raised that S21 by 0.05 dB and
-S11 by 0.06 dB, with 0.01 dB left for the step from the fit to the bench; no
-fourth refit was made. lna_match is left as it was, the fit holds no row at
+raised that S21 by 0.05 dB and S11 by 0.06 dB, with 0.01 dB left for the
+step from the fit to the bench; no fourth refit was made. lna_match is left as it was, the fit holds no row at
 the crossing, and with the crossing out it gives back the present match. The
 crossing stands under lna:spec:nf in signoff/pending with 5.54 dB; the best
 figure of the three refits is 5.47 dB, from the third.
