@@ -75,17 +75,15 @@ lowest S21 of 12.86 dB, a noise figure of 4.91 dB and S11 of -8.59 dB at
 worst (CI run of b1a08ca); it leaves out the drawn wiring's resistance, so
 those are not figures of the drawn chip.
 
-The clean-clone CI run of a38a2f3, with an empty HOME and CI=true, took
-44.4 minutes (06:49:21 to 07:33:45 UTC, 2026-12-26) and ended with rc 0,
+The clean-clone CI run of 91134bf, with an empty HOME and CI=true, took
+36.2 minutes (07:39:38 to 08:15:52 UTC, 2026-12-26) and ended with rc 0,
 458 pytest tests passed, both configurations in SIGNOFF OPEN and every
 failing row on the pending list; the IIP3 row is read as unmet and out of
 reach, with its three records. Its figures of S21, the noise figure, S11 and
 IIP3 differ from those above by 0.07 dB at most (the lowest S21 read
 9.83 dB at ss_cold and 12.54 dB at tt, IIP3 on the model -18.68 dBm at
 ss_cold), because Magic's RC netlist of one GDS is not the same from run to
-run. After that run, only the wording of failures note 51, design review
-row R33, a sentence of the match fit's record (doc/match_fit.py and the
-doc/match_fit.md it wrote) and this paragraph changed.
+run. After that run, only this paragraph changed.
 
 ## Layout
 
